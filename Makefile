@@ -1,0 +1,35 @@
+# cattail build: netlists from the xschem cells, tests, sign-off
+
+PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := input_stage input_stage_plain folded_cascode bias bootstrap_switch
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIG := signoff/cattail.toml
+PYTHON ?= python3
+
+.PHONY: all netlists test signoff main clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/%.spice: cells/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+main: netlists
+	signoff sim $(CONFIG) sample --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+* cattail loop bench: Middlebrook double injection at M2's gate, hold then track
+
+.include cells/buffer.spice
+.include cells/cattail.spice
+
+* Tones are multiples of 0.98 MHz, so each window of 1/0.98 MHz holds whole
+* cycles of every tone. vamp and iamp are swapped between the two runs.
+.param vamp=2m iamp=0
+.func tones(t) {sin(6.2832*4.9e6*t) + sin(6.2832*9.8e6*t+1.1) + sin(6.2832*24.5e6*t+2.3)
++ + sin(6.2832*49e6*t+0.4) + sin(6.2832*98e6*t+1.9) + sin(6.2832*147e6*t+2.9)
++ + sin(6.2832*196e6*t+0.8) + sin(6.2832*245e6*t+2.1) + sin(6.2832*294e6*t+0.2)
++ + sin(6.2832*392e6*t+1.5) + sin(6.2832*490e6*t+2.6)}
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 pwl(0 0 100n {vdd})
+iref 0 iref pwl(0 0 100n 10u)
+rref iref 0 10meg
+cref iref 0 1p
+
+* CLOCK
+* Burst to 875 ns, low (hold) to 2.05 us, burst, then high from 2.35 us.
+* Each handover falls where the pulse already has the level that follows.
+vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
+bclk clks 0 v = time < 890n ? v(clkp) : (time < 2040n ? 0 : (time < 2360n ? v(clkp) : {vdd}))
+rclk clks clk 50
+
+* INPUTS
+vcmp sinp 0 1.65
+vcmn sinn 0 1.65
+rinp sinp inp 100
+rinn sinn inn 100
+
+* DUT, LOOPS BROKEN AT M2'S GATE
+* x is the buffer output, y the injection node, then an ammeter into fb.
+xdut inp inn fbp fbn xp xn clk iref outp outn vdd 0 cattail_open
+binjp yp xp v = {vamp} * tones(time)
+binjn yn xn v = {vamp} * tones(time)
+vmyp yp fbp 0
+vmyn yn fbn 0
+biinjp 0 yp i = {iamp} * tones(time)
+biinjn 0 yn i = {iamp} * tones(time)
+cadcp outp 0 0.2p
+cadcn outn 0 0.2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(vdd) v(xp) v(xn) v(yp) v(yn) i(binjp) i(binjn) i(vmyp) i(vmyn)
++ v(xdut.xswp.boost) v(xdut.xswn.boost)
+
+* SERIES VOLTAGE INJECTION
+tran 0.05n 3.73u 0 0.05n
+let vgsp = v(xdut.xswp.boost) - v(xp)
+let vgsn = v(xdut.xswn.boost) - v(xn)
+meas tran vgsp_min min vgsp from=2.7u to=3.72u
+meas tran vgsn_min min vgsn from=2.7u to=3.72u
+* lower of two: (a + b - |a - b|) / 2
+let boost_vgs_v = (vgsp_min + vgsn_min - abs(vgsp_min - vgsn_min)) / 2
+print boost_vgs_v
+let vx_p = v(xp)
+let vy_p = v(yp)
+let ixy_p = -i(binjp)
+let iyg_p = i(vmyp)
+let vx_n = v(xn)
+let vy_n = v(yn)
+let ixy_n = -i(binjn)
+let iyg_n = i(vmyn)
+wrdata loop_v.txt vx_p vy_p ixy_p iyg_p vx_n vy_n ixy_n iyg_n
+
+* SHUNT CURRENT INJECTION
+alterparam vamp=0
+alterparam iamp=20u
+reset
+tran 0.05n 3.73u 0 0.05n
+let vx_p = v(xp)
+let vy_p = v(yp)
+let ixy_p = -i(binjp)
+let iyg_p = i(vmyp)
+let vx_n = v(xn)
+let vy_n = v(yn)
+let ixy_n = -i(binjn)
+let iyg_n = i(vmyn)
+wrdata loop_i.txt vx_p vy_p ixy_p iyg_p vx_n vy_n ixy_n iyg_n
+.endc
+.end

@@ -1,0 +1,78 @@
+* cattail track bench: buffer HD3, offset and pair current with clk held high
+
+.include cells/buffer.spice
+.include cells/cattail.spice
+
+.param amp=0.25 fin=4.9e6 tsine=1.2u
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 pwl(0 0 100n {vdd})
+iref 0 iref pwl(0 0 100n 10u)
+rref iref 0 10meg
+cref iref 0 1p
+
+* CLOCK
+* A burst charges the boost capacitors, then clk stays high from the rising
+* edge at 850 ns. The handover at 860 ns falls inside a high phase.
+vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
+bclk clks 0 v = time > 860n ? {vdd} : v(clkp)
+rclk clks clk 50
+
+* INPUTS
+vinp sinp 0 sin(1.65 {amp} {fin} {tsine} 0 0)
+vinn sinn 0 sin(1.65 {-amp} {fin} {tsine} 0 0)
+rinp sinp inp 100
+rinn sinn inn 100
+
+* DUT AND ADC LOAD
+xdut inp inn clk iref outp outn vdd 0 cattail
+cadcp outp 0 0.2p
+cadcn outn 0 0.2p
+
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
++ v(xdut.xcore.xswp.boost) v(xdut.xcore.xswn.boost)
++ v(xdut.xcore.xbufp.xin.tail) v(xdut.xcore.xbufn.xin.tail)
++ @n.xdut.xcore.xbufp.xin.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbufp.xin.xm2.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xbufn.xin.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbufn.xin.xm2.nsg13_hv_nmos[ids]
+tran 0.05n 2.25u 0 0.05n
+
+* offset and pair current with both inputs at 1.65 V
+let vdiff = v(outp) - v(outn) - v(inp) + v(inn)
+meas tran offset_v avg vdiff from=1.15u to=1.2u
+let offset_mv = 1000 * offset_v
+let ipair_p = @n.xdut.xcore.xbufp.xin.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xbufp.xin.xm2.nsg13_hv_nmos[ids]
+let ipair_n = @n.xdut.xcore.xbufn.xin.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xbufn.xin.xm2.nsg13_hv_nmos[ids]
+meas tran ipair_p_a avg ipair_p from=1.15u to=1.2u
+meas tran ipair_n_a avg ipair_n from=1.15u to=1.2u
+let pair_current_ua = 1e6 * (ipair_p_a + ipair_n_a) / 2
+
+* switch state and headroom over the signal window
+let vgsp = v(xdut.xcore.xswp.boost) - v(xdut.bufp)
+let vgsn = v(xdut.xcore.xswn.boost) - v(xdut.bufn)
+meas tran vgsp_min min vgsp from=1.2u to=2.22u
+meas tran vgsn_min min vgsn from=1.2u to=2.22u
+* lower and higher of two: (a + b -+ |a - b|) / 2
+let boost_vgs_v = (vgsp_min + vgsn_min - abs(vgsp_min - vgsn_min)) / 2
+meas tran vdd_v avg v(vdd) from=1.2u to=2.22u
+let boost_vgs_ratio = boost_vgs_v / vdd_v
+let errp = abs(v(outp) - v(xdut.bufp))
+let errn = abs(v(outn) - v(xdut.bufn))
+meas tran errp_max max errp from=1.2u to=2.22u
+meas tran errn_max max errn from=1.2u to=2.22u
+let track_error_mv = 500 * (errp_max + errn_max + abs(errp_max - errn_max))
+meas tran tailp_min min v(xdut.xcore.xbufp.xin.tail) from=1.2u to=2.22u
+meas tran tailn_min min v(xdut.xcore.xbufn.xin.tail) from=1.2u to=2.22u
+let tail_vds_min_v = (tailp_min + tailn_min - abs(tailp_min - tailn_min)) / 2
+print offset_mv pair_current_ua boost_vgs_v boost_vgs_ratio track_error_mv tail_vds_min_v
+
+* buffer outputs for the spectrum
+let outp = v(xdut.bufp)
+let outn = v(xdut.bufn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata track.txt outp outn
+.endc
+.end

@@ -1,0 +1,274 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
+C {ipin.sym} -400 -540 0 0 {name=p4 lab=in}
+C {opin.sym} -400 -520 0 0 {name=p5 lab=out}
+T {CLOCK INPUT AND NON-OVERLAP} -400 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Mi1p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 20 -470 0 1 {name=l7 lab=clkb}
+C {lab_pin.sym} 20 -500 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} -20 -500 0 0 {name=l9 lab=clk}
+T {input inverter, full-rail gate} 140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=Mi1n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -410 0 1 {name=l10 lab=clkb}
+C {lab_pin.sym} 20 -350 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 -380 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} -20 -380 0 0 {name=l13 lab=clk}
+T {input inverter, full-rail gate} 140 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=Mi2p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=clka}
+C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} -20 -200 0 0 {name=l17 lab=clkb}
+T {buffers clk, full-rail gate} 140 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=Mi2n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l18 lab=clka}
+C {lab_pin.sym} 20 -50 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 -80 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} -20 -80 0 0 {name=l21 lab=clkb}
+T {buffers clk, full-rail gate} 140 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=Mnor1p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 20 180 0 1 {name=l23 lab=nor1}
+C {lab_pin.sym} 20 150 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} -20 150 0 0 {name=l25 lab=clkb}
+T {track NOR, series pair 2x wide} 140 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 270 0 0 {name=Mnor1q l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 240 0 1 {name=l26 lab=nor1}
+C {lab_pin.sym} 20 300 0 1 {name=l27 lab=track}
+C {lab_pin.sym} 20 270 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} -20 270 0 0 {name=l29 lab=dummyd}
+T {track NOR, series pair 2x wide} 140 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 390 0 0 {name=Mnor1n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 360 0 1 {name=l30 lab=track}
+C {lab_pin.sym} 20 420 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 20 390 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} -20 390 0 0 {name=l33 lab=clkb}
+T {track NOR pull-down} 140 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 510 0 0 {name=Mnor1m l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 480 0 1 {name=l34 lab=track}
+C {lab_pin.sym} 20 540 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 510 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} -20 510 0 0 {name=l37 lab=dummyd}
+T {track NOR, waits for dummy off} 140 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=Mnor2p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 20 780 0 1 {name=l39 lab=nor2}
+C {lab_pin.sym} 20 750 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} -20 750 0 0 {name=l41 lab=clka}
+T {dummy NOR, series pair 2x wide} 140 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 870 0 0 {name=Mnor2q l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 840 0 1 {name=l42 lab=nor2}
+C {lab_pin.sym} 20 900 0 1 {name=l43 lab=hold}
+C {lab_pin.sym} 20 870 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} -20 870 0 0 {name=l45 lab=trackd}
+T {dummy NOR, series pair 2x wide} 140 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 990 0 0 {name=Mnor2n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 960 0 1 {name=l46 lab=hold}
+C {lab_pin.sym} 20 1020 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 20 990 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} -20 990 0 0 {name=l49 lab=clka}
+T {dummy NOR pull-down} 140 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1110 0 0 {name=Mnor2m l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1080 0 1 {name=l50 lab=hold}
+C {lab_pin.sym} 20 1140 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 20 1110 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} -20 1110 0 0 {name=l53 lab=trackd}
+T {dummy NOR, waits for switch off} 140 1100 0 0 0.2 0.2 {}
+T {TRACK PHASE DRIVERS} 700 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=Mi3p l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -530 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 820 -470 0 1 {name=l55 lab=ckb}
+C {lab_pin.sym} 820 -500 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 780 -500 0 0 {name=l57 lab=track}
+T {drives Mdischarge} 940 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -380 0 0 {name=Mi3n l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -410 0 1 {name=l58 lab=ckb}
+C {lab_pin.sym} 820 -350 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 820 -380 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 780 -380 0 0 {name=l61 lab=track}
+T {drives Mdischarge} 940 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=Mi4p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 820 -170 0 1 {name=l63 lab=ck}
+C {lab_pin.sym} 820 -200 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 780 -200 0 0 {name=l65 lab=ckb}
+T {drives Mstart} 940 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -80 0 0 {name=Mi4n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l66 lab=ck}
+C {lab_pin.sym} 820 -50 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 820 -80 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 780 -80 0 0 {name=l69 lab=ckb}
+T {drives Mstart} 940 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=Mi5p l=1.0u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 820 130 0 1 {name=l71 lab=ckd}
+C {lab_pin.sym} 820 100 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 780 100 0 0 {name=l73 lab=ck}
+T {delay, long L} 940 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 220 0 0 {name=Mi5n l=1.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 190 0 1 {name=l74 lab=ckd}
+C {lab_pin.sym} 820 250 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 820 220 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 780 220 0 0 {name=l77 lab=ck}
+T {delay, long L} 940 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=Mi6p l=1.0u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 820 430 0 1 {name=l79 lab=trackd}
+C {lab_pin.sym} 820 400 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 780 400 0 0 {name=l81 lab=ckd}
+T {delay, long L} 940 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=Mi6n l=1.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 490 0 1 {name=l82 lab=trackd}
+C {lab_pin.sym} 820 550 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 820 520 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 780 520 0 0 {name=l85 lab=ckd}
+T {delay, long L} 940 510 0 0 0.2 0.2 {}
+T {DUMMY PHASE DRIVERS} 1500 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=Mi7p l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -530 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1620 -470 0 1 {name=l87 lab=holdb}
+C {lab_pin.sym} 1620 -500 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 1580 -500 0 0 {name=l89 lab=hold}
+T {drives Mdummyp gate} 1740 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -380 0 0 {name=Mi7n l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -410 0 1 {name=l90 lab=holdb}
+C {lab_pin.sym} 1620 -350 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1620 -380 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 1580 -380 0 0 {name=l93 lab=hold}
+T {drives i8} 1740 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=Mi8p l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 1620 -170 0 1 {name=l95 lab=holdc}
+C {lab_pin.sym} 1620 -200 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 1580 -200 0 0 {name=l97 lab=holdb}
+T {drives Mdummyn and Mground} 1740 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -80 0 0 {name=Mi8n l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -110 0 1 {name=l98 lab=holdc}
+C {lab_pin.sym} 1620 -50 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1620 -80 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 1580 -80 0 0 {name=l101 lab=holdb}
+T {drives Mdummyn and Mground} 1740 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 100 0 0 {name=Mi9p l=1.0u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1620 130 0 1 {name=l103 lab=holdd}
+C {lab_pin.sym} 1620 100 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 1580 100 0 0 {name=l105 lab=holdc}
+T {delay, long L} 1740 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 220 0 0 {name=Mi9n l=1.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 190 0 1 {name=l106 lab=holdd}
+C {lab_pin.sym} 1620 250 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1620 220 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 1580 220 0 0 {name=l109 lab=holdc}
+T {delay, long L} 1740 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mi10p l=1.0u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1620 430 0 1 {name=l111 lab=dummyd}
+C {lab_pin.sym} 1620 400 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 1580 400 0 0 {name=l113 lab=holdd}
+T {delay, long L} 1740 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=Mi10n l=1.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 1 {name=l114 lab=dummyd}
+C {lab_pin.sym} 1620 550 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1620 520 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 1580 520 0 0 {name=l117 lab=holdd}
+T {delay, long L} 1740 510 0 0 0.2 0.2 {}
+T {BOOTSTRAP} 2300 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -500 0 0 {name=Mcharge l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -530 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 2420 -470 0 1 {name=l119 lab=top}
+C {lab_pin.sym} 2420 -500 0 1 {name=l120 lab=top}
+C {lab_pin.sym} 2380 -500 0 0 {name=l121 lab=boost}
+T {charges Cboost in hold, well on top} 2540 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=Mpass l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l122 lab=top}
+C {lab_pin.sym} 2420 -270 0 1 {name=l123 lab=boost}
+C {lab_pin.sym} 2420 -300 0 1 {name=l124 lab=top}
+C {lab_pin.sym} 2380 -300 0 0 {name=l125 lab=pgate}
+T {top plate to switch gate in track} 2540 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=Mlock l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l126 lab=top}
+C {lab_pin.sym} 2420 -70 0 1 {name=l127 lab=pgate}
+C {lab_pin.sym} 2420 -100 0 1 {name=l128 lab=top}
+C {lab_pin.sym} 2380 -100 0 0 {name=l129 lab=boost}
+T {holds Mpass off in hold, weak vs Mstart} 2540 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=Mstart l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l130 lab=pgate}
+C {lab_pin.sym} 2420 130 0 1 {name=l131 lab=bot}
+C {lab_pin.sym} 2420 100 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 2380 100 0 0 {name=l133 lab=ck}
+T {pulls Mpass gate to bot in track} 2540 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=Mfollow l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l134 lab=in}
+C {lab_pin.sym} 2420 330 0 1 {name=l135 lab=bot}
+C {lab_pin.sym} 2420 300 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 2380 300 0 0 {name=l137 lab=boost}
+T {input to bottom plate in track} 2540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 500 0 0 {name=Mground l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 470 0 1 {name=l138 lab=bot}
+C {lab_pin.sym} 2420 530 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 2420 500 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 2380 500 0 0 {name=l141 lab=holdc}
+T {grounds bot in hold, after switch off} 2540 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=Mprotect l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 1 {name=l142 lab=boost}
+C {lab_pin.sym} 2420 730 0 1 {name=l143 lab=dis}
+C {lab_pin.sym} 2420 700 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 2380 700 0 0 {name=l145 lab=vdd}
+T {keeps Mdischarge below VDD} 2540 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=Mdischarge l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l146 lab=dis}
+C {lab_pin.sym} 2420 930 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2420 900 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 2380 900 0 0 {name=l149 lab=ckb}
+T {gate discharge, slowed to keep the kick off the sample} 2540 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1150 0 0 {name=Cboost model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1120 0 1 {name=l150 lab=top}
+C {lab_pin.sym} 2400 1180 0 1 {name=l151 lab=bot}
+T {boost capacitor, 3.2 V peak VGS at 3.6 V} 2540 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1400 0 0 {name=Ckick model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1370 0 1 {name=l152 lab=pgate}
+C {lab_pin.sym} 2400 1430 0 1 {name=l153 lab=ckb}
+T {lifts pgate to top at track end so Mpass opens first} 2540 1390 0 0 0.2 0.2 {}
+T {SWITCH AND DUMMY LOAD} 3100 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -500 0 0 {name=Ms l=0.6u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -530 0 1 {name=l154 lab=in}
+C {lab_pin.sym} 3220 -470 0 1 {name=l155 lab=out}
+C {lab_pin.sym} 3220 -500 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 3180 -500 0 0 {name=l157 lab=boost}
+T {sampling switch, L at the gate rating} 3340 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -250 0 0 {name=Mdummyn l=0.6u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -280 0 1 {name=l158 lab=in}
+C {lab_pin.sym} 3220 -220 0 1 {name=l159 lab=dummy}
+C {lab_pin.sym} 3220 -250 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 3180 -250 0 0 {name=l161 lab=holdc}
+T {dummy switch, low inputs, L at the rating} 3340 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -50 0 0 {name=Mdummyp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -80 0 1 {name=l162 lab=in}
+C {lab_pin.sym} 3220 -20 0 1 {name=l163 lab=dummy}
+C {lab_pin.sym} 3220 -50 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 3180 -50 0 0 {name=l165 lab=holdb}
+T {dummy switch, high inputs, L at the rating} 3340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=Cdummy model=cap_cmim w=28.25e-6 l=28.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 170 0 1 {name=l166 lab=dummy}
+C {lab_pin.sym} 3200 230 0 1 {name=l167 lab=vss}
+T {dummy load, 1 pF hold plus 0.2 pF ADC} 3340 190 0 0 0.2 0.2 {}
+C {capa.sym} 3200 450 0 0 {name=Cwboost m=1 value=10f}
+C {lab_pin.sym} 3200 420 0 1 {name=l168 lab=boost}
+C {lab_pin.sym} 3200 480 0 1 {name=l169 lab=vss}
+T {estimated wire load on boost} 3340 440 0 0 0.2 0.2 {}
+C {capa.sym} 3200 650 0 0 {name=Cwtop m=1 value=20f}
+C {lab_pin.sym} 3200 620 0 1 {name=l170 lab=top}
+C {lab_pin.sym} 3200 680 0 1 {name=l171 lab=vss}
+T {estimated wire load on top} 3340 640 0 0 0.2 0.2 {}
+C {capa.sym} 3200 850 0 0 {name=Cwbot m=1 value=10f}
+C {lab_pin.sym} 3200 820 0 1 {name=l172 lab=bot}
+C {lab_pin.sym} 3200 880 0 1 {name=l173 lab=vss}
+T {estimated wire load on bot} 3340 840 0 0 0.2 0.2 {}

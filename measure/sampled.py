@@ -1,0 +1,89 @@
+import math
+
+import numpy as np
+
+import datafile
+import spectrum
+from datafile import MeasureError
+
+
+def crossings(time, values, threshold, rising):
+    above = values >= threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_instants(time, clock, threshold, start, samples, before, after):
+    """Read instant, falling edge and hold-check instant of each sample."""
+    rises = crossings(time, clock, threshold, rising=True)
+    falls = crossings(time, clock, threshold, rising=False)
+    rises = rises[rises > start]
+    if len(rises) < samples:
+        raise MeasureError(f"{len(rises)} rising clk edges after {start:.6g} s, {samples} needed")
+    rises = rises[:samples]
+
+    periods = np.diff(rises)
+    if periods.max() - periods.min() > 0.01 * periods.mean():
+        raise MeasureError(
+            f"clk period varies from {periods.min():.6g} to {periods.max():.6g} s")
+
+    previous = np.searchsorted(falls, rises) - 1
+    if previous[0] < 0:
+        raise MeasureError(f"no falling clk edge before the rising edge at {rises[0]:.6g} s")
+    fall = falls[previous]
+    read = rises - before
+    settled = fall + after
+    if np.any(settled >= read) or np.any(read <= fall):
+        raise MeasureError("--before and --after leave no hold time between the edges")
+    if read[0] < time[0] or rises[-1] > time[-1]:
+        raise MeasureError("sample instants are not covered by the data")
+    return read, fall, settled, periods.mean()
+
+
+def main():
+    parser = datafile.ArgumentParser("SFDR, gain and aperture of the held differential samples")
+    parser.add_argument("--vdd", type=datafile.number, required=True, help="supply, V")
+    parser.add_argument("--start", type=datafile.number, required=True,
+                        help="first rising clk edge after this time, s")
+    parser.add_argument("--samples", type=int, default=128)
+    parser.add_argument("--cycles", type=int, default=31, help="signal periods in the record")
+    parser.add_argument("--before", type=datafile.number, default=2e-9,
+                        help="read this long before each rising edge, s")
+    parser.add_argument("--after", type=datafile.number, default=5e-9,
+                        help="hold check this long after the falling edge, s")
+    args = parser.parse_args()
+
+    data = datafile.read("sample.txt", ["clk", "outp", "outn", "inp", "inn"], args.dir)
+    time = data["time"]
+    read, fall, settled, clock_period = sample_instants(
+        time, data["clk"], args.vdd / 2, args.start, args.samples, args.before, args.after)
+
+    output = data["outp"] - data["outn"]
+    source = data["inp"] - data["inn"]
+    held = np.interp(read, time, output)
+    held_early = np.interp(settled, time, output)
+    output_spectrum = spectrum.Spectrum(held, args.cycles)
+    input_spectrum = spectrum.Spectrum(np.interp(read, time, source), args.cycles)
+
+    # Effective sampling instant
+    freq = args.cycles / (args.samples * clock_period)
+    period = 1 / freq
+    delay = (input_spectrum.phase() - output_spectrum.phase()) / (2 * math.pi * freq)
+    delay = period / 2 - (period / 2 - delay) % period
+    aperture = np.mean(read - delay - fall)
+
+    datafile.report({
+        "sfdr_db": output_spectrum.sfdr_db(),
+        "hd3_dbc": output_spectrum.harmonic_dbc(3),
+        "gain": output_spectrum.amplitude(1) / input_spectrum.amplitude(1),
+        "hold_change_mv": 1e3 * np.max(np.abs(held - held_early)),
+        "aperture_ns": 1e9 * aperture,
+    })
+
+
+if __name__ == "__main__":
+    datafile.run(main)
