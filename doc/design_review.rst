@@ -70,8 +70,10 @@ configuration and of ``tests/``.
        cannot be brought under 3.3 V inside the switch cell and are listed
        below as an exception at the top of the supply range.
      - Row ``boost_max`` on the sample bench at every corner, power-up
-       included. The crossing run at ff, 3.6 V, cap wcs and 0 C has not been
-       run and stands in the open list.
+       included. One crossing run (ff, 3.6 V, cap wcs, res bcs, 0 C) was made
+       by hand from a copy of the sign-off's sample deck with the model
+       sections changed, and gave a peak of 3.27 V. That deck is not kept, so
+       the crossings stay in the open list.
    * - R6
      - A replica tail of another length on the shared vbn line moves the
        tail ratio by about 22% at ss and ff.
