@@ -183,7 +183,7 @@ a few hundred picoseconds, so each transient needs a maximum step of 0.05 ns
 over the whole run. Loop runs two transients of 3.73 us (one for each
 injection), and floor runs track three times, once with half the step and
 reltol ten times tighter. We keep these settings because the whole CI run
-still fits its 30 minutes, as recorded in the README.
+still fits its 30 minutes (1320 s on a clean clone).
 
 The sign-off notes that the loop bench reaches its operating point only
 through ngspice's transient fallback. Every bench ramps the supply and iref
