@@ -134,8 +134,10 @@ Departures from the architecture budgets
   of the extra width of M3 on the replica node, with G = 4. We use a gain of 8
   with a fixed current into the sense node, and the replica node carries an
   eighth-scale copy of the M9b drain. The replica tail is 0.175 of the main
-  tail, not a quarter. This cuts the supply current of the branch and still
-  gives 32 dB of HD3 improvement over the plain copy (``compare``).
+  tail, not a quarter. The branch draws about 0.68 mA from the supply (replica
+  tail and injector, ``bias_point``), a little more than the 0.63 mA of the
+  plan, and gives 22.9 dB of HD3 improvement over the plain copy
+  (``compare``).
 - The switch is 20 um by 0.6 um as planned, but its gate discharge is slowed
   on purpose, which costs some SFDR at the sampling instant.
 

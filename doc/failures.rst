@@ -55,9 +55,13 @@ Attempts, each a full sample run at tt unless stated:
    * - 8
      - as 7 with Mdischarge and Mprotect 3 um
      - 0.99764 (fast_cold 1.0026, slow_cold 0.99674)
+   * - 9
+     - as 8 with the boost capacitor at 21 um square (whole sign-off run over
+       the four corners)
+     - 0.99813 (fast_cold 1.0036, slow_cold 0.99684)
 
-Fix: the slower gate discharge and the smaller Ckick of attempt 8, with the
-boost capacitor at 21 um square for the boost rows below. The slower
+Fix: attempt 9, the slower gate discharge and the smaller Ckick of attempt 8
+with the boost capacitor at 21 um square for the boost rows below. The slower
 discharge costs SFDR at tt (from 83.8 dB to 78.4 dB in attempt 8), which
 still leaves 16 dB to the 62 dB row.
 
