@@ -1,0 +1,43 @@
+* cattail switch bench: both switches and hold capacitors driven through 100 ohm
+
+* 31 cycles in 128 samples
+.param amp=0.25 cycles=31 fin={cycles * 20e6 / 128}
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 100n {vdd})
+
+* CLOCK
+vclk clks 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
+rclk clks clk 50
+
+* INPUTS
+* The sources stand in for the buffers, so their 100 ohm is the only drive.
+vinp sinp 0 sin(1.65 {amp} {fin} 0 0 0)
+vinn sinn 0 sin(1.65 {-amp} {fin} 0 0 0)
+rinp sinp inp 100
+rinn sinn inn 100
+
+* SWITCHES, HOLD AND ADC LOAD
+xswp vdd 0 clk inp outp bootstrap_switch
+xswn vdd 0 clk inn outn bootstrap_switch
+xchp outp 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xchn outn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+cadcp outp 0 0.2p
+cadcn outn 0 0.2p
+
+.control
+set num_threads=1
+save v(clk) v(inp) v(inn) v(outp) v(outn)
+tran 0.05n 7.5u 0 0.1n
+
+let clk = v(clk)
+let outp = v(outp)
+let outn = v(outn)
+let inp = v(inp)
+let inn = v(inn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata sample.txt clk outp outn inp inn
+.endc
+.end
