@@ -4,93 +4,110 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -360 0 0 {name=p3 lab=inp}
-C {ipin.sym} -600 -340 0 0 {name=p4 lab=inn}
-C {iopin.sym} -600 -320 0 0 {name=p5 lab=d1}
-C {iopin.sym} -600 -300 0 0 {name=p6 lab=d2}
-C {ipin.sym} -600 -280 0 0 {name=p7 lab=vbn}
-C {ipin.sym} -600 -260 0 0 {name=p8 lab=vbnr}
-C {ipin.sym} -600 -240 0 0 {name=p9 lab=vbp}
-C {ipin.sym} -600 -220 0 0 {name=p10 lab=vbpc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M1 l=0.6u w=150u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=p11 lab=d1}
-C {lab_pin.sym} 20 270 0 1 {name=p12 lab=tail}
-C {lab_pin.sym} -20 240 0 0 {name=p13 lab=inp}
-C {lab_pin.sym} 20 240 0 1 {name=p14 lab=vss}
-T {pair, 1.7 uA/um, gm/ID near 13} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 240 0 0 {name=M2 l=0.6u w=150u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 210 0 1 {name=p15 lab=d2}
-C {lab_pin.sym} 420 270 0 1 {name=p16 lab=tail}
-C {lab_pin.sym} 380 240 0 0 {name=p17 lab=inn}
-C {lab_pin.sym} 420 240 0 1 {name=p18 lab=vss}
-T {pair, gate on out in the buffer} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M3 l=1u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=p19 lab=tail}
-C {lab_pin.sym} 20 510 0 1 {name=p20 lab=vss}
-C {lab_pin.sym} -20 480 0 0 {name=p21 lab=vbn}
-C {lab_pin.sym} 20 480 0 1 {name=p22 lab=vss}
-T {I0 + G*Ib = 1 mA at 3.1 uA/um, VDSAT 0.2 V} -60 530 0 0 0.2 0.2 {}
-C {capa.sym} 400 480 0 0 {name=C1 value=20f m=1}
-C {lab_pin.sym} 400 450 0 1 {name=p23 lab=tail}
-C {lab_pin.sym} 400 510 0 1 {name=p24 lab=vss}
-T {estimated wire load} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=M1b l=0.6u w=37.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 210 0 1 {name=p25 lab=sense}
-C {lab_pin.sym} 820 270 0 1 {name=p26 lab=tailr}
-C {lab_pin.sym} 780 240 0 0 {name=p27 lab=inp}
-C {lab_pin.sym} 820 240 0 1 {name=p28 lab=vss}
-T {quarter-scale replica of the pair} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=M2b l=0.6u w=37.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 210 0 1 {name=p29 lab=sense}
-C {lab_pin.sym} 1220 270 0 1 {name=p30 lab=tailr}
-C {lab_pin.sym} 1180 240 0 0 {name=p31 lab=inn}
-C {lab_pin.sym} 1220 240 0 1 {name=p32 lab=vss}
-T {quarter-scale replica of the pair} 1140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=M3b l=1u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 450 0 1 {name=p33 lab=tailr}
-C {lab_pin.sym} 820 510 0 1 {name=p34 lab=vss}
-C {lab_pin.sym} 780 480 0 0 {name=p35 lab=vbnr}
-C {lab_pin.sym} 820 480 0 1 {name=p36 lab=vss}
-T {replica tail, length and density of M3, 1.4 x Ib for HD3} 740 530 0 0 0.2 0.2 {}
-C {capa.sym} 1600 480 0 0 {name=C2 value=2.5f m=1}
-C {lab_pin.sym} 1600 450 0 1 {name=p37 lab=tailr}
-C {lab_pin.sym} 1600 510 0 1 {name=p38 lab=vss}
-T {estimated wire load} 1540 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=M6b l=0.5u w=18.75u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -270 0 1 {name=p39 lab=vdd}
-C {lab_pin.sym} 820 -210 0 1 {name=p40 lab=sense6}
-C {lab_pin.sym} 780 -240 0 0 {name=p41 lab=sense}
-C {lab_pin.sym} 820 -240 0 1 {name=p42 lab=vdd}
-T {tail sense, Ib/2 at the density of the folding sources} 740 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M8b l=0.4u w=12.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=p43 lab=sense6}
-C {lab_pin.sym} 820 30 0 1 {name=p44 lab=sense}
-C {lab_pin.sym} 780 0 0 0 {name=p45 lab=vbpc}
-C {lab_pin.sym} 820 0 0 1 {name=p46 lab=vdd}
-T {cascode, sets VSD of M6b equal to M7b} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=M7b l=0.5u w=150u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -270 0 1 {name=p47 lab=vdd}
-C {lab_pin.sym} 20 -210 0 1 {name=p48 lab=inject}
-C {lab_pin.sym} -20 -240 0 0 {name=p49 lab=sense}
-C {lab_pin.sym} 20 -240 0 1 {name=p50 lab=vdd}
-T {injector, G = 8 times M6b} -60 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M9b l=0.4u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p51 lab=inject}
-C {lab_pin.sym} 20 30 0 1 {name=p52 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=p53 lab=vbpc}
-C {lab_pin.sym} 20 0 0 1 {name=p54 lab=vdd}
-T {cascode, injected current free of tail swing} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M5b l=0.4u w=12.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=p55 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=p56 lab=tailr}
-C {lab_pin.sym} 1180 0 0 0 {name=p57 lab=vdd}
-C {lab_pin.sym} 1220 0 0 1 {name=p58 lab=vdd}
-T {held off, an eighth of M9b drain on the replica tail} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -240 0 0 {name=M10b l=0.5u w=34u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -270 0 1 {name=p59 lab=vdd}
-C {lab_pin.sym} 1220 -210 0 1 {name=p60 lab=sense}
-C {lab_pin.sym} 1180 -240 0 0 {name=p61 lab=vbp}
-C {lab_pin.sym} 1220 -240 0 1 {name=p62 lab=vdd}
-T {fixed current into sense, leaves M6b only 65 uA} 1140 -190 0 0 0.2 0.2 {}
+C {iopin.sym} 300 -560 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -100 620 0 1 {name=p2 lab=vss}
+C {ipin.sym} -100 200 0 0 {name=p3 lab=inp}
+C {ipin.sym} 300 200 0 0 {name=p4 lab=inn}
+C {iopin.sym} 20 80 3 0 {name=p5 lab=d1}
+C {iopin.sym} 420 80 3 0 {name=p6 lab=d2}
+C {ipin.sym} 100 460 0 0 {name=p7 lab=vbn}
+C {ipin.sym} 860 460 0 0 {name=p8 lab=vbnr}
+C {ipin.sym} 1000 -420 0 0 {name=p9 lab=vbp}
+C {ipin.sym} 650 -280 1 0 {name=p10 lab=vbpc}
+N 300 -560 480 -560 {}
+N 480 -560 820 -560 {}
+N 820 -560 1120 -560 {}
+N 1120 -560 1320 -560 {}
+N -100 620 220 620 {}
+N 220 620 980 620 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 l=0.6u w=150u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 200 0 1 {name=p11 lab=vss}
+T {pair, 1.7 uA/um, gm/ID near 13} -180 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M2 l=0.6u w=150u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 200 0 1 {name=p12 lab=vss}
+T {pair, gate on out in the buffer} 440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 460 0 0 {name=M3 l=1u w=320u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {I0 + G*Ib = 1 mA at 3.1 uA/um, VDSAT 0.2 V, 8 um fingers as M3b} 60 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 460 0 1 {name=p13 lab=vss}
+N -100 200 -20 200 {}
+N 300 200 380 200 {}
+N 20 170 20 80 {}
+N 420 170 420 80 {}
+N 20 230 20 320 {}
+N 420 230 420 320 {}
+N 20 320 220 320 {}
+N 220 320 420 320 {}
+N 220 320 220 430 {}
+C {lab_wire.sym} 220 320 0 0 {name=p14 lab=tail}
+N 220 490 220 620 {}
+N 100 460 180 460 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M1b l=0.6u w=37.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 200 0 1 {name=p15 lab=vss}
+T {quarter-scale replica of the pair} 700 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=M2b l=0.6u w=37.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 200 0 1 {name=p16 lab=vss}
+T {quarter-scale replica of the pair} 1020 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 460 0 0 {name=M3b l=1u w=56u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 460 0 1 {name=p17 lab=vss}
+T {replica tail, length and density of M3, 1.4 x Ib for HD3} 820 520 0 0 0.2 0.2 {}
+N 700 200 780 200 {}
+C {lab_pin.sym} 700 200 0 0 {name=p18 lab=inp}
+N 1000 200 1080 200 {}
+C {lab_pin.sym} 1000 200 0 0 {name=p19 lab=inn}
+N 820 230 820 320 {}
+N 1120 230 1120 320 {}
+N 820 320 980 320 {}
+N 980 320 1120 320 {}
+N 980 320 980 430 {}
+N 1120 320 1320 320 {}
+C {lab_wire.sym} 980 320 0 0 {name=p20 lab=tailr}
+N 980 490 980 620 {}
+N 860 460 940 460 {}
+N 820 170 820 80 {}
+N 1120 170 1120 80 {}
+N 820 80 1120 80 {}
+C {lab_wire.sym} 820 80 0 0 {name=p21 lab=sense}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 1 {name=M7b l=0.5u w=150u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -420 0 0 {name=p22 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -420 0 0 {name=M6b l=0.5u w=18.75u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -420 0 1 {name=p23 lab=vdd}
+T {tail sense, Ib/2 at the density of the folding sources} 840 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 1 {name=M9b l=0.4u w=100u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -200 0 0 {name=p24 lab=vdd}
+T {cascode, injected current free of tail swing, fingers of M8b} 120 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=M8b l=0.4u w=12.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -200 0 1 {name=p25 lab=vdd}
+T {cascode, sets VSD of M6b equal to M7b} 840 -150 0 0 0.2 0.2 {}
+N 480 -450 480 -560 {}
+N 820 -450 820 -560 {}
+N 480 -390 480 -310 {}
+N 480 -310 480 -230 {}
+C {lab_wire.sym} 480 -310 0 0 {name=p26 lab=inject}
+N 820 -390 820 -310 {}
+N 820 -310 820 -230 {}
+C {lab_wire.sym} 820 -310 0 0 {name=p27 lab=sense6}
+N 480 -170 480 -100 {}
+C {lab_pin.sym} 480 -100 0 0 {name=p28 lab=tail}
+N 820 -170 820 80 {}
+T {injector, G = 8 times M6b} 300 -480 0 0 0.2 0.2 {}
+N 520 -420 700 -420 {}
+N 700 -420 780 -420 {}
+N 700 -420 700 -340 {}
+C {lab_pin.sym} 700 -340 0 0 {name=p29 lab=sense}
+N 520 -200 650 -200 {}
+N 650 -200 780 -200 {}
+N 650 -280 650 -200 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -420 0 0 {name=M10b l=0.5u w=34u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -420 0 1 {name=p30 lab=vdd}
+T {fixed current into sense, leaves M6b only 65 uA} 1140 -480 0 0 0.2 0.2 {}
+N 1120 -450 1120 -560 {}
+N 1120 -390 1120 80 {}
+N 1000 -420 1080 -420 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=M5b l=0.4u w=12.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 200 0 1 {name=p31 lab=vdd}
+T {held off, an eighth of M9b drain on the replica tail} 1340 250 0 0 0.2 0.2 {}
+N 1320 170 1320 140 {}
+N 1320 140 1320 -560 {}
+N 1280 200 1280 140 {}
+N 1280 140 1320 140 {}
+N 1320 230 1320 320 {}
