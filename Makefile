@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff main clean
+.PHONY: all netlists layout layout-plot test signoff main clean
 
 all: netlists
 
@@ -22,9 +22,22 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/input_stage.gds build/layout/input_stage_plain.gds
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; exit 1; }; done
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds doc/input_stage_layout.png
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
