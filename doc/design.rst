@@ -11,8 +11,12 @@ follow the buffers. On the falling edge they open and hold the sample for the
 ADC until clk rises again.
 
 Figures in these notes are from the schematic at tt (3.3 V, 27 C) unless a
-corner is named. Each one names the bench of the sign-off configuration that
-printed it (``signoff sim signoff/cattail.toml BENCH --corner tt``).
+corner or the extracted layout is named. Each one names the bench of the
+sign-off configuration that printed it (``signoff sim signoff/cattail.toml
+BENCH --corner tt``, with ``--schematic`` since the core is drawn). The
+bias figures of the input stage are from the schematic with the finger
+counts of the drawn core, the other figures from the schematic before it
+was drawn.
 
 Input stage
 -----------
@@ -20,24 +24,24 @@ Input stage
 The pair M1/M2 is 150 um by 0.6 um, about 1.7 uA/um at 0.26 mA per device.
 Its body is the substrate, so at 1.65 V input the pair sees about 0.75 V of
 body bias and a VGS of 0.90 V (bench ``bias_point``). The main tail M3
-(320 um by 1 um) sinks about 1.02 mA, and the compensation branch returns
-about 0.50 mA of it, so the pair carries 518 uA (``bias_point``) and 517 uA
+(320 um by 1 um) sinks about 1.03 mA, and the compensation branch returns
+about 0.52 mA of it, so the pair carries 508 uA (``bias_point``) and 507 uA
 in the whole circuit (``track``, row ``pair_current``).
 
 The replica pair M1b/M2b is a quarter of the main pair. Its drains meet in
 the sense node, which a PMOS diode M6b with cascode M8b loads. The injector
 M7b is eight times M6b and returns its current through the cascode M9b into
 the main tail node. M10b, a current source from vbp, takes a fixed 115 uA of
-the replica current, so M6b carries only 63 uA and the injected DC is
-505 uA, while every change of the replica current still reaches the main
+the replica current, so M6b carries only 65 uA and the injected DC is
+520 uA, while every change of the replica current still reaches the main
 tail with a gain of 8. The replica tail M3b (56 um by 1 um) sits on its own
-line vbnr and sinks 177 uA, which is 1.4 times a quarter of the pair
+line vbnr and sinks 179 uA, which is 1.4 times a quarter of the pair
 current.
 
 The compensation works on the main tail node. When the common mode moves,
 the main tail current changes through the output conductance of M3 and the
 charging of the tail node, and the replica tail changes in the same way at
-its own scale. With a gain of 8 the injected change is 8 x 177 uA / 1.02 mA,
+its own scale. With a gain of 8 the injected change is 8 x 179 uA / 1.03 mA,
 about 1.4 times the relative change of the main tail. This ratio is the first
 cut's choice. A sweep of the gain and the replica tail against HD3 has not
 been run yet. The replica node carries M5b, a held-off copy of one eighth
@@ -81,6 +85,154 @@ the held signal (see the failures notes).
 Two NOR gates with delay inverters give non-overlapping phases. The dummy
 switch, a CMOS pair at the rated lengths, closes onto a cap_cmim of 1.2 pF
 only after the sampling switch has opened, and opens before it closes again.
+
+Core layout
+-----------
+
+``layout/input_stage.tcl`` draws ``input_stage`` and ``input_stage_plain``
+in Magic from the kit's sg13_hv device generator and straight straps
+(``make layout`` writes both GDS files to build/layout/). Each device is
+built from units of one finger width and length, and every row of units
+ends in dummies whose gate, source and drain are tied to the rail.
+
+- The pair and its replica share two rows of two-finger units,
+  ``A B A B a b B A B A`` over ``B A B A b a A B A B`` (A for M1, B for M2,
+  a and b for M1b and M2b), so the replica sits at the centroid of the pair.
+- M3 and M3b form one array of single 8 um fingers in three rows of 16, 15
+  and 16 (9, 9 and 9 in the plain stage), point-symmetric about its centre,
+  because their ratio sets the compensation.
+- The NWell holds M6b and M7b as one row of nine units with M6b in the
+  middle (1:8), followed by the two units of M10b. The cascodes M8b and M9b
+  take the row below in the same order, with M5b at its end.
+- Gates are strapped in metal1 above or below each row, sources and drains
+  in metal2 across the rows, and metal3 lines join the rows.
+- A substrate ring with strips above and below the pair rows, and an NWell
+  ring with a strip between its two rows, keep every device well inside the
+  20 um of LU.a and LU.b.
+
+The plain stage is drawn by the same code. Its M3 has 20 fingers, the gate
+strap of M7b runs to the VDD dummies, and dummies take the places of M10b
+and M5b, because the plain schematic has neither.
+
+For the common units the finger counts changed, with W and L kept: M3 has
+40 fingers (20 in the plain stage), M3b 7 and M9b 16. The estimated wire
+loads C1 and C2 are gone from the schematics. The tail finger width moves
+the bias point, as recorded in the failures notes. With the new counts the
+schematic gives an HD3 of -121.9 dBc (``track``) and 21.7 dB of HD3
+improvement over the plain copy (``compare``) at tt, against -123.2 dBc and
+22.9 dB before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - vdd
+     - metal1
+     - NWell ring
+   * - vss
+     - metal1
+     - substrate ring
+   * - inp, inn, d1, d2, vbn, vbnr
+     - metal3
+     - vertical lines over the rows
+   * - vbp
+     - metal1
+     - gate strap of M10b (a lone metal2 pad in the plain stage)
+   * - vbpc
+     - metal1
+     - gate strap of the cascode row
+
+The sign-off of each cell (``signoff run signoff/input_stage.toml`` and
+``signoff/input_stage_plain.toml``) runs the kit's KLayout deck, LVS with
+Magic and netgen, a capacitance extraction and the stage bench
+(``benches/stage.sp``) on the extraction. The bench moves the input common
+mode of a unity-gain buffer from 1.4 V to 1.9 V over 4 us and reads the pair
+current through 0 V sources in the drain lines. The run of ``input_stage``
+also plants a fault in a copy of the script, the replica drains strapped to
+d1, which LVS catches. Both runs end with SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - DRC errors
+     - LVS
+     - area
+     - wiring
+   * - input_stage
+     - 0
+     - 12 devices and 10 ports match
+     - 3080 um2
+     - 361 fF
+   * - input_stage_plain
+     - 0
+     - 10 devices and 10 ports match
+     - 2895 um2
+     - 267 fF
+
+The schematic column comes from ``signoff sim signoff/input_stage.toml
+stage --corner C --schematic``, the extracted one from the sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - schematic
+     - extracted
+     - limit
+   * - pair_current_change
+     - tt
+     - 1.784%
+     - 1.783%
+     - at most 2%
+   * -
+     - slow_hot
+     - 1.799%
+     - 1.798%
+     -
+   * -
+     - fast_cold
+     - 1.828%
+     - 1.827%
+     -
+   * - plain_pair_current
+     - tt
+     - 513.9 uA
+     - 513.9 uA
+     - 450 to 550 uA
+   * -
+     - slow_hot
+     - 502.2 uA
+     - 502.2 uA
+     -
+   * -
+     - fast_cold
+     - 534.9 uA
+     - 534.9 uA
+     -
+
+The compensation holds the slow change of the pair current only a little
+better than the plain stage (2.00 to 2.09% on the schematic), so most of its
+benefit comes at the signal frequency, where the compare bench measures it.
+
+In ``signoff/cattail.toml`` both cells carry their layout, so every bench of
+the whole circuit simulates the extraction. At tt the loop bench gives a
+phase margin of 75.9 deg in track and 80.3 deg in hold, with unity-gain
+frequencies of 283 MHz and 259 MHz (``signoff sim signoff/cattail.toml loop
+--corner tt``, extracted core). It ran for 845 s, against about 370 s on the
+schematic. The extracted stage holds 155 finger devices, dummies included,
+in place of 12, which is the likely cause.
+
+The benches that probe devices inside ``input_stage`` stop on the
+extraction, because the devices are renumbered there. ``compare`` failed in
+this way at tt, and so does ``bias_point``. The design variant of that
+compare run still wrote its waveform, and ``measure/track.py`` run on it by
+hand gives an HD3 of -122.8 dBc with the extracted core. The plain variant
+was not reached. ``track`` and ``floor`` use the same probes and were not
+run on the extraction.
 
 Changes from the published design
 ---------------------------------
@@ -136,8 +288,8 @@ Departures from the architecture budgets
   eighth-scale copy of the M9b drain. The replica tail is 0.175 of the main
   tail, not a quarter. The branch draws about 0.68 mA from the supply (replica
   tail and injector, ``bias_point``), a little more than the 0.63 mA of the
-  plan, and gives 22.9 dB of HD3 improvement over the plain copy
-  (``compare``).
+  plan, and gives 21.7 dB of HD3 improvement over the plain copy
+  (``compare``, schematic with the finger counts of the drawn core).
 - The switch is 20 um by 0.6 um as planned, but its gate discharge is slowed
   on purpose, which costs some SFDR at the sampling instant.
 

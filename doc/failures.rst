@@ -84,3 +84,20 @@ The first cut drew the dummy switch at 0.45 um (NMOS) and 0.4 um (PMOS),
 although both gates swing the full supply. Reading the schematic against
 the rating of the process specification found it. Fix: 0.6 um and 0.5 um,
 widened to keep the on-resistance near that of Ms.
+
+Pair current moved by the tail finger width
+-------------------------------------------
+
+The first common unit of M3 and M3b for the layout was a 4 um finger (M3 80
+fingers, M3b 14). With it the pair current at 1.65 V fell from 518 uA to
+495 uA at tt (``bias_point``, schematic).
+
+Cause: the sg13_hv_nmos model gives a 4 um finger a few percent more current
+than the 10 um and 14 um fingers it replaced at the same bias. The main tail
+rose by 4% and the replica tail by 5%. The injector mirrors the replica
+current less the fixed 115 uA of M10b with a gain of 8, so its current rose
+by 13% and took the pair current down.
+
+Fix: an 8 um single finger, which divides both tails (M3 40 fingers, M3b 7,
+M3 of the plain stage 20). ``bias_point`` then gives 508 uA, and the row
+``pair_current`` 507 uA (``track``, tt, schematic).

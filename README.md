@@ -24,7 +24,7 @@ samples onto a 1 pF cap_cmim hold capacitor at 20 MS/s.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), printed by one
+Every figure is from the schematic before the core was drawn, printed by one
 whole `signoff run signoff/cattail.toml` over the four corners of the locked
 limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V,
 0 C) and fast_cold (ff, 3.6 V, 0 C). The worst column names its corner. The
@@ -64,9 +64,15 @@ that it moves by 0.02 dB when reltol and the time step are tightened, and by
 11.2 dB at half amplitude. The held spectrum is set by the switch, where SFDR
 falls to 74 dB.
 
+The input stage cores (`input_stage`, `input_stage_plain`) are now drawn in
+Magic and signed off on their extraction by their own configurations. Since
+then `signoff/cattail.toml` simulates the extracted cores in every bench, and
+the table above has not been rerun on them. The design notes (section Core
+layout) give the figures of the drawn cores.
+
 What is not met or not built stands in `signoff/pending`, which CI prints.
-The core layout, the real-number model, the datasheet and two of the planted
-faults are not built yet.
+The real-number model, the datasheet and the planted model fault are not
+built yet.
 
 ## Commands
 
@@ -75,13 +81,20 @@ HD3:
 
     make main
 
+The drawn cores, as GDS in build/layout/, and the plot of input_stage in
+doc/:
+
+    make layout
+    make layout-plot
+
 The tests and the whole sign-off, on every configuration in `signoff/`:
 
     make test
 
 The project needs `signoff`, the project's sign-off command, on PATH, with
-ngspice, xschem, make and Python 3 with numpy and pytest, and the IHP SG13G2
-PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict. Only
+ngspice, xschem, Magic, netgen, KLayout, make and Python 3 with numpy and
+pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot needs the klayout
+Python module, which `$PYTHON_EXE` names. The last line of `signoff run` is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
 
@@ -96,8 +109,9 @@ OPEN (only model_sfdr open among the rows).
 | folder | contents |
 |---|---|
 | cells | xschem leaf cells and the SPICE levels above them |
+| layout | Magic script of the input stage cores and the script of their plot |
 | benches | ngspice testbenches and the variant runner for floor and compare |
 | measure | FFT, HD3, SFDR, settling and loop-gain scripts run after each bench |
-| signoff | the sign-off configuration, the locked limits and the open list |
+| signoff | the sign-off configurations, the locked limits and the open list |
 | tests | pytest tests of the measurements, their cases and the planted faults |
 | doc | design notes, design review and design failures |
