@@ -1,5 +1,8 @@
 * cattail bias point: one buffer with the bias cell at 1.65 V input
 
+* Devices inside input_stage are probed by name, so run this bench with
+* --schematic once the core is drawn.
+
 .include cells/buffer.spice
 
 vdd vdd 0 {vdd}

@@ -34,16 +34,23 @@ set num_threads=1
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 + v(xdut.xcore.xswp.boost) v(xdut.xcore.xswn.boost)
 + v(xdut.xcore.xbufp.xin.tail) v(xdut.xcore.xbufn.xin.tail)
-+ @n.xdut.xcore.xbufp.xin.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbufp.xin.xm2.nsg13_hv_nmos[ids]
-+ @n.xdut.xcore.xbufn.xin.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbufn.xin.xm2.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xbufp.xfc.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufp.xfc.xmp2.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xbufp.xfc.xmp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufp.xfc.xmp4.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xbufn.xfc.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufn.xfc.xmp2.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xbufn.xfc.xmp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufn.xfc.xmp4.nsg13_hv_pmos[ids]
 tran 0.05n 2.25u 0 0.05n
 
 * offset and pair current with both inputs at 1.65 V
 let vdiff = v(outp) - v(outn) - v(inp) + v(inn)
 meas tran offset_v avg vdiff from=1.15u to=1.2u
 let offset_mv = 1000 * offset_v
-let ipair_p = @n.xdut.xcore.xbufp.xin.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xbufp.xin.xm2.nsg13_hv_nmos[ids]
-let ipair_n = @n.xdut.xcore.xbufn.xin.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xbufn.xin.xm2.nsg13_hv_nmos[ids]
+* The pair's drain current is what the folding sources give less what their
+* cascodes pass on. It is read in folded_cascode because the devices of the
+* drawn input_stage are renumbered in its extraction.
+let ipair_p = @n.xdut.xcore.xbufp.xfc.xmp1.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufp.xfc.xmp3.nsg13_hv_pmos[ids]
++ + @n.xdut.xcore.xbufp.xfc.xmp2.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufp.xfc.xmp4.nsg13_hv_pmos[ids]
+let ipair_n = @n.xdut.xcore.xbufn.xfc.xmp1.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufn.xfc.xmp3.nsg13_hv_pmos[ids]
++ + @n.xdut.xcore.xbufn.xfc.xmp2.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufn.xfc.xmp4.nsg13_hv_pmos[ids]
 meas tran ipair_p_a avg ipair_p from=1.15u to=1.2u
 meas tran ipair_n_a avg ipair_n from=1.15u to=1.2u
 let pair_current_ua = 1e6 * (ipair_p_a + ipair_n_a) / 2
