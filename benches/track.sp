@@ -38,7 +38,7 @@ save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 + @n.xdut.xcore.xbufp.xfc.xmp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufp.xfc.xmp4.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbufn.xfc.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufn.xfc.xmp2.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbufn.xfc.xmp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufn.xfc.xmp4.nsg13_hv_pmos[ids]
-tran 0.05n 2.25u 0 0.05n
+tran 0.1n 2.25u 0 0.1n
 
 * offset and pair current with both inputs at 1.65 V
 let vdiff = v(outp) - v(outn) - v(inp) + v(inn)

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TRACK_DECK = ROOT / "benches" / "track.sp"
 TRACK_POST = ["--freq", "4.9e6", "--start", "1.4040816e-6", "--cycles", "4"]
-TRAN_LINE = "tran 0.05n 2.25u 0 0.05n"
+TRAN_LINE = "tran 0.1n 2.25u 0 0.1n"
 
 
 def fail(message):
@@ -36,7 +36,7 @@ def write_deck(folder, amp=None, tight=False, plain=False):
     if amp is not None:
         deck = deck.replace(".param amp=0.25 ", f".param amp={amp} ")
     if tight:
-        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.025n 2.25u 0 0.025n")
+        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 2.25u 0 0.05n")
 
     title, rest = deck.split("\n", 1)
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
