@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff main clean
+.PHONY: all netlists test signoff main crossings clean
 
 all: netlists
 
@@ -30,6 +30,25 @@ test: netlists
 
 main: netlists
 	signoff sim $(CONFIG) sample --corner tt
+
+# CROSSINGS
+# Outside CI. Each bench runs once at each crossing into its own folder, so
+# `make -j3 crossings` runs three at a time. A missed row or a failed run does
+# not stop the others; the target fails at the end if any run failed.
+CROSSINGS := fast_hot_low slow_cold_low_cbcs slow_cold_high_cwcs slow_hot_high_cwcs \
+	fast_cold_high_cwcs sf_hot_low fs_hot_low
+CROSSING_BENCHES := track step sample loop
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)-%.log))
+
+crossings: $(CROSSING_RUNS)
+	@for log in $(CROSSING_RUNS); do echo "== $$log"; grep -v "^Not a sign-off" $$log; done
+	@! grep -L "^exit 0$$" $(CROSSING_RUNS) | grep .
+
+build/crossings/%.log: netlists
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(firstword $(subst -, ,$*)) \
+		--corner $(word 2,$(subst -, ,$*)) --out build/crossings/$* > $@.part 2>&1; \
+		echo "exit $$?" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf build

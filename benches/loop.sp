@@ -48,12 +48,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vdd) v(xp) v(xn) v(yp) v(yn) i(binjp) i(binjn) i(vmyp) i(vmyn)
-+ v(xdut.xswp.boost) v(xdut.xswn.boost)
++ v(xdut.xswp.boost) v(xdut.xswn.boost) v(outp) v(outn)
 
 * SERIES VOLTAGE INJECTION
 tran 0.05n 3.73u 0 0.05n
-let vgsp = v(xdut.xswp.boost) - v(xp)
-let vgsn = v(xdut.xswn.boost) - v(xn)
+* Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
+let vgsp = v(xdut.xswp.boost) - (v(xp) + v(outp) - abs(v(xp) - v(outp))) / 2
+let vgsn = v(xdut.xswn.boost) - (v(xn) + v(outn) - abs(v(xn) - v(outn))) / 2
 meas tran vgsp_min min vgsp from=2.7u to=3.72u
 meas tran vgsn_min min vgsn from=2.7u to=3.72u
 * lower of two: (a + b - |a - b|) / 2

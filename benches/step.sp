@@ -33,8 +33,9 @@ save v(vdd) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 + v(xdut.xcore.xswp.boost) v(xdut.xcore.xswn.boost)
 tran 0.02n 1.4u 0 0.05n
 
-let vgsp = v(xdut.xcore.xswp.boost) - v(xdut.bufp)
-let vgsn = v(xdut.xcore.xswn.boost) - v(xdut.bufn)
+* Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
+let vgsp = v(xdut.xcore.xswp.boost) - (v(xdut.bufp) + v(outp) - abs(v(xdut.bufp) - v(outp))) / 2
+let vgsn = v(xdut.xcore.xswn.boost) - (v(xdut.bufn) + v(outn) - abs(v(xdut.bufn) - v(outn))) / 2
 meas tran vgsp_min min vgsp from=1.15u to=1.4u
 meas tran vgsn_min min vgsn from=1.15u to=1.4u
 * lower of two: (a + b - |a - b|) / 2

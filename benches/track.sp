@@ -49,8 +49,9 @@ meas tran ipair_n_a avg ipair_n from=1.15u to=1.2u
 let pair_current_ua = 1e6 * (ipair_p_a + ipair_n_a) / 2
 
 * switch state and headroom over the signal window
-let vgsp = v(xdut.xcore.xswp.boost) - v(xdut.bufp)
-let vgsn = v(xdut.xcore.xswn.boost) - v(xdut.bufn)
+* Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
+let vgsp = v(xdut.xcore.xswp.boost) - (v(xdut.bufp) + v(outp) - abs(v(xdut.bufp) - v(outp))) / 2
+let vgsn = v(xdut.xcore.xswn.boost) - (v(xdut.bufn) + v(outn) - abs(v(xdut.bufn) - v(outn))) / 2
 meas tran vgsp_min min vgsp from=1.2u to=2.22u
 meas tran vgsn_min min vgsn from=1.2u to=2.22u
 * lower and higher of two: (a + b -+ |a - b|) / 2

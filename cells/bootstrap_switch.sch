@@ -9,19 +9,33 @@ C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=in}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=out}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=vbp}
 T {CLOCK INPUT AND NON-OVERLAP} -400 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Mi1p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -470 0 1 {name=l7 lab=clkb}
 C {lab_pin.sym} 20 -500 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l9 lab=clk}
-T {input inverter, full-rail gate} 140 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=Mi1n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input NAND, full-rail gate} 140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=Mi1n l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l10 lab=clkb}
-C {lab_pin.sym} 20 -350 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 -350 0 1 {name=l11 lab=nand}
 C {lab_pin.sym} 20 -380 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -20 -380 0 0 {name=l13 lab=clk}
-T {input inverter, full-rail gate} 140 -390 0 0 0.2 0.2 {}
+T {input NAND, series pair 2x wide} 140 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -380 0 0 {name=Mi1m l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -410 0 1 {name=l174 lab=nand}
+C {lab_pin.sym} -280 -350 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} -280 -380 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} -320 -380 0 0 {name=l177 lab=ready}
+T {input NAND, series pair 2x wide} -420 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -250 0 0 {name=Mi1q l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -280 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} -280 -220 0 1 {name=l179 lab=clkb}
+C {lab_pin.sym} -280 -250 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} -320 -250 0 0 {name=l181 lab=ready}
+T {input NAND, holds clkb high until ready} -420 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=Mi2p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=clka}
@@ -200,11 +214,17 @@ C {lab_pin.sym} 2420 -100 0 1 {name=l128 lab=top}
 C {lab_pin.sym} 2380 -100 0 0 {name=l129 lab=boost}
 T {holds Mpass off in hold, weak vs Mstart} 2540 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=Mstart l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 70 0 1 {name=l130 lab=pgate}
+C {lab_pin.sym} 2420 70 0 1 {name=l130 lab=pst}
 C {lab_pin.sym} 2420 130 0 1 {name=l131 lab=bot}
 C {lab_pin.sym} 2420 100 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 2380 100 0 0 {name=l133 lab=ck}
-T {pulls Mpass gate to bot in track} 2540 90 0 0 0.2 0.2 {}
+T {pulls Mpass gate to bot in track, wider costs boost} 2540 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 100 0 0 {name=Mstartc l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 1 {name=l224 lab=pgate}
+C {lab_pin.sym} 1920 130 0 1 {name=l225 lab=pst}
+C {lab_pin.sym} 1920 100 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1880 100 0 0 {name=l227 lab=vdd}
+T {keeps Mstart below VDD when Ckick lifts pgate} 1700 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=Mfollow l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l134 lab=in}
 C {lab_pin.sym} 2420 330 0 1 {name=l135 lab=bot}
@@ -272,3 +292,70 @@ C {capa.sym} 3200 850 0 0 {name=Cwbot m=1 value=10f}
 C {lab_pin.sym} 3200 820 0 1 {name=l172 lab=bot}
 C {lab_pin.sym} 3200 880 0 1 {name=l173 lab=vss}
 T {estimated wire load on bot} 3340 840 0 0 0.2 0.2 {}
+T {POWER-UP HOLD} 3900 -700 0 0 0.4 0.4 {}
+T {Keeps the cell in hold and the buffer output near one threshold above ground until vbn is near its final value.} 3900 -650 0 0 0.2 0.2 {}
+T {Cwait lifts wait with the supply before the bias lines carry current.} 3900 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -500 0 0 {name=Mwaitp l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -530 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 4020 -470 0 1 {name=l183 lab=wait}
+C {lab_pin.sym} 4020 -500 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 3980 -500 0 0 {name=l185 lab=vbp}
+T {1/8 of the vbp diode, 5 uA} 4140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 -380 0 0 {name=Mwaitn l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -410 0 1 {name=l186 lab=wait}
+C {lab_pin.sym} 4020 -350 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 4020 -380 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 3980 -380 0 0 {name=l189 lab=vbn}
+T {1/4 of the vbn diode, flips at half its final current} 4140 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -250 0 0 {name=Cwait model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -280 0 1 {name=l190 lab=vdd}
+C {lab_pin.sym} 4000 -220 0 1 {name=l191 lab=wait}
+T {about 40 fF, several times the wait node} 4140 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -100 0 0 {name=Mw1p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -130 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 4020 -70 0 1 {name=l193 lab=ready}
+C {lab_pin.sym} 4020 -100 0 1 {name=l194 lab=vdd}
+C {lab_pin.sym} 3980 -100 0 0 {name=l195 lab=wait}
+T {squares up wait, full-rail gate} 4140 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 20 0 0 {name=Mw1n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -10 0 1 {name=l196 lab=ready}
+C {lab_pin.sym} 4020 50 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 4020 20 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 3980 20 0 0 {name=l199 lab=wait}
+T {squares up wait, full-rail gate} 4140 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 200 0 0 {name=Mw2p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 170 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 4020 230 0 1 {name=l201 lab=clamp}
+C {lab_pin.sym} 4020 200 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 3980 200 0 0 {name=l203 lab=ready}
+T {drives Mclamp, full-rail gate} 4140 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 320 0 0 {name=Mw2n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 290 0 1 {name=l204 lab=clamp}
+C {lab_pin.sym} 4020 350 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 4020 320 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 3980 320 0 0 {name=l207 lab=ready}
+T {drives Mclamp, full-rail gate} 4140 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 500 0 0 {name=Mclamp l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 470 0 1 {name=l208 lab=in}
+C {lab_pin.sym} 4020 530 0 1 {name=l209 lab=sink}
+C {lab_pin.sym} 4020 500 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 3980 500 0 0 {name=l211 lab=clamp}
+T {connects Msink, drops under 0.2 V at 0.5 mA} 4140 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 700 0 0 {name=Msink l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 670 0 1 {name=l212 lab=sink}
+C {lab_pin.sym} 4020 730 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 4020 700 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 3980 700 0 0 {name=l215 lab=sink}
+T {diode, takes a railing buffer's 0.5 mA well below 3.3 V} 4140 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 900 0 0 {name=Mlift l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 870 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 4020 930 0 1 {name=l217 lab=in}
+C {lab_pin.sym} 4020 900 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 3980 900 0 0 {name=l219 lab=ready}
+T {weak, lifts an idle in onto Msink} 4140 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1100 0 0 {name=Mpreset l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 1070 0 1 {name=l220 lab=in}
+C {lab_pin.sym} 4020 1130 0 1 {name=l221 lab=out}
+C {lab_pin.sym} 4020 1100 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 3980 1100 0 0 {name=l223 lab=clamp}
+T {brings out to in before release, small to keep hold leakage low} 4140 1090 0 0 0.2 0.2 {}

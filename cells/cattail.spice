@@ -7,8 +7,8 @@
 xbias vdd vss iref vbn vbnr vbnc vbp vbpc bias
 xbufp vdd vss inp fbp bufp vbn vbnr vbnc vbp vbpc buffer_open
 xbufn vdd vss inn fbn bufn vbn vbnr vbnc vbp vbpc buffer_open
-xswp vdd vss clk bufp outp bootstrap_switch
-xswn vdd vss clk bufn outn bootstrap_switch
+xswp vdd vss clk bufp outp vbn vbp bootstrap_switch
+xswn vdd vss clk bufn outn vbn vbp bootstrap_switch
 * hold capacitors, 1.00 pF each at cap_typ
 xchp outp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xchn outn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
