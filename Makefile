@@ -47,7 +47,7 @@ crossings: $(CROSSING_RUNS)
 build/crossings/%.log: netlists
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(firstword $(subst -, ,$*)) \
-		--corner $(word 2,$(subst -, ,$*)) --out build/crossings/$* > $@.part 2>&1; \
+		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
 
 clean:

@@ -67,10 +67,18 @@ Bootstrapped switch
 
 The sampling switch Ms is 20 um by 0.6 um. A boost capacitor of 21 um by
 21 um is charged to VDD in hold and placed between the buffer output and the
-gate of Ms in track. Its size sets the boosted VGS. It must stay at or below
-3.3 V at 3.6 V during power-up, when the buffer output is still near 0 V and
-the boosted VGS is close to its full share of VDD. It must also stay above
-0.8 of the supply at the top of the input range at 3.0 V.
+gate of Ms in track. Its size sets the boosted VGS as a share of VDD, which
+is largest at ss, where the thicker oxide loads the capacitor least, and
+smallest at ff. It must stay at or below 3.3 V at ss and 3.6 V with cap wcs,
+and above 0.8 of the supply at the top of the input range with cap bcs. Every
+boost figure is read against the lower of buffer output and hold node,
+because that node is the source of Ms. At each track start the hold node
+sits up to 0.27 V below the buffer output.
+
+Mstart pulls the gate of Mpass to the bottom plate in track. At the end of
+track Ckick and Mlock lift that gate to the boosted top plate while ck is
+already low, so Mstart sits under the cascode Mstartc, whose gate is at VDD.
+Both are 2 um wide. Wider devices cost boost (see the failures notes).
 
 The gate is discharged through Mprotect and Mdischarge, each 3 um by 0.6 um.
 A faster discharge couples a large kick into the buffer output through the
@@ -78,9 +86,107 @@ gate capacitance of Ms and Mfollow while Ms is still on. The kick at the
 instant Ms opens depends on the input, and in the first cut it took 1.1% off
 the held signal (see the failures notes).
 
-Two NOR gates with delay inverters give non-overlapping phases. The dummy
-switch, a CMOS pair at the rated lengths, closes onto a cap_cmim of 1.2 pF
-only after the sampling switch has opened, and opens before it closes again.
+A NAND of clk and ready and two NOR gates with delay inverters give
+non-overlapping phases. The dummy switch, a CMOS pair at the rated lengths,
+closes onto a cap_cmim of 1.2 pF only after the sampling switch has opened,
+and opens before it closes again.
+
+Power-up hold
+-------------
+
+The bias lines come up about 100 ns after the supply, vbp well before vbn.
+In that time the folding sources pull each buffer output to the supply. Each
+switch cell therefore takes vbn and vbp and stays in hold until vbn is near
+its final value:
+
+- Mwaitp (1/8 of the vbp diode) and Mwaitn (1/4 of the vbn diode) fight on
+  the node wait, which Cwait lifts with the supply before any bias current
+  flows. wait falls when the vbn mirror carries half its final current.
+- Two inverters give ready and clamp. ready gates clk in the input NAND, so
+  the cell runs its hold phase (boost capacitor charging, dummy switch
+  closed) until release.
+- While clamp is high, Mclamp ties the buffer output to the diode Msink and
+  the weak Mlift lifts it from below, which keeps the output between about
+  0.8 and 1.6 V. The dummy switch and Ms then see neither the supply nor
+  ground across their gates. Mpreset brings the hold node to the buffer
+  output, so the first track does not dump an empty hold capacitor onto it.
+
+Release comes 265 ns after the start of the supply ramp at tt. Every bench
+opens its window at 1 us or later, so none of their figures moved with the
+hold. In operation the added devices are off. Mclamp, Mlift and Mpreset add
+junction capacitance to the buffer output and the hold node (Mpreset is
+1 um wide to keep hold leakage low).
+
+Device stress
+-------------
+
+The sample bench prints the largest gate-source, gate-drain and drain-source
+voltage of every device of both switch cells over the whole run, power-up
+included. Ms, Mfollow, Msink and the dummy switch are held to 3.3 V (rows
+``stress_vgs``, ``stress_vgd`` and ``stress_vds``). The SG13G2 Process
+Specification rates sg13_hv VGS to 3.3 V for NMOS with L of 0.6 um or more
+and PMOS with L of 0.5 um or more (sections 2.4 and 2.5). It gives no
+gate-drain rating of its own, so the same 3.3 V is held towards the drain.
+It specifies the devices at VDS of 3.3 V (Attachment A, conditions A.b2,
+A.c2 and A.d2) and gives a drain-source breakdown of at least 5.3 V
+(sections 2.4 and 2.5). We hold VDS to 3.3 V.
+
+Every other device of the cell has a gate or drain that swings between the
+rails by construction, so it sees the supply and exceeds 3.3 V at 3.6 V. These
+devices are a listed exception (design review, R5). Edges take some of them
+past the supply: Miller overshoot of the delay inverters Mi5 and Mi6, the
+discharge transient across Mprotect, and the end-of-track lift across Mpass
+and Mlock. Row ``rail_stress`` bounds them at 1.25 of the supply. That bound
+is no rating. It catches a return of the first cut's power-up stress, which
+reached 1.37 of the supply at tt and 1.55 at slow_cold.
+
+The figures after the power-up hold, from the sample bench
+(``signoff sim signoff/cattail.toml sample --corner C``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``boost_vgs_max_v``
+     - at most 3.3 V
+     - 2.897
+     - 2.693
+     - 2.690
+     - 3.075
+   * - ``stress_vgs_v``
+     - at most 3.3 V
+     - 2.897
+     - 2.693
+     - 2.690
+     - 3.075
+   * - ``stress_vgd_v``
+     - at most 3.3 V
+     - 2.885
+     - 2.682
+     - 2.679
+     - 3.062
+   * - ``stress_vds_v``
+     - at most 3.3 V
+     - 2.243
+     - 2.187
+     - 2.221
+     - 2.262
+   * - ``rail_stress_ratio``
+     - at most 1.25
+     - 1.108
+     - 1.203
+     - 1.202
+     - 1.097
+
+The largest rated figures are VGS and VGD of Ms at fast_cold, at the lowest
+input, in steady tracking. The power-up no longer adds to them. The figures
+of the first cut are in the failures notes, and the devices over 3.3 V in
+the design review (R5).
 
 Changes from the published design
 ---------------------------------

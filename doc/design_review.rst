@@ -63,17 +63,23 @@ configuration and of ``tests/``.
        ``phase_margin_hold``.
    * - R5
      - At 3.6 V the boosted switch and its clock path exceed the 3.3 V gate
-       rating of the process specification (sections 2.4 and 2.5).
+       rating of the process specification (sections 2.4 and 2.5). During
+       power-up the first cut boosted the gate from a buffer output railed
+       at the supply (5.94 V from ground at tt), and Mstart saw 3.97 V on
+       every cycle.
      - high
-     - The boost capacitor is sized so that the boosted VGS stays at or
-       below 3.3 V at 3.6 V. Devices whose gate swings between the rails
-       cannot be brought under 3.3 V inside the switch cell and are listed
-       below as an exception at the top of the supply range.
-     - Row ``boost_max`` on the sample bench at every corner, power-up
-       included. One crossing run (ff, 3.6 V, cap wcs, res bcs, 0 C) was made
-       by hand from a copy of the sign-off's sample deck with the model
-       sections changed, and gave a peak of 3.27 V. That deck is not kept, so
-       the crossings stay in the open list.
+     - The boost capacitor is sized so that the boosted VGS, read against
+       the lower of buffer output and hold node, stays at or below 3.3 V at
+       3.6 V. Each switch cell stays in hold, with the buffer output held
+       between about 0.8 and 1.6 V, until vbn is near its final value.
+       Mstart has a cascode. Devices whose gate or drain swings between the
+       rails are listed below as an exception at the top of the supply
+       range.
+     - Rows ``boost_max``, ``stress_vgs``, ``stress_vgd``, ``stress_vds``
+       (3.3 V) and ``rail_stress`` (1.25 of the supply) on the sample bench
+       at every corner, power-up included. The sample bench also runs at
+       seven crossings outside CI (``make crossings``, doc/crossings.rst),
+       among them ss and ff at 3.6 V with cap wcs.
    * - R6
      - A replica tail of another length on the shared vbn line moves the
        tail ratio by about 22% at ss and ff.
@@ -130,10 +136,70 @@ Devices on the full rail
 ------------------------
 
 The process specification rates sg13_hv VGS to 3.3 V, and the supply reaches
-3.6 V. In bootstrap_switch the clock inverters and NOR gates (Mi1 to Mi10,
-Mnor1, Mnor2), the bootstrap devices Mcharge, Mlock, Mpass, Mstart,
-Mdischarge, Mprotect and Mground, and the dummy-switch devices Mdummyn and
-Mdummyp have a gate that swings between the rails, so they can see the full
-supply from gate to channel. They are an exception at the top of the supply
-range. The sampling switch Ms and Mfollow see the boosted VGS, which the
-``boost_max`` row holds to 3.3 V.
+3.6 V. In bootstrap_switch every device but Ms, Mfollow, Msink and the dummy
+switch has a gate or drain that swings between the rails, so it sees the
+full supply and exceeds 3.3 V at the top of the supply range. Edges take some
+of them further. The table lists each device that goes over 3.3 V at some
+corner, with its largest voltage between any two terminals from the sample
+bench (``signoff sim signoff/cattail.toml sample --corner C``, schematic).
+
+=========== ====== ========= ========== ==========
+device      tt     slow_hot  slow_cold  fast_cold
+=========== ====== ========= ========== ==========
+Mi1p        3.40   3.11      3.09       3.69      
+Mi1q        3.40   3.11      3.09       3.69      
+Mi1n        3.35   3.06      3.06       3.65      
+Mi1m        3.36   3.06      3.05       3.65      
+Mi2p        3.40   3.11      3.09       3.69      
+Mi2n        3.39   3.11      3.10       3.69      
+Mi3p        3.40   3.09      3.08       3.70      
+Mi3n        3.39   3.08      3.09       3.69      
+Mi4p        3.40   3.09      3.09       3.70      
+Mi4n        3.42   3.11      3.12       3.71      
+Mi5p        3.64   3.32      3.32       3.95      
+Mi5n        3.58   3.26      3.26       3.90      
+Mi6p        3.64   3.32      3.32       3.95      
+Mi6n        3.60   3.28      3.28       3.91      
+Mi7p        3.36   3.06      3.06       3.67      
+Mi7n        3.36   3.06      3.06       3.67      
+Mi8p        3.35   3.05      3.06       3.66      
+Mi8n        3.38   3.06      3.07       3.68      
+Mi9p        3.53   3.21      3.21       3.84      
+Mi9n        3.53   3.21      3.22       3.84      
+Mi10p       3.59   3.27      3.28       3.91      
+Mi10n       3.56   3.23      3.22       3.89      
+Mnor1p      3.40   3.11      3.09       3.69      
+Mnor1q      3.49   3.18      3.18       3.80      
+Mnor1n      3.39   3.11      3.09       3.69      
+Mnor1m      3.50   3.18      3.18       3.81      
+Mnor2p      3.37   3.07      3.07       3.66      
+Mnor2q      3.50   3.19      3.19       3.81      
+Mnor2n      3.39   3.10      3.10       3.68      
+Mnor2m      3.51   3.19      3.19       3.82      
+Mcharge     3.40   3.09      3.10       3.71      
+Mpass       3.47   3.33      3.38       3.64      
+Mlock       3.47   3.33      3.38       3.64      
+Mstart      3.25   2.98      2.97       3.51      
+Mstartc     3.11   2.87      2.90       3.33      
+Mground     3.38   3.06      3.07       3.68      
+Mprotect    3.66   3.61      3.60       3.73      
+Mdischarge  3.39   3.08      3.09       3.69      
+Mwaitp      3.23   2.92      2.93       3.53      
+Mwaitn      3.30   3.00      3.00       3.60      
+Mw1p        3.31   3.01      3.01       3.61      
+Mw1n        3.32   3.03      3.02       3.62      
+Mw2p        3.32   3.03      3.02       3.62      
+Mw2n        3.32   3.03      3.02       3.62      
+Mlift       3.31   3.01      3.01       3.61      
+=========== ====== ========= ========== ==========
+
+Figures are in volts. The NAND, inverter and NOR devices (Mi, Mnor), the
+detector and its inverters (Mwaitp, Mwaitn, Mw1, Mw2), Mlift, Mground and
+Mdischarge see the supply by construction, and Mi5, Mi6, Mi9, Mi10 and the
+series NOR devices up to 0.35 V more on edges. Mcharge, Mpass and Mlock see
+the supply in hold and the end-of-track lift of the top plate. Mprotect sees
+the discharge transient of the boosted gate, up to 3.73 V drain-source,
+which is below the 5.3 V drain-source breakdown of the process specification
+(section 2.4). Mstart and its cascode Mstartc stay within the supply. Row
+``rail_stress`` holds the largest of these at 1.25 of the supply as a guard,
+not as a rating.

@@ -84,3 +84,98 @@ The first cut drew the dummy switch at 0.45 um (NMOS) and 0.4 um (PMOS),
 although both gates swing the full supply. Reading the schematic against
 the rating of the process specification found it. Fix: 0.6 um and 0.5 um,
 widened to keep the on-resistance near that of Ms.
+
+Switch devices over the rating at power-up
+------------------------------------------
+
+The sample bench, with the device stress figures added, gave on the first cut
+(``signoff sim signoff/cattail.toml sample --corner C``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - boost_vgs_max_v
+     - stress_vgs_v
+     - stress_vgd_v
+     - stress_vds_v
+     - rail_stress_v
+   * - tt
+     - 3.019
+     - 3.498
+     - 3.410
+     - 3.650
+     - 4.529
+   * - slow_hot
+     - 2.804
+     - 3.037
+     - 3.085
+     - 3.330
+     - 4.619
+   * - slow_cold
+     - 2.797
+     - 3.099
+     - 3.012
+     - 2.947
+     - 4.650
+   * - fast_cold
+     - 3.211
+     - 3.772
+     - 3.678
+     - 3.840
+     - 3.952
+
+Cause: the bias lines come up about 100 ns after the supply, vbp well before
+vbn. While vbp is up and the tails are still off, the folding sources pull
+each buffer output to the supply. The switch kept clocking, so the first
+track phases boosted its gate from a railed buffer output (5.94 V from ground
+at 215 ns at tt), and the dummy switch kicked the output to 3.41 V. Ms,
+Mfollow and the dummy switch then saw the supply or more, and Mprotect 4.53 V
+drain-source. A second cause, present in steady state at every corner, was
+Mstart: at the end of track Ckick and Mlock lift pgate to the boosted top
+plate while ck is already low. That put 3.97 V across its gate and drain
+at tt on every cycle after power-up, and 4.44 V during power-up.
+
+Attempts. Steps 1 to 4 were judged on a copy of the sample deck cut to
+1.2 us that saved every node (not kept), run through ``signoff sim`` at the
+named corners. The stress figures of those steps come from a script that
+reads its waveforms (not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - a detector on vbp and vbn holds clkb high until vbn is near its final
+       value, and Mclamp pulls the buffer output to ground meanwhile
+     - boosted VGS peak 2.94 V at tt, but Mdummyn sees the whole supply
+       (3.30 V tt, 3.60 V fast_cold) because its source sits at 0 V while its
+       gate is high
+   * - 2
+     - Mclamp into the diode Msink, with a weak lift Mlift, so the buffer
+       output stays between 0.8 and 1.6 V until release
+     - Mdummyn 2.46 V (tt) and 2.76 V (fast_cold), but Mdummyp 3.27 V at
+       fast_cold at the first track, when the empty hold capacitor pulls the
+       buffer output down
+   * - 3
+     - as 2 with Mpreset, which brings the hold node to the buffer output
+       before release
+     - every device held to 3.3 V stays under it (Ms 3.11 V at fast_cold)
+   * - 4
+     - as 3 with the cascode Mstartc in series with Mstart, both 4 um
+     - Mstart 3.01 V at tt, but boost_step at fast_cold falls from 0.820 to
+       0.807, and the sample bench at tt gives 72.6 dB SFDR and a gain of
+       1.0026
+   * - 5
+     - as 4 with Mstart and Mstartc 2 um
+     - boost_step 0.817 at fast_cold, SFDR 81.6 dB and gain 1.0019 at tt,
+       83.7 dB and 1.0055 at fast_cold (sample and step benches)
+
+A wider Mprotect (6 um) with a narrower Mdischarge (2 um) was also tried on
+the cut deck at slow_cold. It took Mprotect off the top of the stress list,
+but the added drain capacitance on the boosted gate lowered the boost at the
+end of track from 0.848 to 0.839 of the supply, so it was not kept.
+
+Fix: attempt 5. The full runs after the fix are in the design notes.
