@@ -111,11 +111,14 @@ its final value:
   ground across their gates. Mpreset brings the hold node to the buffer
   output, so the first track does not dump an empty hold capacitor onto it.
 
-Release comes 265 ns after the start of the supply ramp at tt. Every bench
-opens its window at 1 us or later, so none of their figures moved with the
-hold. In operation the added devices are off. Mclamp, Mlift and Mpreset add
-junction capacitance to the buffer output and the hold node (Mpreset is
-1 um wide to keep hold leakage low).
+Release came about 265 ns after the start of the supply ramp at tt, in the
+cut copy of the sample deck described in the failures notes, which also gave
+the output window above. Every bench opens its window at 1 us or later, so no
+window sees the hold itself. In operation the added devices are off. Mclamp,
+Mlift and Mpreset add junction capacitance to the buffer output and the hold
+node (Mpreset is 1 um wide to keep hold leakage low). With them and the
+Mstart cascode, SFDR at tt went from 78.1 to 81.6 dB, the held gain from
+0.9981 to 1.0019, and settling at slow_hot from 5.47 to 5.76 ns.
 
 Device stress
 -------------
@@ -242,10 +245,12 @@ Departures from the architecture budgets
   eighth-scale copy of the M9b drain. The replica tail is 0.175 of the main
   tail, not a quarter. The branch draws about 0.68 mA from the supply (replica
   tail and injector, ``bias_point``), a little more than the 0.63 mA of the
-  plan, and gives 22.9 dB of HD3 improvement over the plain copy
-  (``compare``).
+  plan, and gives 27.5 dB of HD3 improvement over the plain copy
+  (``compare`` at tt, with the power-up hold of the switch in place).
 - The switch is 20 um by 0.6 um as planned, but its gate discharge is slowed
   on purpose, which costs some SFDR at the sampling instant.
+- The switch cell takes vbn and vbp for its power-up hold, and Mstart has a
+  cascode. Neither is in the plan.
 
 Bench run times
 ---------------
