@@ -61,9 +61,9 @@ print boost_vgs_max_v boost_vgs_max_ratio
 
 * SWITCH DEVICE STRESS
 * Largest |VGS|, |VGD| and |VDS| over both switch cells and the whole run.
-* Ms, Mfollow and the dummy switch are held to the gate rating. Every other
-* device has a gate or drain that swings between the rails by construction and
-* is held to the supply.
+* Ms, Mfollow, Msink and the dummy switch are held to the gate rating. Every
+* other device has a gate or drain that swings between the rails by
+* construction, so its figure is read against the supply.
 let stress_vgs_v = 0
 let stress_vgd_v = 0
 let stress_vds_v = 0

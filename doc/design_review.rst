@@ -78,7 +78,7 @@ configuration and of ``tests/``.
      - Rows ``boost_max``, ``stress_vgs``, ``stress_vgd``, ``stress_vds``
        (3.3 V) and ``rail_stress`` (1.25 of the supply) on the sample bench
        at every corner, power-up included. The sample bench also runs at
-       seven crossings outside CI (``make crossings``, doc/crossings.rst),
+       seven crossings outside CI (``make crossings``, see the crossings notes),
        among them ss and ff at 3.6 V with cap wcs.
    * - R6
      - A replica tail of another length on the shared vbn line moves the

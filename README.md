@@ -78,7 +78,7 @@ falls to 81.6 dB.
 
 The short benches also run outside CI at seven crossings of process, supply,
 temperature and passives that the four corners leave out. Their results are
-in doc/crossings.rst.
+in the crossings notes under doc.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
 The core layout, the real-number model, the datasheet and two of the planted
