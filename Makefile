@@ -57,7 +57,7 @@ crossings: $(CROSSING_RUNS)
 	@for log in $(CROSSING_RUNS); do echo "== $$log"; grep -v "^Not a sign-off" $$log; done
 	@! grep -L "^exit 0$$" $(CROSSING_RUNS) | grep .
 
-build/crossings/%.log: netlists
+build/crossings/%.log: netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(firstword $(subst -, ,$*)) \
 		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \

@@ -20,6 +20,10 @@ once for each bench and crossing. The whole set took about 33 minutes with
 three runs at a time. The mismatch rows and the rows held at tt alone are
 not judged at the crossings.
 
+That commit predates the drawn input stage and the longer folding sources and
+mirror of the offset work, so these crossings ran on the schematic input stage
+and the first-cut folded cascode. They have not been run again since.
+
 .. list-table::
    :header-rows: 1
 
