@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff main clean
+.PHONY: all netlists test signoff main offset-record clean
 
 all: netlists
 
@@ -30,6 +30,16 @@ test: netlists
 
 main: netlists
 	signoff sim $(CONFIG) sample --corner tt
+
+# offset over 200 fixed seeds, written into the design notes
+OFFSET_SAMPLES := 200
+OFFSET_JOBS ?= 2
+OFFSET_COMMAND := signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES)
+
+offset-record: netlists
+	$(OFFSET_COMMAND) -j $(OFFSET_JOBS) --out build/offset-record
+	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
+		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
 
 clean:
 	rm -rf build

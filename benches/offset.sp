@@ -16,9 +16,9 @@ rinn sin inn 100
 * BUFFERS
 * The instances keep the order of the track-and-hold (bias, then p, then n),
 * so that a seed draws the same mismatch for them as in the track bench.
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc bias
-xbufp vdd 0 inp outp vbn vbnr vbnc vbp vbpc buffer
-xbufn vdd 0 inn outn vbn vbnr vbnc vbp vbpc buffer
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbufp vdd 0 inp outp vbn vbnr vbnc vbp vbpc vbpf buffer
+xbufn vdd 0 inn outn vbn vbnr vbnc vbp vbpc vbpf buffer
 
 * LOAD
 * hold capacitor, ADC and switch plates of the track state

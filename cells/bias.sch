@@ -12,6 +12,7 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=vbnr}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=vbp}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=vbpc}
+C {opin.sym} -600 -240 0 0 {name=p71 lab=vbpf}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MR1 l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=p9 lab=iref}
 C {lab_pin.sym} 20 510 0 1 {name=p10 lab=vss}
@@ -35,7 +36,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=p21 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=p22 lab=vbp}
 C {lab_pin.sym} 380 0 0 0 {name=p23 lab=vbp}
 C {lab_pin.sym} 420 0 0 1 {name=p24 lab=vdd}
-T {vbp diode, density of the folding sources} 340 50 0 0 0.2 0.2 {}
+T {vbp diode, length and density of M10b} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MB2 l=0.5u w=11.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=p26 lab=vbn}
@@ -54,7 +55,7 @@ C {lab_pin.sym} 2020 30 0 1 {name=p34 lab=vbnc}
 C {lab_pin.sym} 1980 0 0 0 {name=p35 lab=vbp}
 C {lab_pin.sym} 2020 0 0 1 {name=p36 lab=vdd}
 T {40 uA into the vbnc stack} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MC3 l=0.5u w=1.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MC3 l=0.5u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=p38 lab=pstack}
 C {lab_pin.sym} 780 0 0 0 {name=p39 lab=vbpc}
@@ -84,7 +85,7 @@ C {lab_pin.sym} 2020 270 0 1 {name=p54 lab=nstack}
 C {lab_pin.sym} 1980 240 0 0 {name=p55 lab=vbnc}
 C {lab_pin.sym} 2020 240 0 1 {name=p56 lab=vss}
 T {diode at the density of the mirror cascodes} 1940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 480 0 0 {name=MC2 l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 480 0 0 {name=MC2 l=0.6u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 450 0 1 {name=p57 lab=nstack}
 C {lab_pin.sym} 2020 510 0 1 {name=p58 lab=vss}
 C {lab_pin.sym} 1980 480 0 0 {name=p59 lab=vbnc}
@@ -110,3 +111,19 @@ C {sg13g2_pr/cap_cmim.sym} 1600 960 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 1600 930 0 1 {name=p69 lab=vbpc}
 C {lab_pin.sym} 1600 990 0 1 {name=p70 lab=vdd}
 T {decoupling, 1.4 pF} 1540 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 480 0 0 {name=MR4 l=1u w=12.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 450 0 1 {name=p72 lab=vbpf}
+C {lab_pin.sym} 2420 510 0 1 {name=p73 lab=vss}
+C {lab_pin.sym} 2380 480 0 0 {name=p74 lab=iref}
+C {lab_pin.sym} 2420 480 0 1 {name=p75 lab=vss}
+T {40 uA into the vbpf diode} 2340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MB5 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=p76 lab=vdd}
+C {lab_pin.sym} 2420 30 0 1 {name=p77 lab=vbpf}
+C {lab_pin.sym} 2380 0 0 0 {name=p78 lab=vbpf}
+C {lab_pin.sym} 2420 0 0 1 {name=p79 lab=vdd}
+T {vbpf diode, length and density of the folding sources} 2340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 960 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 930 0 1 {name=p80 lab=vbpf}
+C {lab_pin.sym} 2000 990 0 1 {name=p81 lab=vdd}
+T {decoupling, 1.4 pF} 1940 1010 0 0 0.2 0.2 {}

@@ -4,9 +4,9 @@
 * The inverting inputs fbp and fbn are ports here so that the loop bench can
 * break each buffer's loop at M2's gate with the rest of the circuit in place.
 .subckt cattail_open inp inn fbp fbn bufp bufn clk iref outp outn vdd vss
-xbias vdd vss iref vbn vbnr vbnc vbp vbpc bias
-xbufp vdd vss inp fbp bufp vbn vbnr vbnc vbp vbpc buffer_open
-xbufn vdd vss inn fbn bufn vbn vbnr vbnc vbp vbpc buffer_open
+xbias vdd vss iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbufp vdd vss inp fbp bufp vbn vbnr vbnc vbp vbpc vbpf buffer_open
+xbufn vdd vss inn fbn bufn vbn vbnr vbnc vbp vbpc vbpf buffer_open
 xswp vdd vss clk bufp outp bootstrap_switch
 xswn vdd vss clk bufn outn bootstrap_switch
 * hold capacitors, 1.00 pF each at cap_typ

@@ -9,21 +9,21 @@ C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=d1}
 C {iopin.sym} -600 -340 0 0 {name=p4 lab=d2}
 C {opin.sym} -600 -320 0 0 {name=p5 lab=out}
-C {ipin.sym} -600 -300 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -600 -300 0 0 {name=p6 lab=vbpf}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=vbpc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=vbnc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.5u w=150u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=150u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=p10 lab=d1}
-C {lab_pin.sym} -20 0 0 0 {name=p11 lab=vbp}
+C {lab_pin.sym} -20 0 0 0 {name=p11 lab=vbpf}
 C {lab_pin.sym} 20 0 0 1 {name=p12 lab=vdd}
-T {folding source, I0/2 + Ic = 0.5 mA} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP2 l=0.5u w=150u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {folding source, I0/2 + Ic = 0.5 mA, 1 um for its share of the offset} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP2 l=1u w=150u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p13 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=p14 lab=d2}
-C {lab_pin.sym} 380 0 0 0 {name=p15 lab=vbp}
+C {lab_pin.sym} 380 0 0 0 {name=p15 lab=vbpf}
 C {lab_pin.sym} 420 0 0 1 {name=p16 lab=vdd}
-T {folding source, I0/2 + Ic = 0.5 mA} 340 50 0 0 0.2 0.2 {}
+T {folding source, I0/2 + Ic = 0.5 mA, 1 um for its share of the offset} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 240 0 0 {name=MP3 l=0.4u w=50u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p17 lab=d1}
 C {lab_pin.sym} 20 270 0 1 {name=p18 lab=mirror}
@@ -48,18 +48,18 @@ C {lab_pin.sym} 420 510 0 1 {name=p30 lab=nc2}
 C {lab_pin.sym} 380 480 0 0 {name=p31 lab=vbnc}
 C {lab_pin.sym} 420 480 0 1 {name=p32 lab=vss}
 T {mirror cascode, Ic at 8 uA/um} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MN1 l=0.6u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MN1 l=0.8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=p33 lab=nc1}
 C {lab_pin.sym} 20 750 0 1 {name=p34 lab=vss}
 C {lab_pin.sym} -20 720 0 0 {name=p35 lab=mirror}
 C {lab_pin.sym} 20 720 0 1 {name=p36 lab=vss}
-T {mirror, Ic at 8 uA/um, short for the mirror pole} -60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MN2 l=0.6u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror, Ic at 8 uA/um, 0.8 um for its share of the offset and the mirror pole} -60 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MN2 l=0.8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 690 0 1 {name=p37 lab=nc2}
 C {lab_pin.sym} 420 750 0 1 {name=p38 lab=vss}
 C {lab_pin.sym} 380 720 0 0 {name=p39 lab=mirror}
 C {lab_pin.sym} 420 720 0 1 {name=p40 lab=vss}
-T {mirror, Ic at 8 uA/um, short for the mirror pole} 340 770 0 0 0.2 0.2 {}
+T {mirror, Ic at 8 uA/um, 0.8 um for its share of the offset and the mirror pole} 340 770 0 0 0.2 0.2 {}
 C {capa.sym} 800 0 0 0 {name=C1 value=20f m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=p41 lab=d1}
 C {lab_pin.sym} 800 30 0 1 {name=p42 lab=vss}

@@ -51,16 +51,55 @@ only the compensation is missing.
 Folded cascode and bias
 -----------------------
 
-The PMOS folding sources (150 um by 0.5 um) carry 0.49 mA each, the PMOS
+The PMOS folding sources (150 um by 1 um) carry 0.49 mA each, the PMOS
 cascodes are short (0.4 um) to keep the folding pole high, and the NMOS
-cascoded mirror runs at about 8 uA/um. The buffer has no output capacitor
-beyond its estimated wire load, because the dummy load of the switch keeps
-the load the same in both phases.
+cascoded mirror (32 um by 0.8 um) runs at about 7 uA/um. The lengths of the
+folding sources and of the mirror are set by offset (see Offset below). The
+buffer has no output capacitor beyond its estimated wire load, because the
+dummy load of the switch keeps the load the same in both phases.
 
-The bias cell mirrors iref into 40 uA diodes for vbp, vbn, vbnr, vbnc and
-vbpc. Every diode has the length and density of the devices that it biases,
-so the ratio of each mirror holds at every corner. Each line has 1.4 pF of
+The bias cell mirrors iref into 40 uA diodes for vbp, vbpf, vbn, vbnr, vbnc
+and vbpc. Every diode has the length and density of the devices that it
+biases, so the ratio of each mirror holds at every corner. For this reason
+the folding sources have their own line vbpf from a 1 um diode, while vbp
+keeps its 0.5 um diode for M10b of the input stage. Each line has 1.4 pF of
 cap_cmim decoupling.
+
+The triode devices MC3 and MC2 of the cascode bias stacks set the drain
+voltage of the folding sources and of the mirror. They are sized so that
+both stay 0.16 to 0.24 V above their saturation voltage at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - folding source VSD
+     - its VDSAT
+     - mirror VDS
+     - its VDSAT
+   * - tt
+     - 0.51 V
+     - 0.32 V
+     - 0.47 V
+     - 0.28 V
+   * - slow_hot
+     - 0.57 V
+     - 0.36 V
+     - 0.55 V
+     - 0.31 V
+   * - slow_cold
+     - 0.50 V
+     - 0.30 V
+     - 0.44 V
+     - 0.26 V
+   * - fast_cold
+     - 0.49 V
+     - 0.30 V
+     - 0.43 V
+     - 0.26 V
+
+The saturation voltages are the model's VDSAT at 1.65 V input (``signoff sim
+signoff/cattail.toml bias_point --corner C``).
 
 Bootstrapped switch
 -------------------
@@ -81,6 +120,217 @@ the held signal (see the failures notes).
 Two NOR gates with delay inverters give non-overlapping phases. The dummy
 switch, a CMOS pair at the rated lengths, closes onto a cap_cmim of 1.2 pF
 only after the sampling switch has opened, and opens before it closes again.
+
+Offset
+------
+
+The differential offset is the difference of the two buffer offsets. The bias
+cell feeds both buffers, so its mismatch shifts both outputs alike and leaves
+the difference unchanged to first order.
+
+The kit's mismatch library (the _mismatch sections of the sg13_hv models)
+draws for every instance a threshold shift of 7 mV um (NMOS) or 4.5 mV um
+(PMOS) and a mobility factor of 0.5% um or 0.4% um, each over the root of the
+gate area. It also draws W and L with a fixed 3 nm sigma each, whatever the
+width or finger count. A wide device therefore keeps a length term that no
+width removes, and length is the lever. In the pair and the folding sources
+this term is larger than 3 nm over L alone would give, because the threshold
+also rolls off with length. The pair's offset moves by 270 mV per um of its
+length at 0.6 um, where its gm/ID of 12.7 would give about 130 mV/um.
+
+Note that the model draws the length of each instance on its own, so a device
+split into n separate instances shows a length term smaller by the root of n.
+We do not count on this, because it follows how the netlist is split and not
+the silicon.
+
+The ``offset`` bench holds the two buffers and the bias cell with a 1.4 pF
+load on each output, ramps the supply as the other benches do and reads the
+differential offset from 1.15 to 1.2 us. The cells are instantiated in the
+order of the track-and-hold, so a seed draws the same mismatch for them as
+in ``track``. On the 30 seeds of the track run of the present design the two
+benches agree within 0.01 uV, and a sample takes about a second against
+about two minutes. The bench has no row, so CI does not run it.
+
+Breakdown
+~~~~~~~~~
+
+The ``offset_breakdown`` bench (``signoff sim signoff/cattail.toml
+offset_breakdown --corner tt``) runs the offset bench at tt without mismatch
+with one device of buffer p moved at a time: a source of plus and minus 2 mV
+in series with its gate, its length moved by 30 nm and its width by 1%. Each
+central difference is scaled by the kit's sigma of that parameter, with the
+width standing in for the mobility factor. Buffer p stands for both buffers.
+The bias cell is moved in the same way and gives no offset.
+
+.. list-table:: Sigma of the differential offset by device group, schematic, tt
+   :header-rows: 1
+
+   * - device group
+     - first cut
+     - share
+     - as built
+     - share
+   * - input pair M1, M2
+     - 2.20 mV
+     - 31.6%
+     - 2.19 mV
+     - 61.1%
+   * - folding sources MP1, MP2
+     - 2.69 mV
+     - 47.2%
+     - 1.15 mV
+     - 16.8%
+   * - NMOS mirror MN1, MN2
+     - 1.79 mV
+     - 21.0%
+     - 1.31 mV
+     - 21.8%
+   * - PMOS cascodes MP3, MP4
+     - 0.17 mV
+     - 0.2%
+     - 0.13 mV
+     - 0.2%
+   * - NMOS cascodes MN3, MN4
+     - 0.07 mV
+     - below 0.1%
+     - 0.05 mV
+     - below 0.1%
+   * - tail M3 and compensation branch
+     - 0.03 mV
+     - below 0.1%
+     - 0.02 mV
+     - below 0.1%
+   * - bias cell
+     - below 0.01 mV
+     - below 0.1%
+     - below 0.01 mV
+     - below 0.1%
+   * - all
+     - 3.92 mV
+     - 100%
+     - 2.80 mV
+     - 100%
+
+The sum over the groups agrees with the mismatch runs of the offset bench
+over 200 seeds (``signoff sim signoff/cattail.toml offset --corner tt
+--samples 200``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - sum of the groups
+     - 200 samples
+   * - first cut
+     - 3.92 mV
+     - 4.01 mV
+   * - as built
+     - 2.80 mV
+     - 2.89 mV
+
+In the first cut the folding sources (150 um by 0.5 um) carried almost half
+of the offset, and their length term alone was 2.5 mV. The architecture's
+budget of 0.76 mV per buffer for them, and of 0.63 mV for the pair, counted
+the threshold term only. We lengthened the folding sources to 1 um and the
+mirror to 0.8 um (see the design failures, section "Offset 3 sigma over
+10 mV"). A mirror of 1 um
+gave a little less offset but cost 4.7 deg of phase margin at fast_cold,
+against 2.6 deg at 0.8 um, because the mirror pole falls with its gate area.
+
+The pair now carries about 60% of the offset, split evenly between its
+threshold and length terms. It belongs to the input stage and is left as it
+is. A run of the breakdown bench on an uncommitted copy with the pair at
+250 um by 1 um gave 1.04 mV for the pair and 2.13 mV in all, at 2.8 times
+its gate area on the input and on the feedback node. No other figure of
+that copy was run.
+
+Mismatch figures
+~~~~~~~~~~~~~~~~
+
+The row ``offset`` judges the 30 fixed seeds of the track bench
+(``signoff sim signoff/cattail.toml track --corner tt --samples 30``). The
+first cut's figures are those of its whole sign-off run, and the offset
+bench gives the same on the same seeds. The present figures are from the
+track run itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - mean
+     - 3 sigma
+     - mean minus and plus 3 sigma
+   * - first cut
+     - -0.61 mV
+     - 12.33 mV
+     - -12.93 to 11.72 mV
+   * - as built
+     - 0.68 mV
+     - 8.93 mV
+     - -8.25 to 9.61 mV
+
+With 30 samples sigma is known only to about 25%. The larger run below is
+made by ``make offset-record``, which runs the offset bench over 200 fixed
+seeds and writes the mean, the sigma and the 95% upper bound of 3 sigma
+(chi-square on 199 degrees of freedom) into this table.
+
+.. offset record begin
+.. offset record end
+
+Compensation against the node loads
+-----------------------------------
+
+The compensation balances the charging currents of the main tail node and
+the replica tail node through the gain of 8. The schematic carries estimated
+wire loads of 20 fF on tail (C1) and 2.5 fF on tailr (C2), while the kit's
+junction areas of the two nodes are about 142 and 33 um2, a ratio of 4.3 to 1
+rather than 8. Before the core is drawn we ran ``compare`` (``signoff sim
+signoff/cattail.toml compare --corner tt``) with each wire load changed in an
+uncommitted copy of the input stage. The plain copy was left as it is, so its
+HD3 is -100.2 dBc in every case.
+
+.. list-table:: Compensation with the wire loads changed, schematic, tt
+   :header-rows: 1
+
+   * - case
+     - C1
+     - C2
+     - HD3 of the design
+     - compensation
+     - share of the as-built figure
+   * - as built
+     - 20 fF
+     - 2.5 fF
+     - -121.86 dBc
+     - 21.66 dB
+     - 100%
+   * - C2 twice
+     - 20 fF
+     - 5 fF
+     - -121.67 dBc
+     - 21.47 dB
+     - 99%
+   * - C2 four times
+     - 20 fF
+     - 10 fF
+     - -121.31 dBc
+     - 21.11 dB
+     - 97%
+   * - C1 twice
+     - 40 fF
+     - 2.5 fF
+     - -122.02 dBc
+     - 21.82 dB
+     - 101%
+
+The first cut gave 22.9 dB. Of that, the lengthened folding sources and
+mirror took 1.2 dB, and the cases above keep 92% to 95%. Over this range the
+compensation loses about 0.07 dB per fF added to tailr, and an extra 20 fF on
+tail does not hurt it. The wire loads are small against the device
+capacitance of the two nodes, so the layout need not hold their ratio
+closely, and 15 dB stands between these cases and the 6 dB row. Loads beyond
+four times C2 and twice C1 were not run. The extracted compare row remains
+the check of the drawn core.
 
 Changes from the published design
 ---------------------------------
@@ -104,10 +354,12 @@ it to sg13_hv as follows.
    * - lengths
      - not given
      - 0.6 um for the pair and every NMOS whose gate swings the full
-       supply, 0.5 um for such PMOS, 1 um for the tails
+       supply, 0.5 um for such PMOS, 1 um for the tails and the folding
+       sources, 0.8 um for the mirror
      - Voltage rating of the process specification (sections 2.4 and 2.5),
-       and tails long enough for output resistance. Cascodes that never see
-       the full supply, and M5b, the held-off copy of one, are 0.4 um.
+       tails long enough for output resistance, and folding sources and
+       mirror long enough for offset. Cascodes that never see the full
+       supply, and M5b, the held-off copy of one, are 0.4 um.
    * - replica ratio
      - 1/4
      - pair 1/4, replica tail 0.175 of the main tail, injection gain 8
@@ -136,8 +388,15 @@ Departures from the architecture budgets
   eighth-scale copy of the M9b drain. The replica tail is 0.175 of the main
   tail, not a quarter. The branch draws about 0.68 mA from the supply (replica
   tail and injector, ``bias_point``), a little more than the 0.63 mA of the
-  plan, and gives 22.9 dB of HD3 improvement over the plain copy
-  (``compare``).
+  plan, and gives 21.7 dB of HD3 improvement over the plain copy
+  (``compare``). The first cut gave 22.9 dB, before the folding sources
+  and the mirror were lengthened.
+- The offset budget of the architecture (pair 0.63 mV, folding sources
+  0.76 mV, mirror 1.4 mV sigma per buffer) counts the threshold term only.
+  With the kit's 3 nm length draw the first cut's buffer came to 1.56, 1.90
+  and 1.27 mV (``offset_breakdown``). The resized buffer gives 1.55, 0.81
+  and 0.92 mV, and the 3 sigma differential offset is 8.9 mV on the 30
+  seeds of ``track``, against 7.3 mV in the budget.
 - The switch is 20 um by 0.6 um as planned, but its gate discharge is slowed
   on purpose, which costs some SFDR at the sampling instant.
 
@@ -179,6 +438,12 @@ Each was measured around ``signoff sim signoff/cattail.toml BENCH --corner tt
    * - bias_point
      - none
      - 1 s
+   * - offset
+     - none
+     - 1 s a sample
+   * - offset_breakdown
+     - none
+     - 226 s
 
 Every bench but sample runs over its budget. The boosted switch has edges of
 a few hundred picoseconds, so each transient needs a maximum step of 0.05 ns
@@ -186,6 +451,10 @@ over the whole run. Loop runs two transients of 3.73 us (one for each
 injection), and floor runs track three times, once with half the step and
 reltol ten times tighter. We keep these settings because the whole CI run
 still fits its 30 minutes (1320 s on a clean clone).
+
+The offset and offset_breakdown times were measured on the same machine
+while it ran other work, with at most two ngspice runs of our own. Neither
+bench has a row, so neither adds to the CI time.
 
 The sign-off notes that the loop bench reaches its operating point only
 through ngspice's transient fallback. Every bench ramps the supply and iref

@@ -84,3 +84,54 @@ The first cut drew the dummy switch at 0.45 um (NMOS) and 0.4 um (PMOS),
 although both gates swing the full supply. Reading the schematic against
 the rating of the process specification found it. Fix: 0.6 um and 0.5 um,
 widened to keep the on-resistance near that of Ms.
+
+Offset 3 sigma over 10 mV
+-------------------------
+
+The first cut gave a 3 sigma offset of 12.3 mV about a mean of -0.6 mV on the
+30 seeds of the track bench (``signoff sim signoff/cattail.toml track
+--corner tt --samples 30``). That meets the 15 mV of row ``offset``, but with
+30 samples there is about a 15% chance that the true sigma exceeds the
+4.8 mV that the row allows, so we aimed for 10 mV.
+
+Cause: the kit draws the length of every instance with a fixed 3 nm sigma,
+which no width removes. The folding sources (150 um by 0.5 um) carried 47%
+of the variance, most of it from that length term (``offset_breakdown``).
+
+Attempts, each on the schematic at tt. The 30-seed figures of attempt 1 are
+from the offset bench, which matches the track bench on the same seeds, and
+those of attempt 2 from the track run itself. Sigma over 200 seeds is from
+``signoff sim signoff/cattail.toml offset --corner tt --samples 200``, and
+the phase margin from ``loop`` at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - offset, 30 seeds
+     - sigma, 200 seeds
+     - phase margin in track, fast_cold
+   * - first cut
+     - none
+     - -12.93 to 11.72 mV (3 sigma 12.33 mV)
+     - 4.01 mV
+     - 73.5 deg
+   * - 1
+     - folding sources 150 um by 1 um on their own line vbpf from a 1 um
+       diode, mirror 32 um by 1 um, MC3 1.4 um and MC2 0.7 um wide to keep
+       the drain voltages above VDSAT
+     - -7.65 to 9.04 mV (3 sigma 8.34 mV)
+     - 2.74 mV
+     - 68.8 deg
+   * - 2
+     - as 1 with the mirror at 0.8 um
+     - -8.25 to 9.61 mV (3 sigma 8.93 mV)
+     - 2.89 mV
+     - 70.9 deg
+
+Fix: attempt 2. It keeps most of the offset gain of attempt 1 and gives back
+half of its phase margin loss, which the mirror pole caused. The sizes of
+both attempts were chosen from per-device sensitivities, the method of the
+breakdown bench, before they were run. Every bench that the buffer touches
+was then run at every corner, and every row is met.
