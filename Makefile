@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-plot test signoff main crossings clean
+.PHONY: all netlists layout layout-plot test signoff main crossings offset-record clean
 
 all: netlists
 
@@ -62,6 +62,16 @@ build/crossings/%.log: netlists layout
 	signoff sim crossings/crossings.toml $(firstword $(subst -, ,$*)) \
 		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
+
+# offset over 200 fixed seeds, written into the design notes
+OFFSET_SAMPLES := 200
+OFFSET_JOBS ?= 2
+OFFSET_COMMAND := signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES)
+
+offset-record: netlists layout
+	$(OFFSET_COMMAND) -j $(OFFSET_JOBS) --out build/offset-record
+	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
+		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
 
 clean:
 	rm -rf build

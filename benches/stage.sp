@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 iref 0 iref pwl(0 0 100n 10u)
 rref iref 0 10meg
 cref iref 0 1p
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
 
 * INPUT
 * 1.4 V until 1 us, then 0.125 V/us up to 1.9 V, slow enough that the tail
@@ -23,13 +23,13 @@ vin in 0 pwl(0 1.4 1u 1.4 5u 1.9)
 xstage vdd 0 in out sd1 sd2 vbn vbnr vbp vbpc input_stage
 vd1 d1 sd1 0
 vd2 d2 sd2 0
-xfold vdd 0 d1 d2 out vbp vbpc vbnc folded_cascode
+xfold vdd 0 d1 d2 out vbpf vbpc vbnc folded_cascode
 
 * PLAIN BUFFER
 xplain vdd 0 in plain_out plain_sd1 plain_sd2 vbn vbnr vbp vbpc input_stage_plain
 vplain_d1 plain_d1 plain_sd1 0
 vplain_d2 plain_d2 plain_sd2 0
-xplain_fold vdd 0 plain_d1 plain_d2 plain_out vbp vbpc vbnc folded_cascode
+xplain_fold vdd 0 plain_d1 plain_d2 plain_out vbpf vbpc vbnc folded_cascode
 
 .control
 set num_threads=1

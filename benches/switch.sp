@@ -3,8 +3,14 @@
 * 31 cycles in 128 samples
 .param amp=0.25 cycles=31 fin={cycles * 20e6 / 128}
 
-* SUPPLY
+* SUPPLY AND REFERENCE
+* The bias cell is here only because the switch waits for vbn before it
+* leaves hold.
 vdd vdd 0 pwl(0 0 100n {vdd})
+iref 0 iref pwl(0 0 100n 10u)
+rref iref 0 10meg
+cref iref 0 1p
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
 
 * CLOCK
 vclk clks 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
@@ -18,8 +24,8 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * SWITCHES, HOLD AND ADC LOAD
-xswp vdd 0 clk inp outp bootstrap_switch
-xswn vdd 0 clk inn outn bootstrap_switch
+xswp vdd 0 clk inp outp vbn vbp bootstrap_switch
+xswn vdd 0 clk inn outn vbn vbp bootstrap_switch
 xchp outp 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xchn outn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadcp outp 0 0.2p

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+START = "<!-- results start: written by doc/results_table.py -->"
+END = "<!-- results end -->"
+
+
+def fail(message):
+    print(f"results_table: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def load_config(path):
+    config = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in config:
+        rows += load_config(ROOT / config["include"])
+    return rows + config.get("spec", [])
+
+
+def load_values(path):
+    if not path.is_file():
+        fail(f"{path} not found")
+    values = {}
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                fail(f"{path}: unreadable line {record}")
+            values.setdefault(record["row"], []).append((record["where"], value))
+    if not values:
+        fail(f"{path} holds no figures")
+    return values
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{number(row['min'])} to {number(row['max'])}{unit}"
+    if "min" in row:
+        return f"at least {number(row['min'])}{unit}"
+    return f"at most {number(row['max'])}{unit}"
+
+
+def margin(row, value):
+    return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
+
+
+def cells(row, figures):
+    """The tt figure and the worst figure with its corner."""
+    if not figures:
+        return "not run", ""
+    if row.get("statistic") == "3sigma":
+        low = min(value for _, value in figures)
+        high = max(value for _, value in figures)
+        return f"{number(low)} to {number(high)}", f"{corner_of(figures[0][0])} only"
+    typical = [value for where, value in figures if where == "tt"]
+    worst_where, worst = min(figures, key=lambda item: margin(row, item[1]))
+    tt_text = number(typical[0]) if typical else ""
+    if len({corner_of(where) for where, _ in figures}) == 1 and not row.get("samples"):
+        return tt_text, f"{corner_of(worst_where)} only"
+    return tt_text, f"{number(worst)} ({worst_where})"
+
+
+def table(rows, schematic, extracted):
+    lines = [
+        "| row | limit | schematic tt | schematic worst | extracted tt | extracted worst |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        name = row["name"]
+        columns = [*cells(row, schematic.get(name, [])), *cells(row, extracted.get(name, []))]
+        label = f"{name} (stretch)" if row.get("stretch") else name
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(columns) + " |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="README results table from two sign-off runs")
+    parser.add_argument("--config", default="signoff/cattail.toml")
+    parser.add_argument("--schematic", required=True, help="values.csv of the schematic run")
+    parser.add_argument("--extracted", required=True, help="values.csv of the run on the drawn core")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args()
+
+    rows = load_config(ROOT / args.config)
+    text = table(rows, load_values(Path(args.schematic)), load_values(Path(args.extracted)))
+
+    readme = ROOT / args.readme
+    content = readme.read_text()
+    if content.count(START) != 1 or content.count(END) != 1:
+        fail(f"{readme} needs exactly one pair of result markers")
+    head, rest = content.split(START)
+    _, tail = rest.split(END)
+    readme.write_text(f"{head}{START}\n{text}\n{END}{tail}")
+
+
+if __name__ == "__main__":
+    main()
