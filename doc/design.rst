@@ -275,6 +275,28 @@ seeds and writes the mean, the sigma and the 95% upper bound of 3 sigma
 (chi-square on 199 degrees of freedom) into this table.
 
 .. offset record begin
+
+Run by ``make offset-record`` as
+``signoff sim signoff/cattail.toml offset --corner tt --samples 200``, on the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples
+     - 200 (seeds 1 to 200)
+   * - mean
+     - 0.18 mV
+   * - sigma
+     - 2.89 mV
+   * - 3 sigma
+     - 8.66 mV
+   * - 3 sigma, 95% upper bound
+     - 9.44 mV
+   * - lowest and highest sample
+     - -7.37 and 7.56 mV
+
 .. offset record end
 
 Compensation against the node loads

@@ -65,7 +65,7 @@ def record(figures, count, command):
         ("lowest and highest sample",
          f"{figures['offset_low_mv']:.2f} and {figures['offset_high_mv']:.2f} mV"),
     ]
-    lines = [BEGIN, "", f"Run by ``make offset-record`` as ``{command}``, on the schematic at tt.", "",
+    lines = [BEGIN, "", "Run by ``make offset-record`` as", f"``{command}``, on the schematic at tt.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - value"]
     for name, value in rows:
         lines += [f"   * - {name}", f"     - {value}"]
