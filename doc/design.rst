@@ -571,6 +571,13 @@ made by ``make offset-record``, which runs the offset bench over 200 fixed
 seeds and writes the mean, the sigma and the 95% upper bound of 3 sigma
 (chi-square on 199 degrees of freedom) into this table.
 
+The mismatch runs of the whole circuit in CI simulate the extracted core,
+where Magic gives every finger its own instance (16 for each device of the
+pair). The kit then draws the length of each finger on its own, so the
+pair's length term comes out about four times smaller than on the schematic,
+and the offset row on the extracted core reads lower than the schematic runs
+above. We design by the schematic figures.
+
 .. offset record begin
 
 Run by ``make offset-record`` as

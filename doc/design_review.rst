@@ -118,11 +118,12 @@ configuration and of ``tests/``.
      - No row holds HD3 and phase margin on the extracted layout, so wiring
        capacitance on the tail nodes could cost several dB of HD3 unseen.
      - high
-     - Not built yet. The drawn input_stage will get a configuration of kind
-       analog that runs track and loop on its extraction in both buffers at
-       all four corners, with HD3 at most -66 dBc and both margins at least
-       60 deg.
-     - Open list, until the layout exists.
+     - Both input stage cores are drawn, and ``signoff/cattail.toml`` gives
+       them their layout, so every bench of the whole circuit simulates their
+       extraction in both buffers. The locked rows apply there unchanged.
+     - Rows ``hd3_buffer``, ``phase_margin_track`` and ``phase_margin_hold``
+       at every corner on the extracted core, and ``compensation`` at tt
+       with both cores extracted.
    * - S3
      - With sfdr_error_db read as model less transistors, a model 12 dB too
        low passes a 3 dB maximum.
@@ -131,6 +132,70 @@ configuration and of ``tests/``.
        SFDR figures.
      - ``tests/test_model_error.py``, both orders. The model bench itself is
        not built yet and stands in the open list.
+
+A later reading of the first cut, its netlists, benches and whole sign-off
+run, added five cases (C1 to C5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - The held HD3 (-78.1 dBc at tt) lies 45 dB above the buffer's, and each
+       side carries HD2 near -66 dBc that cancels only in the difference. A
+       single-ended model whose cubic comes from the buffer alone would give
+       SFDR far above the transistors.
+     - high
+     - The mechanism is in the design notes (section Held output
+       distortion). It is a static error left by the switch turn-off on a
+       buffer output that cannot absorb it within the turn-off, and the
+       switch driven from 100 ohm shows about 10 dB less HD3. The model must
+       be differential and take the switch's term with the buffer driving.
+     - ``switch`` bench (no row) and the two low-frequency copies named in
+       the design notes. Row ``model_sfdr`` stays open until the model is
+       built.
+   * - C2
+     - The 3-sigma offset of 12.3 mV from 30 samples leaves about a 15%
+       chance that the true sigma exceeds what the 15 mV row allows.
+     - medium
+     - The breakdown showed the folding sources' length term as the largest
+       part. They are now 1 um long on their own bias line vbpf, and the
+       mirror 0.8 um (design notes, section Offset).
+     - Row ``offset`` at tt, and ``make offset-record`` (200 samples, with
+       the 95% bound of the 3-sigma figure in the design notes).
+   * - C3
+     - The boost peak is a larger share of the supply at ss than at ff, so
+       at ss, 3.6 V and cap wcs it could pass 3.3 V at a point no corner
+       runs. The boosted VGS was read against the buffer output only.
+     - medium
+     - Every boost figure is read against the lower of the buffer output
+       and the hold node, and the short benches run at seven crossings.
+     - Rows ``boost_track``, ``boost_step`` and ``boost_max`` at every
+       corner; ``make crossings`` with its record in the crossings notes.
+   * - C4
+     - At power-up the buffer output passed the supply and the boosted gate
+       reached 5.94 V from ground while the switch tracked, and no figure
+       bounded what the switch devices saw.
+     - medium
+     - Each switch cell holds itself in hold until vbn is near its final
+       value, and Mstart has a cascode (row R5 above).
+     - Rows ``stress_vgs``, ``stress_vgd``, ``stress_vds`` and
+       ``rail_stress`` on the sample bench at every corner, power-up
+       included.
+   * - C5
+     - The compensation balanced estimated wire loads of 20 fF and 2.5 fF on
+       the two tail nodes, so extraction could eat into its improvement.
+     - medium
+     - Compare with the replica node load at 2 and 4 times and the main one
+       at 2 times keeps 97 to 101% of the improvement (design notes, section
+       Compensation against the node loads). The drawn cores replace the
+       estimates with their extraction.
+     - Row ``compensation`` at tt with both cores extracted.
 
 Devices on the full rail
 ------------------------
