@@ -452,7 +452,7 @@ Breakdown
 ~~~~~~~~~
 
 The ``offset_breakdown`` bench (``signoff sim signoff/cattail.toml
-offset_breakdown --corner tt``) runs the offset bench at tt without mismatch
+offset_breakdown --corner tt --schematic``, since it moves devices by their schematic names) runs the offset bench at tt without mismatch
 with one device of buffer p moved at a time: a source of plus and minus 2 mV
 in series with its gate, its length moved by 30 nm and its width by 1%. Each
 central difference is scaled by the kit's sigma of that parameter, with the
