@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-plot test signoff main crossings offset-record clean
+.PHONY: all netlists layout layout-plot test signoff main crossings offset-record schematic-figures results-table clean
 
 all: netlists
 
@@ -72,6 +72,15 @@ offset-record: netlists layout
 	$(OFFSET_COMMAND) -j $(OFFSET_JOBS) --out build/offset-record
 	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
 		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
+
+# README RESULTS
+# The schematic figures beside those of the whole sign-off run on the drawn core
+schematic-figures: netlists layout
+	signoff sim $(CONFIG) track sample step loop power floor compare --schematic --out build/signoff/schematic
+
+results-table:
+	$(PYTHON) doc/results_table.py --schematic build/signoff/schematic/spec/values.csv \
+		--extracted build/signoff/cattail/spec/values.csv
 
 clean:
 	rm -rf build

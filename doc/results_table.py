@@ -66,16 +66,19 @@ def cells(row, figures):
     """The tt figure and the worst figure with its corner."""
     if not figures:
         return "not run", ""
+    unit = f" {row['unit']}" if row.get("unit") else ""
     if row.get("statistic") == "3sigma":
         low = min(value for _, value in figures)
         high = max(value for _, value in figures)
-        return f"{number(low)} to {number(high)}", f"{corner_of(figures[0][0])} only"
-    typical = [value for where, value in figures if where == "tt"]
+        return f"{number(low)} to {number(high)}{unit}", f"{row['samples']} samples at tt"
     worst_where, worst = min(figures, key=lambda item: margin(row, item[1]))
-    tt_text = number(typical[0]) if typical else ""
-    if len({corner_of(where) for where, _ in figures}) == 1 and not row.get("samples"):
+    if row.get("samples"):
+        return f"{number(worst)}{unit}", f"{len(figures)} samples at tt"
+    typical = [value for where, value in figures if where == "tt"]
+    tt_text = f"{number(typical[0])}{unit}" if typical else ""
+    if len({corner_of(where) for where, _ in figures}) == 1:
         return tt_text, f"{corner_of(worst_where)} only"
-    return tt_text, f"{number(worst)} ({worst_where})"
+    return tt_text, f"{number(worst)}{unit} ({worst_where})"
 
 
 def table(rows, schematic, extracted):
