@@ -776,12 +776,23 @@ Each was measured around ``signoff sim signoff/cattail.toml BENCH --corner tt
      - none
      - 226 s
 
-Every bench but sample runs over its budget. The boosted switch has edges of
-a few hundred picoseconds, so each transient needs a maximum step of 0.05 ns
-over the whole run. Loop runs two transients of 3.73 us (one for each
-injection), and floor runs track three times, once with half the step and
-reltol ten times tighter. We keep these settings because the whole CI run
-still fits its 30 minutes (1320 s on a clean clone).
+These times are from the schematic before the core was drawn. Every bench
+but sample runs over its budget. The boosted switch has edges of a few
+hundred picoseconds, so each transient needs a small maximum step. Loop runs
+two transients of 3.73 us (one for each injection), and floor runs track
+three times, once with half the step and reltol ten times tighter.
+
+The extracted core holds one device for every finger (155 in input_stage
+against 12 on the schematic), and the benches slowed down with it. At tt the
+loop bench took 845 s and the track bench 223 s on the extracted core. We
+took the maximum step of track from 0.05 ns to 0.1 ns. A copy of the track
+run deck at tt on the extracted core gave an HD3 of -122.90 dBc at 0.1 ns
+against -122.81 dBc at 0.05 ns, in 151 s against 223 s, with the offset,
+pair current, boost and track error unchanged in their first four digits.
+The floor bench keeps checking the step, since its tight variant now halves
+0.1 ns. The whole ``signoff run signoff/cattail.toml -j 5`` on the extracted
+core took 57.5 minutes, while a schematic run of the same benches shared the
+machine. The time of CI on a clean clone is in the README.
 
 The offset and offset_breakdown times were measured on the same machine
 while it ran other work, with at most two ngspice runs of our own. Neither

@@ -24,71 +24,84 @@ samples onto a 1 pF cap_cmim hold capacitor at 20 MS/s.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet). The rows of the
-track, sample, step, loop and power benches come from one run of each bench
-at each corner of the locked limits, `signoff sim signoff/cattail.toml BENCH
---corner C`, with the switch's power-up hold in place: tt (3.3 V, 27 C),
-slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and fast_cold (ff,
-3.6 V, 0 C). The floor and compare benches ran once at tt in the same way.
-The worst column names its corner. The mismatch rows come from 30 fixed-seed
-samples at tt.
+The input stage cores are drawn in Magic, and every bench of the whole
+circuit simulates their extraction in both buffers. The rest of the circuit
+is simulated from its schematic with estimated wire loads. The table sets
+the two views side by side, over the four corners of the locked limits: tt
+(3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and
+fast_cold (ff, 3.6 V, 0 C). The extracted columns come from one whole
+`signoff run signoff/cattail.toml`, the schematic columns from `signoff sim
+signoff/cattail.toml track sample step loop power floor compare
+--schematic`, both on the same commit. The worst column names its corner,
+and the mismatch rows come from 30 fixed-seed samples at tt. The table is
+written by `doc/results_table.py` from the values.csv of the two runs.
 
-| row | figure | limit | tt | worst |
+<!-- results start: written by doc/results_table.py -->
+| row | limit | schematic tt | schematic worst | extracted tt | extracted worst |
+|---|---|---|---|---|---|
+| hd3_buffer | at most -66 dBc | -122.6 dBc | -95.12 dBc (slow_hot) | -122.8 dBc | -95.03 dBc (slow_hot) |
+| sfdr | at least 62 dB | 81.71 dB | 81.71 dB (tt) | 82.05 dB | 82.05 dB (tt) |
+| settling | at most 20 ns | 2.819 ns | 5.48 ns (slow_hot) | 2.967 ns | 5.637 ns (slow_hot) |
+| phase_margin_track | at least 60 deg | 75.88 deg | 71.74 deg (fast_cold) | 73.62 deg | 69.64 deg (fast_cold) |
+| phase_margin_hold | at least 60 deg | 79.95 deg | 74.64 deg (fast_cold) | 77.84 deg | 72.66 deg (fast_cold) |
+| offset | -15 to 15 mV | -8.302 to 9.642 mV | 30 samples at tt | -7.543 to 6.54 mV | 30 samples at tt |
+| hd3_mismatch | at most -62 dBc | -109.8 dBc | 30 samples at tt | -108.2 dBc | 30 samples at tt |
+| power | at most 18 mW | 12.2 mW | tt only | 12.2 mW | tt only |
+| compensation | at least 6 dB | 22.42 dB | tt only | 22.68 dB | tt only |
+| function_tt | 0.99 to 1.01 | 1.002 | tt only | 1.002 | tt only |
+| function | 0.98 to 1.02 | 1.002 | 1.006 (fast_cold) | 1.002 | 1.005 (fast_cold) |
+| model_sfdr | at most 3 dB | not run |  | not run |  |
+| hd3_stretch (stretch) | at most -78 dBc | -122.6 dBc | tt only | -122.8 dBc | tt only |
+| boost_track | at least 0.8 V/V | 0.8395 V/V | 0.8186 V/V (fast_cold) | 0.8395 V/V | 0.8185 V/V (fast_cold) |
+| boost_step | at least 0.8 V/V | 0.8382 V/V | 0.8172 V/V (fast_cold) | 0.8381 V/V | 0.8172 V/V (fast_cold) |
+| boost_max | at most 3.3 V | 2.897 V | 3.075 V (fast_cold) | 2.897 V | 3.075 V (fast_cold) |
+| stress_vgs | at most 3.3 V | 2.897 V | 3.075 V (fast_cold) | 2.897 V | 3.075 V (fast_cold) |
+| stress_vgd | at most 3.3 V | 2.885 V | 3.062 V (fast_cold) | 2.885 V | 3.062 V (fast_cold) |
+| stress_vds | at most 3.3 V | 2.249 V | 2.254 V (fast_cold) | 2.254 V | 2.258 V (slow_cold) |
+| rail_stress | at most 1.25 V/V | 1.108 V/V | 1.203 V/V (slow_hot) | 1.108 V/V | 1.203 V/V (slow_hot) |
+| track_error | at most 10 mV | 1.159 mV | 1.856 mV (slow_hot) | 1.159 mV | 1.856 mV (slow_hot) |
+| pair_current | 450 to 550 uA | 507.4 uA | 510.2 uA (fast_cold) | 507.4 uA | 510.2 uA (fast_cold) |
+| hd3_tight | at most 1 dB | 0.123 dB | tt only | 0.099 dB | tt only |
+| hold_change | at most 5 mV | 0.000326 mV | 0.001019 mV (slow_hot) | 0.0003174 mV | 0.0009991 mV (slow_hot) |
+| aperture | -1 to 3 ns | 0.07737 ns | 0.04835 ns (fast_cold) | 0.07023 ns | 0.04232 ns (fast_cold) |
+<!-- results end -->
+
+The mismatch rows on the extracted core read better than on the schematic
+for a reason of the model, not of the layout. The extraction gives every
+finger its own instance, and the kit draws the length of each instance on
+its own, so the pair's length term shrinks. The design notes (section
+Offset) give the schematic figures we design by, with a 200-sample record.
+
+| cell | area | wiring capacitance | DRC errors | LVS |
 |---|---|---|---|---|
-| hd3_buffer | HD3 of the worse buffer, 0.5 Vpp at 4.9 MHz | at most -66 dBc | -127.8 dBc | -95.9 dBc, slow_hot |
-| sfdr | SFDR of the held differential output | at least 62 dB | 81.6 dB | 81.6 dB, tt |
-| settling | 0.1% settling of a 1 V step, slower edge | at most 20 ns | 3.86 ns | 5.76 ns, slow_hot |
-| phase_margin_track | phase margin, switch in track | at least 60 deg | 78.1 deg | 73.9 deg, fast_cold |
-| phase_margin_hold | phase margin, switch in hold | at least 60 deg | 82.1 deg | 76.7 deg, fast_cold |
-| offset | differential offset, mean and 3 sigma | within 15 mV | -12.9 to 11.7 mV | tt only |
-| hd3_mismatch | worst HD3 over the mismatch run | at most -62 dBc | -109.1 dBc | tt only |
-| power | supply power at 20 MS/s | at most 18 mW | 11.88 mW | tt only |
-| compensation | HD3 of the plain copy less HD3 of the design | at least 6 dB | 27.5 dB | tt only |
-| function_tt | held gain at the fundamental | 0.99 to 1.01 | 1.0019 | tt only |
-| function | held gain | 0.98 to 1.02 | 1.0019 | 1.0018 (slow_cold) to 1.0055 (fast_cold) |
-| model_sfdr | model SFDR against the transistors | at most 3 dB | not built | |
-| hd3_stretch | HD3, stretch row | at most -78 dBc | -127.8 dBc | tt only |
+| input_stage | 3080 um2 | 361 fF | 0 | match |
+| input_stage_plain | 2895 um2 | 267 fF | 0 | match |
 
-Rows of our own configuration:
-
-| row | figure | limit | tt | worst |
-|---|---|---|---|---|
-| boost_track | lowest boosted VGS in track over the supply | at least 0.8 | 0.840 | 0.819, fast_cold |
-| boost_step | the same over the step window | at least 0.8 | 0.838 | 0.817, fast_cold |
-| boost_max | peak boosted VGS, power-up included | at most 3.3 V | 2.90 V | 3.08 V, fast_cold |
-| stress_vgs | largest VGS of Ms, Mfollow, Msink and the dummy switch | at most 3.3 V | 2.90 V | 3.08 V, fast_cold |
-| stress_vgd | largest VGD of the same devices | at most 3.3 V | 2.88 V | 3.06 V, fast_cold |
-| stress_vds | largest VDS of the same devices | at most 3.3 V | 2.24 V | 2.26 V, fast_cold |
-| rail_stress | largest voltage across the devices on the rails, over the supply | at most 1.25 | 1.108 | 1.203, slow_hot |
-| track_error | largest hold node error in track | at most 10 mV | 1.16 mV | 1.86 mV, slow_hot |
-| pair_current | pair current at 1.65 V input | 450 to 550 uA | 517 uA | 523 uA, fast_cold |
-| hd3_tight | HD3 change with reltol and step tightened | at most 1 dB | 0.05 dB | tt only |
-| hold_change | held value change from 5 ns after clk falls to the reading | at most 5 mV | 0.0003 mV | 0.001 mV, slow_hot |
-| aperture | sampling instant of the fundamental after clk falls | -1 to 3 ns | 0.075 ns | 0.047 ns (fast_cold) to 0.126 ns (slow_hot) |
+Each core is signed off by its own configuration (`signoff/input_stage.toml`,
+`signoff/input_stage_plain.toml`) with the kit's KLayout deck, Magic and
+netgen, and a stage bench on its extraction at tt, slow_hot and fast_cold.
+The pair current of the compensated stage changes by at most 1.80% over the
+1.4 to 1.9 V input range (row at most 2%), and the plain stage carries 502
+to 535 uA.
 
 Every boost figure is read against the lower of buffer output and hold node.
 The boost and stress rows include power-up. The devices on the rails exceed
 3.3 V at the top of the supply range by construction and are listed, with
 their figures, in the design review (R5).
 
-HD3 of a single buffer comes out far below its row. The floor bench shows
-that it moves by 0.05 dB when reltol and the time step are tightened, and by
-10.6 dB at half amplitude. The held spectrum is set by the switch, where SFDR
-falls to 81.6 dB.
+HD3 of a single buffer comes out far below its row, and the floor bench
+shows how far it rests on the simulator (row hd3_tight). The held spectrum
+is set by the switch turn-off acting on the buffer output, as the design
+notes (section Held output distortion) show.
 
-The short benches also run outside CI at seven crossings of process, supply,
-temperature and passives that the four corners leave out. Their results are
-in the crossings notes under doc.
-
-The input stage cores (`input_stage`, `input_stage_plain`) are now drawn in
-Magic and signed off on their extraction by their own configurations. Since
-then `signoff/cattail.toml` simulates the extracted cores in every bench, and
-the table above has not been rerun on them. The design notes (section Core
-layout) give the figures of the drawn cores.
+The short benches also ran outside CI at seven crossings of process, supply,
+temperature and passives that the four corners leave out, before the offset
+resize and the drawn core. Their results are in the crossings notes under
+doc.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
-The real-number model, the datasheet and the planted model fault are not
-built yet.
+The real-number model, the datasheet, the planted model fault and our own
+script for two of the kit's layout rules are not built yet.
 
 ## Commands
 
@@ -106,6 +119,16 @@ doc/:
 The tests and the whole sign-off, on every configuration in `signoff/`:
 
     make test
+
+The schematic figures of the README table, and the table itself from the
+last whole sign-off run and those figures:
+
+    make schematic-figures
+    make results-table
+
+The offset over 200 fixed seeds, written into the design notes:
+
+    make offset-record
 
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`, three at a time, about 35 minutes):
