@@ -158,25 +158,6 @@ Attempts. Steps 1 to 4 were judged on a copy of the sample deck cut to
 named corners. The stress figures of those steps come from a script that
 reads its waveforms (not kept).
 
-Offset 3 sigma over 10 mV
--------------------------
-
-The first cut gave a 3 sigma offset of 12.3 mV about a mean of -0.6 mV on the
-30 seeds of the track bench (``signoff sim signoff/cattail.toml track
---corner tt --samples 30``). That meets the 15 mV of row ``offset``, but with
-30 samples there is about a 15% chance that the true sigma exceeds the
-4.8 mV that the row allows, so we aimed for 10 mV.
-
-Cause: the kit draws the length of every instance with a fixed 3 nm sigma,
-which no width removes. The folding sources (150 um by 0.5 um) carried 47%
-of the variance, most of it from that length term (``offset_breakdown``).
-
-Attempts, each on the schematic at tt. The 30-seed figures of attempt 1 are
-from the offset bench, which matches the track bench on the same seeds, and
-those of attempt 2 from the track run itself. Sigma over 200 seeds is from
-``signoff sim signoff/cattail.toml offset --corner tt --samples 200``, and
-the phase margin from ``loop`` at fast_cold.
-
 .. list-table::
    :header-rows: 1
 
@@ -216,6 +197,30 @@ end of track from 0.848 to 0.839 of the supply, so it was not kept.
 
 Fix: attempt 5. The full runs after the fix are in the design notes.
 
+Offset 3 sigma over 10 mV
+-------------------------
+
+The first cut gave a 3 sigma offset of 12.3 mV about a mean of -0.6 mV on the
+30 seeds of the track bench (``signoff sim signoff/cattail.toml track
+--corner tt --samples 30``). That meets the 15 mV of row ``offset``, but with
+30 samples there is about a 15% chance that the true sigma exceeds the
+4.8 mV that the row allows, so we aimed for 10 mV.
+
+Cause: the kit draws the length of every instance with a fixed 3 nm sigma,
+which no width removes. The folding sources (150 um by 0.5 um) carried 47%
+of the variance, most of it from that length term (``offset_breakdown``).
+
+Attempts, each on the schematic at tt. The 30-seed figures of attempt 1 are
+from the offset bench, which matches the track bench on the same seeds, and
+those of attempt 2 from the track run itself. Sigma over 200 seeds is from
+``signoff sim signoff/cattail.toml offset --corner tt --samples 200``, and
+the phase margin from ``loop`` at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
      - offset, 30 seeds
      - sigma, 200 seeds
      - phase margin in track, fast_cold
