@@ -403,20 +403,17 @@ better than the plain stage (2.00 to 2.09% on the schematic), so most of its
 benefit comes at the signal frequency, where the compare bench measures it.
 
 In ``signoff/cattail.toml`` both cells carry their layout, so every bench of
-the whole circuit simulates the extraction. At tt the loop bench gives a
-phase margin of 75.9 deg in track and 80.3 deg in hold, with unity-gain
-frequencies of 283 MHz and 259 MHz (``signoff sim signoff/cattail.toml loop
---corner tt``, extracted core). It ran for 845 s, against about 370 s on the
-schematic. The extracted stage holds 155 finger devices, dummies included,
-in place of 12, which is the likely cause.
+the whole circuit simulates the extraction, and the compare bench sets the
+extracted design against the extracted plain stage. The README gives every
+row on the extracted core beside the schematic. The binding rows it moves
+most are the phase margins, by about 2 deg at fast_cold (69.6 deg in track
+and 72.7 deg in hold against 71.7 and 74.6 deg on the schematic).
 
-The benches that probe devices inside ``input_stage`` stop on the
-extraction, because the devices are renumbered there. ``compare`` failed in
-this way at tt, and so does ``bias_point``. The design variant of that
-compare run still wrote its waveform, and ``measure/track.py`` run on it by
-hand gives an HD3 of -122.8 dBc with the extracted core. The plain variant
-was not reached. ``track`` and ``floor`` use the same probes and were not
-run on the extraction.
+Devices inside a drawn cell are renumbered in its extraction, so no bench
+may probe them by name. The track bench reads the pair current in
+folded_cascode instead, as the folding sources' current less that of their
+cascodes. ``bias_point`` and ``offset_breakdown`` still name devices of
+``input_stage`` and must be run with ``--schematic``. No row uses either.
 
 Offset
 ------
