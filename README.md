@@ -143,7 +143,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
 
 `.ci/run` installs make and patch from Debian where they are missing and the
-Python packages from PyPI, builds the netlists from the xschem sources, runs
+Python packages from PyPI, builds the netlists from the xschem sources and the core layout from its Magic script, runs
 `make test` and prints `signoff/pending`. On a clean clone with an empty HOME
 it took 1320 s on the eight cores of this machine, and ended with SIGNOFF
 OPEN (only model_sfdr open among the rows).
