@@ -145,8 +145,12 @@ in `signoff/pending`.
 `.ci/run` installs make and patch from Debian where they are missing and the
 Python packages from PyPI, builds the netlists from the xschem sources and the core layout from its Magic script, runs
 `make test` and prints `signoff/pending`. On a clean clone with an empty HOME
-it took 1320 s on the eight cores of this machine, and ended with SIGNOFF
-OPEN (only model_sfdr open among the rows).
+it took 2760 s on the eight cores of this machine, and ended with SIGNOFF
+OPEN for cattail (only model_sfdr open among the rows) and SIGNOFF PASS for
+both input stage cores. That is over the 30 minutes that CI aims at. The
+benches slowed down about twofold on the extracted core, which gives every
+finger its own device, and the floor bench runs its three track variants one
+after another at the end of the run.
 
 ## Layout of the repository
 
