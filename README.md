@@ -143,8 +143,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
 
 `.ci/run` installs make and patch from Debian where they are missing and the
-Python packages from PyPI, builds the netlists from the xschem sources and the core layout from its Magic script, runs
-`make test` and prints `signoff/pending`. On a clean clone with an empty HOME
+Python packages from PyPI, builds the netlists from the xschem sources and
+the core layout from its Magic script, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME
 it took 2760 s on the eight cores of this machine, and ended with SIGNOFF
 OPEN for cattail (only model_sfdr open among the rows) and SIGNOFF PASS for
 both input stage cores. That is over the 30 minutes that CI aims at. The
