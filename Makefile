@@ -63,10 +63,10 @@ build/crossings/%.log: netlists layout
 		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
 
-# offset over 200 fixed seeds, written into the design notes
+# offset over 200 fixed seeds on the schematic, written into the design notes
 OFFSET_SAMPLES := 200
 OFFSET_JOBS ?= 2
-OFFSET_COMMAND := signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES)
+OFFSET_COMMAND := signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) --schematic
 
 offset-record: netlists layout
 	$(OFFSET_COMMAND) -j $(OFFSET_JOBS) --out build/offset-record

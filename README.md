@@ -126,7 +126,7 @@ last whole sign-off run and those figures:
     make schematic-figures
     make results-table
 
-The offset over 200 fixed seeds, written into the design notes:
+The offset over 200 fixed seeds on the schematic, written into the design notes:
 
     make offset-record
 
