@@ -712,11 +712,9 @@ Departures from the architecture budgets
   tail, not a quarter. The branch draws about 0.68 mA from the supply (replica
   tail and injector, ``bias_point``), a little more than the 0.63 mA of the
   plan, and gives the HD3 improvement over the plain copy that the row
-  ``compensation`` holds (``compare``, figures in the README).
-
-  plan, and gives 21.7 dB of HD3 improvement over the plain copy
-  (``compare``). The first cut gave 22.9 dB, before the folding sources
-  and the mirror were lengthened.
+  ``compensation`` holds (``compare``, figures in the README). The first
+  cut gave 22.9 dB, before the folding sources and the mirror were
+  lengthened.
 - The offset budget of the architecture (pair 0.63 mV, folding sources
   0.76 mV, mirror 1.4 mV sigma per buffer) counts the threshold term only.
   With the kit's 3 nm length draw the first cut's buffer came to 1.56, 1.90

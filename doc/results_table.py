@@ -8,8 +8,14 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+import datafile  # noqa: E402
+
 START = "<!-- results start: written by doc/results_table.py -->"
 END = "<!-- results end -->"
+SHEET_START = ".. results start: written by doc/results_table.py"
+SHEET_END = ".. results end"
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 
 
 def fail(message):
@@ -94,24 +100,53 @@ def table(rows, schematic, extracted):
     return "\n".join(lines)
 
 
+def corner_cell(row, figures, corner):
+    """One corner's figure, or the range of a mismatch run at that corner."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    values = [value for where, value in figures if corner_of(where) == corner]
+    if not values:
+        return "not run" if corner in row.get("corners", CORNERS) else ""
+    if row.get("samples"):
+        return f"{number(min(values))} to {number(max(values))}{unit} ({len(values)} samples)"
+    return f"{number(values[0])}{unit}"
+
+
+def sheet_table(rows, extracted):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - row",
+        "     - limit",
+        *[f"     - {corner}" for corner in CORNERS],
+    ]
+    for row in rows:
+        label = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
+        figures = extracted.get(row["name"], [])
+        lines += [f"   * - ``{label}``", f"     - {limit_text(row)}"]
+        lines += [f"     - {corner_cell(row, figures, corner)}" for corner in CORNERS]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="README results table from two sign-off runs")
     parser.add_argument("--config", default="signoff/cattail.toml")
     parser.add_argument("--schematic", required=True, help="values.csv of the schematic run")
     parser.add_argument("--extracted", required=True, help="values.csv of the run on the drawn core")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args()
 
     rows = load_config(ROOT / args.config)
-    text = table(rows, load_values(Path(args.schematic)), load_values(Path(args.extracted)))
-
-    readme = ROOT / args.readme
-    content = readme.read_text()
-    if content.count(START) != 1 or content.count(END) != 1:
-        fail(f"{readme} needs exactly one pair of result markers")
-    head, rest = content.split(START)
-    _, tail = rest.split(END)
-    readme.write_text(f"{head}{START}\n{text}\n{END}{tail}")
+    extracted = load_values(Path(args.extracted))
+    text = table(rows, load_values(Path(args.schematic)), extracted)
+    sheet = sheet_table(rows, extracted)
+    try:
+        datafile.rewrite_block(ROOT / args.readme, START, END, f"{START}\n{text}\n{END}")
+        datafile.rewrite_block(ROOT / args.datasheet, SHEET_START, SHEET_END,
+                               f"{SHEET_START}\n\n{sheet}\n\n{SHEET_END}")
+    except datafile.MeasureError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

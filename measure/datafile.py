@@ -100,6 +100,19 @@ def report(figures):
         print(f"{name} = {value:.9g}")
 
 
+def rewrite_block(path, begin, end, block):
+    """Replaces the lines from begin to end, both kept in block, in a document."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} not found")
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasureError(f"{path} needs exactly one '{begin}' line and one '{end}' line after it")
+    start = text.index(begin)
+    stop = text.index(end) + len(end)
+    path.write_text(text[:start] + block + text[stop:])
+
+
 def run(main):
     program = Path(sys.argv[0]).name
     try:

@@ -72,18 +72,6 @@ def record(figures, count, command):
     return "\n".join(lines + ["", END])
 
 
-def rewrite(doc, block):
-    path = Path(doc)
-    if not path.is_file():
-        raise datafile.MeasureError(f"{path} not found")
-    text = path.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise datafile.MeasureError(f"{path} needs exactly one '{BEGIN}' line and one '{END}' line after it")
-    start = text.index(BEGIN)
-    stop = text.index(END) + len(END)
-    path.write_text(text[:start] + block + text[stop:])
-
-
 def main():
     parser = datafile.ArgumentParser("Offset statistics of a mismatch run of the offset bench")
     parser.add_argument("--samples", type=int, required=True, help="samples the run must hold")
@@ -102,7 +90,7 @@ def main():
     figures = statistics(offsets)
     datafile.report(figures)
     if args.doc:
-        rewrite(args.doc, record(figures, len(offsets), args.command))
+        datafile.rewrite_block(args.doc, BEGIN, END, record(figures, len(offsets), args.command))
 
 
 if __name__ == "__main__":
