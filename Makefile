@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-plot test signoff main crossings offset-record schematic-figures results-table clean
+.PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures results-table clean
 
 all: netlists
 
@@ -35,9 +35,13 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds doc/input_stage_layout.png
 
+# our own measurement of LU.b and the wide-line spacing rules on the drawn GDS
+layout-rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout
+test: netlists layout layout-rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
