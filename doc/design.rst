@@ -294,6 +294,9 @@ ends in dummies whose gate, source and drain are tied to the rail.
   ring with a strip between its two rows, keep every device well inside the
   20 um of LU.a and LU.b.
 
+The layout notes give our own measurement of LU.b and of the spacing beside
+wide metal lines on both cells.
+
 The plain stage is drawn by the same code. Its M3 has 20 fingers, the gate
 strap of M7b runs to the VDD dummies, and dummies take the places of M10b
 and M5b, because the plain schematic has neither.

@@ -100,8 +100,8 @@ resize and the drawn core. Their results are in the crossings notes under
 doc.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
-The real-number model, the datasheet, the planted model fault and our own
-script for two of the kit's layout rules are not built yet.
+The real-number model, the datasheet and the planted model fault are not
+built yet.
 
 ## Commands
 
@@ -115,6 +115,12 @@ doc/:
 
     make layout
     make layout-plot
+
+Our own measurement of two of the kit's layout rules (LU.b and the spacing
+beside wide metal) on both drawn cores, whose figures are in the layout
+notes under doc:
+
+    make layout-rules
 
 The tests and the whole sign-off, on every configuration in `signoff/`:
 
@@ -137,8 +143,10 @@ The crossings, outside CI (track, step, sample and loop at each crossing of
 
 The project needs `signoff`, the project's sign-off command, on PATH, with
 ngspice, xschem, Magic, netgen, KLayout, make and Python 3 with numpy and
-pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot needs the klayout
-Python module, which `$PYTHON_EXE` names. The last line of `signoff run` is its verdict. Only
+pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot and the layout
+rule script need the klayout Python module, which `$PYTHON_EXE` names. The
+tests run that script with the Python of pytest, so it must import klayout
+too (python3 on this machine does). The last line of `signoff run` is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
 
@@ -157,7 +165,7 @@ after another at the end of the run.
 | folder | contents |
 |---|---|
 | cells | xschem leaf cells and the SPICE levels above them |
-| layout | Magic script of the input stage cores and the script of their plot |
+| layout | Magic script of the input stage cores, the script of their plot and our own layout rule script |
 | benches | ngspice testbenches and the variant runner for floor and compare |
 | measure | FFT, HD3, SFDR, settling and loop-gain scripts run after each bench |
 | signoff | the sign-off configuration, the locked limits and the open list |
