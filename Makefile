@@ -10,7 +10,8 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-plot test signoff main crossings offset-record schematic-figures results-table clean
+.PHONY: all netlists layout layout-plot test signoff main crossings offset-record schematic-figures results-table \
+	hd3-sweep datasheet datasheet-plots clean
 
 all: netlists
 
@@ -81,6 +82,33 @@ schematic-figures: netlists layout
 results-table:
 	$(PYTHON) doc/results_table.py --schematic build/signoff/schematic/spec/values.csv \
 		--extracted build/signoff/cattail/spec/values.csv
+
+# DATASHEET
+# Outside CI. hd3-sweep runs the track deck on the design and on the plain copy
+# at five input frequencies, two ngspice runs at a time, on the extracted core
+# at tt, and writes doc/hd3_sweep.csv. datasheet runs sample, step and loop at
+# tt and noise at every corner, then writes the PNG files in doc/ and the noise
+# table of doc/datasheet_curves.rst. datasheet-plots does the last step alone,
+# from the runs named by DATASHEET_RUN and NOISE_RUN, and their commands.
+HD3_SWEEP_COMMAND := signoff sim $(CONFIG) hd3_sweep --corner tt
+DATASHEET_RUN ?= build/datasheet
+DATASHEET_COMMAND ?= signoff sim $(CONFIG) sample step loop --corner tt
+NOISE_RUN ?= build/datasheet-noise
+NOISE_COMMAND ?= signoff sim $(CONFIG) noise
+
+hd3-sweep: netlists layout
+	$(HD3_SWEEP_COMMAND) --out build/hd3-sweep
+	$(PYTHON) doc/datasheet_plots.py sweep-record --folder build/hd3-sweep/spec/hd3_sweep/tt \
+		--command "$(HD3_SWEEP_COMMAND)"
+
+datasheet: netlists layout
+	$(DATASHEET_COMMAND) -j 2 --out $(DATASHEET_RUN)
+	$(NOISE_COMMAND) -j 2 --out $(NOISE_RUN)
+	$(MAKE) datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) doc/datasheet_plots.py plots --run $(DATASHEET_RUN)/spec --command "$(DATASHEET_COMMAND)" \
+		--noise-run $(NOISE_RUN)/spec --noise-command "$(NOISE_COMMAND)"
 
 clean:
 	rm -rf build

@@ -1,16 +1,28 @@
 #!/usr/bin/env python3
 
 import argparse
+import csv
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TRACK_DECK = ROOT / "benches" / "track.sp"
 TRACK_POST = ["--freq", "4.9e6", "--start", "1.4040816e-6", "--cycles", "4"]
 TRAN_LINE = "tran 0.1n 2.25u 0 0.1n"
+PARAM_LINE = ".param amp=0.25 fin=4.9e6 tsine=1.2u"
+WINDOW_END = "to=2.22u"
+
+# track window: the sine starts at TSINE, settles one period, is read over four
+TRACK_FREQ = 4.9e6
+TSINE = 1.2e-6
+SETTLE_CYCLES = 1
+CYCLES = 4
+TRACK_STEP = 0.1e-9
+TRAN_MARGIN = 30e-9
 
 
 def fail(message):
@@ -18,9 +30,18 @@ def fail(message):
     sys.exit(1)
 
 
-def write_deck(folder, amp=None, tight=False, plain=False):
+def window(freq):
+    """Window start, window end and maximum step of the track deck at freq."""
+    start = TSINE + SETTLE_CYCLES / freq
+    end = start + CYCLES / freq
+    # as many points per period as the track bench has at 4.9 MHz
+    step = TRACK_STEP * min(1.0, TRACK_FREQ / freq)
+    return start, end, step
+
+
+def write_deck(folder, amp=None, tight=False, plain=False, freq=None):
     deck = TRACK_DECK.read_text()
-    if TRAN_LINE not in deck or ".param amp=0.25 " not in deck:
+    if TRAN_LINE not in deck or PARAM_LINE not in deck or WINDOW_END not in deck:
         fail(f"{TRACK_DECK} no longer has the lines this script rewrites")
 
     buffer_netlist = (ROOT / "cells" / "buffer.spice").read_text()
@@ -37,6 +58,11 @@ def write_deck(folder, amp=None, tight=False, plain=False):
         deck = deck.replace(".param amp=0.25 ", f".param amp={amp} ")
     if tight:
         deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 2.25u 0 0.05n")
+    if freq is not None:
+        _, end, step = window(freq)
+        deck = deck.replace(PARAM_LINE, PARAM_LINE.replace("fin=4.9e6", f"fin={freq:.9g}"))
+        deck = deck.replace(TRAN_LINE, f"tran {step:.6g} {end + TRAN_MARGIN:.9g} 0 {step:.6g}")
+        deck = deck.replace(WINDOW_END, f"to={end:.9g}")
 
     title, rest = deck.split("\n", 1)
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
@@ -47,13 +73,18 @@ def run_variant(name, **changes):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, **changes)
+    post_options = TRACK_POST
+    if changes.get("freq") is not None:
+        start = window(changes["freq"])[0]
+        post_options = ["--freq", f"{changes['freq']:.9g}", "--start", f"{start:.9g}",
+                        "--cycles", str(CYCLES)]
 
     sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0 or re.search(r"^(Error|ERROR)", sim.stdout + sim.stderr, re.M):
         fail(f"ngspice failed on the {name} variant, see {folder / 'run.log'}")
 
-    post = subprocess.run([sys.executable, str(ROOT / "measure" / "track.py"), "--dir", str(folder)] + TRACK_POST,
+    post = subprocess.run([sys.executable, str(ROOT / "measure" / "track.py"), "--dir", str(folder)] + post_options,
                           capture_output=True, text=True)
     if post.returncode != 0:
         fail(f"measure/track.py failed on the {name} variant: {post.stderr.strip()}")
@@ -63,9 +94,45 @@ def run_variant(name, **changes):
     return float(match.group(1))
 
 
+def frequency_list(text):
+    try:
+        freqs = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a comma list of numbers: {text}")
+    if not freqs or min(freqs) <= 0 or len(set(freqs)) != len(freqs):
+        raise argparse.ArgumentTypeError("need distinct positive frequencies")
+    return sorted(freqs)
+
+
+def sweep(freqs, jobs):
+    """HD3 of the design and of the plain copy at each input frequency."""
+    runs = [(f"{kind}_{freq / 1e6:g}mhz", kind, freq) for freq in freqs for kind in ("design", "plain")]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {(kind, freq): pool.submit(run_variant, name, plain=kind == "plain", freq=freq)
+                   for name, kind, freq in runs}
+        hd3 = {key: future.result() for key, future in futures.items()}
+
+    rows = []
+    for freq in freqs:
+        design, plain = hd3[("design", freq)], hd3[("plain", freq)]
+        label = f"{freq / 1e6:g}m"
+        print(f"hd3_comp_{label}_dbc = {design:.3f}")
+        print(f"hd3_plain_{label}_dbc = {plain:.3f}")
+        print(f"hd3_gain_{label}_db = {plain - design:.3f}")
+        rows.append([f"{freq / 1e6:g}", f"{design:.3f}", f"{plain:.3f}", f"{plain - design:.3f}"])
+
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "sweep.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["freq_mhz", "hd3_comp_dbc", "hd3_plain_dbc", "hd3_gain_db"])
+        writer.writerows(rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["floor", "compare"])
+    parser.add_argument("mode", choices=["floor", "compare", "sweep"])
+    parser.add_argument("--freqs", type=frequency_list, default=[TRACK_FREQ],
+                        help="input frequencies of the sweep, comma list in Hz")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in the sweep")
     args = parser.parse_args()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if name not in os.environ:
@@ -80,6 +147,8 @@ def main():
         print(f"hd3_tight_dbc = {tight:.3f}")
         print(f"hd3_half_slope_db = {full - half:.3f}")
         print(f"hd3_tight_delta_db = {abs(tight - full):.3f}")
+    elif args.mode == "sweep":
+        sweep(args.freqs, max(1, args.jobs))
     else:
         design = run_variant("design")
         plain = run_variant("plain", plain=True)

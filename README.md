@@ -130,13 +130,22 @@ The offset over 200 fixed seeds on the schematic, written into the design notes:
 
     make offset-record
 
+The datasheet curves, outside CI. The HD3 sweep against input frequency runs
+the track deck with and without compensation at five frequencies on the
+extracted core at tt and writes `doc/hd3_sweep.csv`. The datasheet target
+runs sample, step and loop at tt and the noise bench at every corner, then
+writes the plots in doc/ and the noise table of the datasheet curves:
+
+    make hd3-sweep
+    make datasheet
+
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`, three at a time, about 35 minutes):
 
     make -j3 crossings
 
 The project needs `signoff`, the project's sign-off command, on PATH, with
-ngspice, xschem, Magic, netgen, KLayout, make and Python 3 with numpy and
+ngspice, xschem, Magic, netgen, KLayout, make and Python 3 with numpy, matplotlib and
 pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot needs the klayout
 Python module, which `$PYTHON_EXE` names. The last line of `signoff run` is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
