@@ -92,7 +92,7 @@ results-table:
 # at five input frequencies, two ngspice runs at a time, on the extracted core
 # at tt, and writes doc/hd3_sweep.csv. datasheet runs sample, step and loop at
 # tt and noise at every corner, then writes the PNG files in doc/ and the noise
-# table of doc/datasheet_curves.rst. datasheet-plots does the last step alone,
+# table of doc/datasheet.rst. datasheet-plots does the last step alone,
 # from the runs named by DATASHEET_RUN and NOISE_RUN, and their commands.
 HD3_SWEEP_COMMAND := signoff sim $(CONFIG) hd3_sweep --corner tt
 DATASHEET_RUN ?= build/datasheet

@@ -94,6 +94,13 @@ def run_variant(name, **changes):
     return float(match.group(1))
 
 
+def run_variants(variants, jobs):
+    """HD3 of each named variant, in the order given."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_variant, name, **changes) for name, changes in variants]
+        return [future.result() for future in futures]
+
+
 def frequency_list(text):
     try:
         freqs = [float(part) for part in text.split(",")]
@@ -132,26 +139,24 @@ def main():
     parser.add_argument("mode", choices=["floor", "compare", "sweep"])
     parser.add_argument("--freqs", type=frequency_list, default=[TRACK_FREQ],
                         help="input frequencies of the sweep, comma list in Hz")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in the sweep")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     args = parser.parse_args()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if name not in os.environ:
             fail(f"{name} is not set; run this through signoff")
 
+    jobs = max(1, args.jobs)
     if args.mode == "floor":
-        full = run_variant("full")
-        half = run_variant("half", amp=0.125)
-        tight = run_variant("tight", tight=True)
+        full, half, tight = run_variants([("full", {}), ("half", {"amp": 0.125}), ("tight", {"tight": True})], jobs)
         print(f"hd3_dbc = {full:.3f}")
         print(f"hd3_half_dbc = {half:.3f}")
         print(f"hd3_tight_dbc = {tight:.3f}")
         print(f"hd3_half_slope_db = {full - half:.3f}")
         print(f"hd3_tight_delta_db = {abs(tight - full):.3f}")
     elif args.mode == "sweep":
-        sweep(args.freqs, max(1, args.jobs))
+        sweep(args.freqs, jobs)
     else:
-        design = run_variant("design")
-        plain = run_variant("plain", plain=True)
+        design, plain = run_variants([("design", {}), ("plain", {"plain": True})], jobs)
         print(f"hd3_comp_dbc = {design:.3f}")
         print(f"hd3_plain_dbc = {plain:.3f}")
         print(f"hd3_gain_db = {plain - design:.3f}")

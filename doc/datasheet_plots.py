@@ -27,7 +27,7 @@ import spectrum  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "cattail.toml"
 LIMITS = ROOT / "signoff" / "cattail.limits.toml"
-CURVES = ROOT / "doc" / "datasheet_curves.rst"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
 SWEEP = ROOT / "doc" / "hd3_sweep.csv"
 CORNER = "tt"
 MAX_BYTES = 200 * 1024
@@ -352,13 +352,8 @@ def write_noise_table(run, command):
              f"on the {views.pop()}.", "",
              *estimate, "", *check, "", NOISE_END]
 
-    text = CURVES.read_text()
-    if text.count(NOISE_BEGIN) != 1 or text.count(NOISE_END) != 1:
-        fail(f"{CURVES} must hold the lines {NOISE_BEGIN!r} and {NOISE_END!r} once each")
-    before, rest = text.split(NOISE_BEGIN)
-    after = rest.split(NOISE_END, 1)[1]
-    CURVES.write_text(before + "\n".join(block) + after)
-    print(f"wrote the noise table into {CURVES}")
+    datafile.rewrite_block(DATASHEET, NOISE_BEGIN, NOISE_END, "\n".join(block))
+    print(f"wrote the noise table into {DATASHEET}")
 
 
 def main():

@@ -105,7 +105,9 @@ def corner_cell(row, figures, corner):
     unit = f" {row['unit']}" if row.get("unit") else ""
     values = [value for where, value in figures if corner_of(where) == corner]
     if not values:
-        return "not run" if corner in row.get("corners", CORNERS) else ""
+        return "not run" if corner in row.get("corners", CORNERS) else "not judged"
+    if row.get("statistic") == "3sigma":
+        return f"{number(min(values))} to {number(max(values))}{unit} (3 sigma of {row['samples']} samples)"
     if row.get("samples"):
         return f"{number(min(values))} to {number(max(values))}{unit} ({len(values)} samples)"
     return f"{number(values[0])}{unit}"

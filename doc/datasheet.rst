@@ -1,0 +1,524 @@
+cattail datasheet
+=================
+
+cattail is a differential track-and-hold for the receive ADC of a wearable
+ultrasound patch, on IHP SG13G2 with the 3.3 V sg13_hv devices. It samples a
+1 Vpp differential input at 20 MS/s onto two 1 pF hold capacitors and holds
+each sample for the ADC while clk is low.
+
+Each side has a unity-gain folded-cascode buffer with tail current
+compensation. A quarter-scale replica of the input pair senses how the tail
+current moves with the input common mode, and a PMOS mirror takes that change
+out of the main tail, so the pair current stays flat over the input swing and
+the buffer's third harmonic falls. A bootstrapped NMOS switch with a switched
+dummy load follows each buffer. One cascode bias cell, fed by a 10 uA
+reference, biases both sides.
+
+Block diagram
+-------------
+
+::
+
+               +-------------------+     +-------------+
+    inp --R--->| buffer p          |---->| switch p    |---+---> outp
+               |  input_stage      |     |  bootstrap  |   |
+               |  folded_cascode   |     |  dummy load |  === Ch 1 pF
+               +-------------------+     +-------------+   |
+                        ^ vbn vbnr vbnc vbp vbpc vbpf ^   vss
+    iref -->[ bias ]----+                            clk
+                        v                             v
+               +-------------------+     +-------------+
+    inn --R--->| buffer n          |---->| switch n    |---+---> outn
+               +-------------------+     +-------------+  === Ch 1 pF
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``inp``, ``inn``
+     - input
+     - differential input, 0.5 Vpp per side around 1.65 V
+   * - ``clk``
+     - input
+     - sample clock, 0 to VDD. High tracks, low holds. The falling edge
+       samples.
+   * - ``iref``
+     - input
+     - 10 uA reference current into the pin
+   * - ``outp``, ``outn``
+     - output
+     - held outputs on the hold capacitors, each loaded by the ADC
+   * - ``vdd``, ``vss``
+     - supply
+     - 3.0 to 3.6 V, and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - 0 to 85 C
+   * - input common mode
+     - 1.65 V
+   * - input swing
+     - 0.5 Vpp per side, 1 Vpp differential
+   * - input source
+     - 100 ohm per side, 1 ns edges
+   * - sample rate
+     - 20 MS/s, 50% duty, clk through 50 ohm with 0.3 ns edges
+   * - reference
+     - 10 uA in parallel with 10 Mohm and 1 pF
+   * - load
+     - 0.2 pF per output (the ADC)
+
+The benches hold the circuit to these conditions at four corners of the locked
+limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V,
+0 C) and fast_cold (ff, 3.6 V, 0 C), with the passives at their matching
+extremes.
+
+Power-up
+--------
+
+The supply and the reference may ramp together. Each switch cell holds itself
+in hold until its bias line vbn is near its final value, and meanwhile keeps
+the buffer output between about 0.8 and 1.6 V and presets the hold node to
+it. Release came about 265 ns after the start of a 100 ns supply ramp at tt.
+The boost capacitor charges only while clk is low, so the switch needs one
+low clock phase after release before its first track phase. Every bench
+therefore runs clk at 20 MS/s from the start and reads its figures after
+1 us.
+
+Devices on the rails
+--------------------
+
+The gate rating of the sg13_hv devices is 3.3 V (SG13G2 Process
+Specification, sections 2.4 and 2.5), and the supply reaches 3.6 V. The
+sampling switch Ms, its follower Mfollow, Msink and the dummy switch are held
+to 3.3 V between any two terminals at every corner (rows ``boost_max``,
+``stress_vgs``, ``stress_vgd`` and ``stress_vds``). Every other device of the
+switch cell, the clock gates, the bootstrap devices and the power-up detector,
+has a gate or drain that swings between the rails by construction. At 3.6 V
+these see the full supply, and edges take some of them up to 3.95 V
+(fast_cold, Mi5 and Mi6). The design review (section Devices on the full rail)
+lists each of them with its figure. Row ``rail_stress`` bounds them at 1.25 of
+the supply as a guard, not as a rating.
+
+Results
+-------
+
+The table gives every row of the sign-off configuration at each corner it is
+judged at. The figures come from one whole ``signoff run
+signoff/cattail.toml`` on the extracted core: the input stage cores of both
+buffers are simulated from their Magic extraction, and the folded cascode,
+the bias cell, the switches and the hold capacitors from their schematics
+with estimated wire loads. The mismatch rows give the range over 30
+fixed-seed samples at tt. ``make results-table`` writes the table from that
+run, with the README table beside it. Rows marked stretch are printed and gate
+nothing.
+
+.. results start: written by doc/results_table.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``hd3_buffer``
+     - at most -66 dBc
+     - -122.8 dBc
+     - -95.03 dBc
+     - -97.55 dBc
+     - -120.4 dBc
+   * - ``sfdr``
+     - at least 62 dB
+     - 82.05 dB
+     - 95.69 dB
+     - 89.55 dB
+     - 82.69 dB
+   * - ``settling``
+     - at most 20 ns
+     - 2.967 ns
+     - 5.637 ns
+     - 4.519 ns
+     - 3.284 ns
+   * - ``phase_margin_track``
+     - at least 60 deg
+     - 73.62 deg
+     - 78.86 deg
+     - 75.48 deg
+     - 69.64 deg
+   * - ``phase_margin_hold``
+     - at least 60 deg
+     - 77.84 deg
+     - 85.79 deg
+     - 84.94 deg
+     - 72.66 deg
+   * - ``offset``
+     - -15 to 15 mV
+     - -7.543 to 6.54 mV (3 sigma of 30 samples)
+     - not judged
+     - not judged
+     - not judged
+   * - ``hd3_mismatch``
+     - at most -62 dBc
+     - -125.8 to -108.2 dBc (30 samples)
+     - not judged
+     - not judged
+     - not judged
+   * - ``power``
+     - at most 18 mW
+     - 12.2 mW
+     - not judged
+     - not judged
+     - not judged
+   * - ``compensation``
+     - at least 6 dB
+     - 22.68 dB
+     - not judged
+     - not judged
+     - not judged
+   * - ``function_tt``
+     - 0.99 to 1.01
+     - 1.002
+     - not judged
+     - not judged
+     - not judged
+   * - ``function``
+     - 0.98 to 1.02
+     - 1.002
+     - 1.002
+     - 1.002
+     - 1.005
+   * - ``model_sfdr``
+     - at most 3 dB
+     - not run
+     - not judged
+     - not judged
+     - not judged
+   * - ``hd3_stretch (stretch)``
+     - at most -78 dBc
+     - -122.8 dBc
+     - not judged
+     - not judged
+     - not judged
+   * - ``boost_track``
+     - at least 0.8 V/V
+     - 0.8395 V/V
+     - 0.8562 V/V
+     - 0.8562 V/V
+     - 0.8185 V/V
+   * - ``boost_step``
+     - at least 0.8 V/V
+     - 0.8381 V/V
+     - 0.8542 V/V
+     - 0.8543 V/V
+     - 0.8172 V/V
+   * - ``boost_max``
+     - at most 3.3 V
+     - 2.897 V
+     - 2.693 V
+     - 2.69 V
+     - 3.075 V
+   * - ``stress_vgs``
+     - at most 3.3 V
+     - 2.897 V
+     - 2.693 V
+     - 2.69 V
+     - 3.075 V
+   * - ``stress_vgd``
+     - at most 3.3 V
+     - 2.885 V
+     - 2.682 V
+     - 2.679 V
+     - 3.062 V
+   * - ``stress_vds``
+     - at most 3.3 V
+     - 2.254 V
+     - 2.237 V
+     - 2.258 V
+     - 2.239 V
+   * - ``rail_stress``
+     - at most 1.25 V/V
+     - 1.108 V/V
+     - 1.203 V/V
+     - 1.202 V/V
+     - 1.097 V/V
+   * - ``track_error``
+     - at most 10 mV
+     - 1.159 mV
+     - 1.856 mV
+     - 1.323 mV
+     - 0.8301 mV
+   * - ``pair_current``
+     - 450 to 550 uA
+     - 507.4 uA
+     - 507.5 uA
+     - 499.8 uA
+     - 510.2 uA
+   * - ``hd3_tight``
+     - at most 1 dB
+     - 0.099 dB
+     - not judged
+     - not judged
+     - not judged
+   * - ``hold_change``
+     - at most 5 mV
+     - 0.0003174 mV
+     - 0.0009991 mV
+     - 0.0004189 mV
+     - 0.0002785 mV
+   * - ``aperture``
+     - -1 to 3 ns
+     - 0.07023 ns
+     - 0.1241 ns
+     - 0.09643 ns
+     - 0.04232 ns
+
+.. results end
+
+Curves
+------
+
+Every curve is from a transistor-level run at tt (3.3 V, 27 C) on the
+extracted core. ``make datasheet`` runs ``signoff sim signoff/cattail.toml
+sample step loop --corner tt`` and ``signoff sim signoff/cattail.toml noise``
+and draws the figures from those runs with ``doc/datasheet_plots.py``.
+``make datasheet-plots`` draws them again from runs already in build/, and
+each title names the run and the view that it shows. The curves were not run
+at the other corners or on the schematic core.
+
+Held output
+~~~~~~~~~~~
+
+.. figure:: datasheet_spectrum.png
+
+   Held differential output at tt, extracted core (``signoff sim
+   signoff/cattail.toml sample step loop --corner tt``, bench sample).
+
+The sample bench drives 1 Vpp differential at 31/128 of 20 MHz (4.84 MHz) and
+reads 128 held samples 2 ns before each rising clk edge. The spectrum is that
+of those samples, as ``measure/sampled.py`` reads them, relative to the
+fundamental. Its SFDR and HD3 are printed on the plot. The third harmonic
+(93 bins) folds to bin 35, at 5.47 MHz.
+
+Buffer HD3 against input frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet_hd3.png
+
+   Buffer HD3 in track with and without compensation at tt, extracted core
+   (``make hd3-sweep``, which runs ``signoff sim signoff/cattail.toml
+   hd3_sweep --corner tt``).
+
+The sweep runs the track deck on the design and on the copy whose buffers use
+``input_stage_plain`` at 2, 5, 10, 20 and 40 MHz, 0.5 Vpp per side. As in the
+track bench, the sine settles for one period and is read over the next four,
+and the maximum step keeps the 2040 points per period that the track bench
+has at 4.9 MHz (0.1 ns at 4.9 MHz and below). Each point is the worse of the
+two buffers. ``make hd3-sweep`` writes the figures to ``doc/hd3_sweep.csv``
+with the command that made them. It takes ten track runs, two at a time, and
+runs outside CI.
+
+From 2 to 10 MHz the compensation lowers HD3 by 12 to 22 dB, most near 5 MHz,
+the frequency of the rows. At 20 and 40 MHz the compensated buffer is 4 and
+3 dB worse than the plain copy. Both frequencies lie above the 10 MHz Nyquist
+frequency of the 20 MS/s clock.
+
+Step response
+~~~~~~~~~~~~~
+
+.. figure:: datasheet_step.png
+
+   Track-mode response to a 1 V differential step at tt, extracted core
+   (``signoff sim signoff/cattail.toml sample step loop --corner tt``, bench
+   step).
+
+The step bench holds clk high after a burst that charges the boost
+capacitors, and steps the differential input from -0.5 V to +0.5 V at 1.2 us
+and back at 1.3 us through 100 ohm. The lower plot shows the error of the up
+step against its final value, with the 0.1% band of row ``settling``.
+
+Loop gain
+~~~~~~~~~
+
+.. figure:: datasheet_loop.png
+
+   Buffer loop gain in track and hold at tt, extracted core (``signoff sim
+   signoff/cattail.toml sample step loop --corner tt``, bench loop).
+
+The loop bench breaks each buffer's loop at M2's gate and injects eleven tones
+from 4.9 to 490 MHz, first as a series voltage and then as a shunt current.
+The points are the combined loop gain of ``measure/loopgain.py`` at each tone,
+in the hold window and in the track window. The run has no mismatch, so both
+buffers give the same points, and the plot draws them once. Between tones the
+curve is not simulated. The phase margins on the plot are read as the loop
+bench reads them.
+
+Drawn core
+~~~~~~~~~~
+
+.. figure:: input_stage_layout.png
+
+   Drawn input_stage core (``make layout-plot``, from the GDS of ``make
+   layout``).
+
+The design notes (section Core layout) describe the placement.
+
+Noise estimate
+--------------
+
+The noise figures are an estimate. ngspice has no periodic noise analysis,
+and its devices make no noise in a transient, so the noise of the sampled
+output cannot be simulated as such. We estimate it from a .noise analysis of
+one buffer in track and add kT/C of the hold node.
+
+The noise bench (``benches/noise.sp``) holds one buffer with the bias cell,
+fed from 10 uA in parallel with 10 Mohm and 1 pF, in unity gain. Its load is
+its own bootstrap_switch cell with clk held high, the 1 pF cap_cmim hold
+capacitor and the ADC's 0.2 pF. The boosted gate of the switch has no DC
+operating point, so a DC source of 0.84 of the supply from the buffer output
+to that gate stands in for the charged boost capacitor. 0.84 is the boosted
+ratio that the track bench prints at tt. The input source resistor of 100 ohm
+is made noiseless, so that only the circuit is counted.
+
+The estimate is built as follows:
+
+- The buffer noise is the input-referred noise, integrated from 10 kHz to the
+  Nyquist frequency of 10 MHz. Below 10 kHz the noise moves little within one
+  receive line (about 100 us for 7.7 cm of depth) and acts as offset. It
+  includes the in-band thermal noise of the switch.
+- kT/C is taken at the capacitance of the hold node, the cap_cmim at the
+  corner plus the ADC's 0.2 pF, and at the corner temperature.
+- The two sides are added as uncorrelated, so the differential total is the
+  square root of twice the sum of the squares. The bias cell is shared, so
+  its part cancels in the difference, and this reads slightly high.
+- The SNR is that of a 1 Vpp differential sine (354 mV rms) over the
+  differential total.
+
+Sampling folds all noise of the hold node into the band up to 10 MHz. The
+buffer's noise reaches the hold node up to its unity-gain frequency of some
+hundreds of MHz, and in the first estimate only the part below 10 MHz is
+counted. The bench therefore prints a second figure, the output noise of the
+hold node in track from 10 kHz to 10 GHz with the switch included, which
+stands for the noise that a held sample carries. It is also an estimate,
+because the switch is held on by a DC source and the hold instant is not
+simulated.
+
+At tt the input-referred density of the buffer is 42 nV/rtHz at 10 kHz and
+4.9 nV/rtHz at 10 MHz (``density_10k_nv`` and ``density_10m_nv`` of the
+noise run below). The thermal floor alone would give about 15 uV over the
+band, and flicker noise gives the rest of the 18.3 uV. The full-band figure
+of the hold node is about twice kT/C at every corner. The buffer's wideband
+noise, not kT/C, therefore sets the noise of the held samples, and the first
+estimate reads about 5 dB optimistic against it.
+
+.. noise table begin
+
+Written by ``make datasheet`` from ``signoff sim signoff/cattail.toml noise``,
+on the extracted core.
+
+.. list-table:: Noise estimate, not a simulation of sampled noise
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - hold node capacitance (pF)
+     - 1.203
+     - 1.303
+     - 1.302
+     - 1.103
+   * - buffer, input-referred, 10 kHz to 10 MHz (uV rms)
+     - 18.3
+     - 21.6
+     - 17.5
+     - 16.7
+   * - kT/C of the hold node (uV rms)
+     - 58.7
+     - 61.6
+     - 53.8
+     - 58.5
+   * - differential total (uV rms)
+     - 87.0
+     - 92.3
+     - 80.0
+     - 86.0
+   * - SNR at 1 Vpp differential (dB)
+     - 72.2
+     - 71.7
+     - 72.9
+     - 72.3
+   * - hold node in track, 10 kHz to 10 GHz, per side (uV rms)
+     - 113.3
+     - 115.7
+     - 102.6
+     - 115.4
+   * - the same, differential (uV rms)
+     - 160.3
+     - 163.6
+     - 145.2
+     - 163.2
+   * - SNR with it (dB)
+     - 66.9
+     - 66.7
+     - 67.7
+     - 66.7
+
+.. list-table:: Device noise check at 1 MHz
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - rppd density over 4kTR
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - fully-on switch density over 4kTR
+     - 1.0034
+     - 1.0044
+     - 1.0034
+     - 1.0029
+   * - its on-resistance (ohm)
+     - 124.6
+     - 188.9
+     - 134.6
+     - 94.1
+   * - saturated sg13_hv_nmos, drain density at 1 MHz (nV/rtHz)
+     - 36.3
+     - 33.3
+     - 30.7
+     - 40.5
+
+.. noise table end
+
+The kit's devices make noise in .noise. The bench feeds a kit rppd resistor
+and a fully-on sg13_hv_nmos of the size of Ms, each through a noiseless
+1 Mohm, and compares the noise density at 1 MHz with 4kTR, where R comes from
+the divider gain. A saturated sg13_hv_nmos with a noiseless 10 kohm load
+gives a nonzero drain density. The bench sets the sparse solver, because
+.noise fails with KLU.
+
+What was not run: a noise transient of the sampled output (ngspice cannot),
+the noise of the second buffer (taken equal to the first), and the noise
+bench on the schematic core.
