@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-plot test signoff main crossings offset-record schematic-figures results-table clean
+.PHONY: all netlists layout layout-plot test signoff main crossings offset-record schematic-figures results-table model spectrum clean
 
 all: netlists
 
@@ -72,6 +72,34 @@ offset-record: netlists layout
 	$(OFFSET_COMMAND) -j $(OFFSET_JOBS) --out build/offset-record
 	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
 		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
+
+# REAL-NUMBER MODEL
+# Verilator's own makefiles carry no -march flag, and none is added here,
+# because gcc 12.2 miscompiles under -march=native on some hosts.
+MODEL := build/model/cattail_tb
+MODEL_SOURCES := model/cattail.sv model/cattail_tb.cpp
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --cc --exe --build -j 2 --Mdir build/model/obj -o $(CURDIR)/$(MODEL) $(MODEL_SOURCES) \
+		> build/model/build.log 2>&1 || { cat build/model/build.log; exit 1; }
+
+# The long record takes its parameters from the newer model bench run at tt,
+# of the whole sign-off or of signoff sim. NOISE_RMS_V=... sets the noise of
+# each held value and adds the SNR.
+MODEL_PARAMS ?= $(firstword $(shell ls -t build/signoff/cattail/spec/model/tt/model.params \
+	build/signoff/cattail.sim.model/spec/model/tt/model.params 2>/dev/null))
+SPECTRUM_SAMPLES := 8192
+SPECTRUM_CYCLES := 1983
+
+spectrum: $(MODEL)
+	@test -n "$(MODEL_PARAMS)" || { echo "no model.params of a model bench run at tt under build/signoff"; exit 1; }
+	@echo "parameters from $(MODEL_PARAMS)"
+	$(MODEL) --params $(MODEL_PARAMS) --out build/model/spectrum.txt --samples $(SPECTRUM_SAMPLES) \
+		--cycles $(SPECTRUM_CYCLES) $(if $(NOISE_RMS_V),--noise-rms $(NOISE_RMS_V))
+	$(PYTHON) measure/spectrum.py build/model/spectrum.txt --cycles $(SPECTRUM_CYCLES) $(if $(NOISE_RMS_V),--snr)
 
 # README RESULTS
 # The schematic figures beside those of the whole sign-off run on the drawn core

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+import datafile
 from datafile import MeasureError
 
 POINTS_PER_CYCLE = 64
@@ -20,6 +21,7 @@ class Spectrum:
         if 2 * self.cycles >= self.count:
             raise MeasureError(f"{self.count} samples are too few for {self.cycles} cycles")
         self.bins = np.fft.rfft(samples) / self.count
+        self.mean = float(np.mean(samples))
         self.amplitudes = 2 * np.abs(self.bins)
         self.amplitudes[0] /= 2
         if self.count % 2 == 0:
@@ -34,6 +36,13 @@ class Spectrum:
     def amplitude(self, order=1):
         return self.amplitudes[self.harmonic_bin(order)]
 
+    def phasor(self, order=1):
+        """Complex amplitude of a harmonic, its phase read at the first sample."""
+        index = (order * self.cycles) % self.count
+        value = 2 * self.bins[self.harmonic_bin(order)]
+        # a harmonic folded past Nyquist shows up conjugated
+        return np.conj(value) if index > self.count // 2 else value
+
     def phase(self):
         """Phase of the fundamental (cosine) at the first sample, radians."""
         return float(np.angle(self.bins[self.cycles]))
@@ -46,6 +55,17 @@ class Spectrum:
         others[0] = 0
         others[self.cycles] = 0
         return 20 * math.log10(self.amplitude(1) / others.max())
+
+    def snr_db(self, harmonics=5):
+        """Fundamental over every other bin but DC and harmonics 2 to `harmonics`."""
+        others = self.amplitudes.copy()
+        others[0] = 0
+        for order in range(1, harmonics + 1):
+            others[self.harmonic_bin(order)] = 0
+        noise = np.sum(others**2)
+        if noise == 0:
+            raise MeasureError("the record holds no noise, so its SNR is unbounded")
+        return 10 * math.log10(self.amplitude(1)**2 / noise)
 
 
 # RESAMPLING
@@ -101,3 +121,24 @@ def tone_phasors(time, values, start, stop, freqs, points_per_period=32):
     return np.array([
         2 / count * np.sum(samples * np.exp(-2j * np.pi * round(cycle) * index / count))
         for cycle in cycles])
+
+
+# HELD SAMPLE FILES
+
+def main():
+    parser = datafile.ArgumentParser("SFDR of a record of held differential samples", data=False)
+    parser.add_argument("file", help="held samples with columns time, outp and outn")
+    parser.add_argument("--cycles", type=int, required=True, help="signal periods in the record")
+    parser.add_argument("--snr", action="store_true", help="print the SNR too")
+    args = parser.parse_args()
+
+    held = datafile.read_columns(args.file, ["time", "outp", "outn"])
+    result = Spectrum(held["outp"] - held["outn"], args.cycles)
+    figures = {"sfdr_db": result.sfdr_db(), "hd3_dbc": result.harmonic_dbc(3)}
+    if args.snr:
+        figures["snr_db"] = result.snr_db()
+    datafile.report(figures)
+
+
+if __name__ == "__main__":
+    datafile.run(main)
