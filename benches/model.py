@@ -53,7 +53,7 @@ def write_deck(name, template, replace=()):
     deck = (ROOT / template).read_text()
     for old, new in replace:
         if old not in deck:
-            fail(f"{template} no longer has the line '{old}' that this script rewrites")
+            raise MeasureError(f"{template} no longer has the line '{old}' that this script rewrites")
         deck = deck.replace(old, new)
     deck = re.sub(r"^\.include cells/", f".include {ROOT}/cells/", deck, flags=re.M)
 

@@ -247,3 +247,62 @@ half of its phase margin loss, which the mirror pole caused. The sizes of
 both attempts were chosen from per-device sensitivities, the method of the
 breakdown bench, before they were run. Every bench that the buffer touches
 was then run at every corner, and every row is met.
+
+Model SFDR 11 dB off with the switch driven through 100 ohm
+-----------------------------------------------------------
+
+The first model bench took the switch terms from the switch bench as it
+stands, each switch driven from its source through 100 ohm. The model gave
+an SFDR of 93.04 dB at tt against 82.06 dB of the transistors, an error of
+10.98 dB against the 3 dB of row ``model_sfdr``. Every figure here is from
+``signoff sim signoff/cattail.toml model --corner tt`` on the extracted input
+stage, the first two attempts with the drive option named below added to the
+bench's command in a copy of the configuration.
+
+Cause: the held HD3 comes from the turn-off kick of Ms and Mfollow on the node
+that drives the switch (design notes, section Held output distortion). A
+100 ohm source takes the kick away far faster than the buffer, whose output
+impedance rises like an inductor above about 100 MHz and peaks at 2.1 kohm
+near 0.9 GHz (output run of the model bench). The switch run from 100 ohm
+gave a differential HD3 of -92.2 dBc on the present circuit, against
+-82.1 dBc for the whole circuit.
+
+Attempts, each with the transistor sample run of the same bench at 82.06 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - switch drive
+     - model SFDR
+     - error
+   * - 1
+     - 100 ohm (``--drive source``)
+     - 93.04 dB
+     - 10.98 dB
+   * - 2
+     - 1/gm of the buffer (323.2 ohm, the output run at 100 kHz) with the
+       node capacitance (335 fF, the output run at 10 GHz) (``--drive rc``)
+     - 85.04 dB
+     - 2.98 dB
+   * - 3
+     - 323.2 ohm in series with 108.1 nH, beside 310.5 fF, fitted to the
+       output admittance of the buffer up to 3 GHz (``--drive rlc``)
+     - 79.70 dB
+     - 2.35 dB
+
+The three drives were first run by hand on copies of the side and switch
+decks (not kept), with the buffer terms read from two cycles of the sine in
+place of four. They gave 93.04, 85.18 and 79.70 dB, so attempt 2 missed by
+0.12 dB there. Reading the harmonics by their part in phase with the
+fundamental alone, in place of the magnitudes that the bench keeps (model
+notes, section Block runs), gave 93.6 dB for the 100 ohm drive.
+
+Fix: attempt 3, the default of ``benches/model.py``. Attempt 2 meets the row
+as well, but by 0.02 dB, which is less than the change that the length of the
+buffer record made. Its network also leaves out the inductive rise that the
+output run shows. Attempt 3 adds one value, the inductor, which carries the
+loop gain that falls over the turn-off, and meets the row by 0.65 dB. The
+model now reads 2.35 dB worse than the transistors, because the switch run
+from the fitted network gives a held HD3 of -79.5 dBc against the -82.1 dBc
+of the whole circuit, while the drive of attempt 2 reads 2.98 dB better.

@@ -1,4 +1,4 @@
-// Real-number model of the cattail differential track-and-hold, each side a polynomial transfer tracked with one time constant.
+// Real-number model of the cattail track-and-hold, with both sides of its differential output.
 
 module cattail #(
   parameter longint unsigned NOISE_SEED = 64'd1  // fixed seed of the held-value noise

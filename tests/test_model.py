@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -126,7 +127,7 @@ def test_noise_gives_its_snr_and_repeats(run_model, tmp_path):
 
 def test_spectrum_command_prints_the_sfdr(run_model, tmp_path):
     run_model(switch_cubic=0.02)
-    process = subprocess.run(["python3", str(ROOT / "measure" / "spectrum.py"), str(tmp_path / "held.txt"),
+    process = subprocess.run([sys.executable, str(ROOT / "measure" / "spectrum.py"), str(tmp_path / "held.txt"),
                               "--cycles", "31"], capture_output=True, text=True)
     assert process.returncode == 0, process.stderr
     expected = -dbc(0.02 * AMPLITUDE**3 / 4, AMPLITUDE + 3 * 0.02 * AMPLITUDE**3 / 4)

@@ -100,8 +100,16 @@ resize and the drawn core. Their results are in the crossings notes under
 doc.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
-The real-number model, the datasheet, the planted model fault and our own
-script for two of the kit's layout rules are not built yet.
+The datasheet, the planted model fault and our own script for two of the
+kit's layout rules are not built yet.
+
+The real-number model (`model/cattail.sv`) holds both sides, each a buffer
+polynomial followed by a switch polynomial and a first-order hold node. The
+model bench takes its parameters from block runs at the same corner and sets
+its SFDR against the sample run of the transistors. At tt it predicts
+79.70 dB against 82.06 dB on the extracted input stage (row model_sfdr,
+error 2.35 dB). The model notes under doc give its equations, parameters and
+the attempts that led there.
 
 ## Commands
 
@@ -130,14 +138,22 @@ The offset over 200 fixed seeds on the schematic, written into the design notes:
 
     make offset-record
 
+The model against the transistors at tt, then the model alone on 8192
+samples with the parameters of that run (optionally with the noise of each
+held value in volts, which adds the SNR):
+
+    signoff sim signoff/cattail.toml model --corner tt
+    make spectrum
+    make spectrum NOISE_RMS_V=59e-6
+
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`, three at a time, about 35 minutes):
 
     make -j3 crossings
 
 The project needs `signoff`, the project's sign-off command, on PATH, with
-ngspice, xschem, Magic, netgen, KLayout, make and Python 3 with numpy and
-pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot needs the klayout
+ngspice, xschem, Magic, netgen, KLayout, Verilator, make and Python 3 with
+numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot needs the klayout
 Python module, which `$PYTHON_EXE` names. The last line of `signoff run` is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
@@ -158,7 +174,8 @@ after another at the end of the run.
 |---|---|
 | cells | xschem leaf cells and the SPICE levels above them |
 | layout | Magic script of the input stage cores and the script of their plot |
-| benches | ngspice testbenches and the variant runner for floor and compare |
+| benches | ngspice testbenches, the variant runner for floor and compare, and the model bench |
+| model | real-number SystemVerilog model and its Verilator testbench |
 | measure | FFT, HD3, SFDR, settling and loop-gain scripts run after each bench |
 | signoff | the sign-off configuration, the locked limits and the open list |
 | crossings | the configuration of the crossings outside CI |
