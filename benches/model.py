@@ -87,8 +87,8 @@ def buffer_terms_and_tau(folder):
     terms = polynomial.polynomial_terms(np.interp(grid, time, data["in"]),
                                         np.interp(grid, time, data["buf"]), SINE_CYCLES, COMMON_MODE)
 
-    # The step settles into [0.999, 1.001] of its final value; the model's
-    # first-order side takes ln 1000 time constants for the same.
+    # A first-order side settles to 0.1% in ln 1000 time constants, so the
+    # model gets the settling time of the transistors.
     out = data["out"]
     before = out[(time > STEP_MIDDLE - 50e-9) & (time < STEP_MIDDLE - 1e-9)].mean()
     final = out[(time > STEP_END - 20e-9) & (time < STEP_END)].mean()
@@ -137,13 +137,17 @@ def output_impedance(folder):
 
 def drive_lines(drive, network):
     """Lines that put the switch run's source behind the buffer's network in place of 100 ohm."""
-    if drive == "rc":
-        line = "rin{0} sin{0} in{0} {1:.6g}\ncin{0} in{0} 0 {3:.6g}"
-        values = (network["resistance"], 0, network["node_capacitance"])
-    else:
-        line = "rin{0} sin{0} min{0} {1:.6g}\nlin{0} min{0} in{0} {2:.6g}\ncin{0} in{0} 0 {3:.6g}"
-        values = (network["resistance"], network["inductance"], network["capacitance"])
-    return [(old, line.format(side, *values)) for side, old in zip("pn", SOURCE_LINES)]
+    lines = []
+    for side, old in zip("pn", SOURCE_LINES):
+        if drive == "rc":
+            new = (f"rin{side} sin{side} in{side} {network['resistance']:.6g}\n"
+                   f"cin{side} in{side} 0 {network['node_capacitance']:.6g}")
+        else:
+            new = (f"rin{side} sin{side} min{side} {network['resistance']:.6g}\n"
+                   f"lin{side} min{side} in{side} {network['inductance']:.6g}\n"
+                   f"cin{side} in{side} 0 {network['capacitance']:.6g}")
+        lines.append((old, new))
+    return lines
 
 
 def switch_terms(folder, vdd):
@@ -234,7 +238,7 @@ def main():
             switch = pool.submit(switch_run)
             side = pool.submit(lambda: buffer_terms_and_tau(simulate(write_deck("side", "benches/model_side.sp"))))
             buffer = side.result()
-            switch_figures, driver = switch.result()
+            switch_figures, network = switch.result()
             transistor = sample.result()
 
         parameters = folder / "model.params"
@@ -263,12 +267,12 @@ def main():
         "noise_rms_uv": 0.0,
     }
     if args.drive == "rc":
-        figures["drive_resistance_ohm"] = driver["resistance"]
-        figures["drive_capacitance_ff"] = 1e15 * driver["node_capacitance"]
+        figures["drive_resistance_ohm"] = network["resistance"]
+        figures["drive_capacitance_ff"] = 1e15 * network["node_capacitance"]
     elif args.drive == "rlc":
-        figures["drive_resistance_ohm"] = driver["resistance"]
-        figures["drive_inductance_nh"] = 1e9 * driver["inductance"]
-        figures["drive_capacitance_ff"] = 1e15 * driver["capacitance"]
+        figures["drive_resistance_ohm"] = network["resistance"]
+        figures["drive_inductance_nh"] = 1e9 * network["inductance"]
+        figures["drive_capacitance_ff"] = 1e15 * network["capacitance"]
     datafile.report(figures)
 
 

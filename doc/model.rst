@@ -272,18 +272,24 @@ notes keep the same three attempts. The committed bench meets the row
 ``model_sfdr`` (at most 3 dB) with 0.65 dB to spare, and the model reads
 2.35 dB worse than the transistors. The drive of 1/gm and the node
 capacitance meets it by only 0.02 dB and reads better than the transistors,
-so the transistors lie between the two networks. The schematic of the input
-stage was not run through the model bench.
+so the transistors lie between the two networks.
+
+On the schematic of the input stage (``signoff sim signoff/cattail.toml model
+--corner tt --schematic``) the committed bench gave a model SFDR of 79.89 dB
+against 81.71 dB of the transistors, an error of 1.83 dB, with a fitted
+network of 323.3 ohm, 91.0 nH and 274.2 fF. The other two drives were not run
+on the schematic.
 
 On each side the committed model gives HD2 of -69.4 dBc and HD3 of
 -79.7 dBc, and the transistors -71.6 dBc and -82.1 dBc (read from the held
 samples of the sample run inside the bench, side p). The HD2 of both cancels
 in the difference.
 
-The run of the committed bench took 15.3 minutes at tt, while other work
-shared the machine. The sample run took 15.2 minutes of it. The output,
-switch and side runs (1 s, 3.6 and 2.3 minutes) went one after another beside
-it.
+The run of the committed bench took 14.6 minutes at tt on the extracted
+input stage, while other work shared the machine. The sample run took
+14.6 minutes of it. The output, switch and side runs (1 s, 3.5 and
+2.1 minutes) went one after another beside it. On the schematic the bench
+took 4.6 minutes.
 
 Long record
 -----------
