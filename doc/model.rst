@@ -200,12 +200,12 @@ mode:
     gain_error = (H1 - 3/4 cubic A^3) / A - 1
     offset     = mean - quadratic A^2 / 2
 
-H2 and H3 of the held record do not lie in phase with the fundamental. The
-held error of the switch carries a part in quadrature, which depends on the
-slope of the input at the instant the switch opens and which no static
-polynomial can hold. We keep the magnitude of each harmonic and give it the
-sign of its part in phase with the fundamental, so that the HD2 and HD3 of
-each block come out as in its run.
+H2 and H3 of the held record do not lie in phase with the fundamental. In
+the switch run from 100 ohm, H3 of each side stood 20 to 40 deg from it and
+H2 about 50 deg, and no static polynomial can hold such a part in quadrature.
+We keep the magnitude of each harmonic and give it the sign of its part in
+phase with the fundamental, so that the HD2 and HD3 of each block come out as
+in its run.
 
 ``tau`` is the time from the middle of the input step's edge until the hold
 node stays within 0.1% of its final value, divided by ln 1000. The model then
@@ -227,10 +227,9 @@ impedance is 323 ohm (1/gm) at low frequency, and from about 100 MHz, where
 its reactance reaches a tenth of that, it rises like an inductor, because the
 loop gain falls. With the output node capacitance it peaks at 2.1 kohm near
 0.9 GHz. Far above that only the node capacitance is left (335 fF at
-10 GHz). We fit the admittance up to 3 GHz
-with ``gm / (1 + s t) + s C``, which is 1/gm in series with an inductor
-``t / gm``, beside the node capacitance ``C``. At tt the fit gives 323.2 ohm,
-108.1 nH and 310.5 fF.
+10 GHz). We fit the admittance up to 3 GHz with ``gm / (1 + s t) + s C``,
+which is 1/gm in series with an inductor ``t / gm``, beside the node
+capacitance ``C``. At tt the fit gives 323.2 ohm, 108.1 nH and 310.5 fF.
 
 The network is made of plain R, L and C in this characterisation deck. They
 stand for a measured impedance of the buffer at the corner of the run, so
