@@ -100,8 +100,15 @@ resize and the drawn core. Their results are in the crossings notes under
 doc.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
-The real-number model, the datasheet and the planted model fault are not
-built yet.
+The planted model fault is not built yet.
+
+The real-number model (`model/cattail.sv`) holds both sides, each a buffer
+polynomial followed by a switch polynomial and a first-order hold node. The
+model bench takes its parameters from block runs at the same corner and sets
+its SFDR against the sample run of the transistors. At tt it predicts
+79.70 dB against 82.06 dB on the extracted input stage (row model_sfdr,
+error 2.35 dB). The model notes under doc give its equations, parameters and
+the attempts that led there.
 
 ## Commands
 
@@ -140,10 +147,18 @@ The datasheet curves, outside CI. The HD3 sweep against input frequency runs
 the track deck with and without compensation at five frequencies on the
 extracted core at tt and writes `doc/hd3_sweep.csv`. The datasheet target
 runs sample, step and loop at tt and the noise bench at every corner, then
-writes the plots in doc/ and the noise table of the datasheet curves:
+writes the plots in doc/ and the noise table of the datasheet:
 
     make hd3-sweep
     make datasheet
+
+The model against the transistors at tt, then the model alone on 8192
+samples with the parameters of that run (optionally with the noise of each
+held value in volts, which adds the SNR):
+
+    signoff sim signoff/cattail.toml model --corner tt
+    make spectrum
+    make spectrum NOISE_RMS_V=59e-6
 
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`, three at a time, about 35 minutes):
@@ -176,7 +191,8 @@ after another at the end of the run.
 |---|---|
 | cells | xschem leaf cells and the SPICE levels above them |
 | layout | Magic script of the input stage cores, the script of their plot and our own layout rule script |
-| benches | ngspice testbenches and the variant runner for floor and compare |
+| benches | ngspice testbenches, the variant runner for floor, compare and the HD3 sweep, and the model bench |
+| model | real-number SystemVerilog model and its Verilator testbench |
 | measure | FFT, HD3, SFDR, settling and loop-gain scripts run after each bench |
 | signoff | the sign-off configuration, the locked limits and the open list |
 | crossings | the configuration of the crossings outside CI |
