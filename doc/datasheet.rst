@@ -387,6 +387,14 @@ and its devices make no noise in a transient, so the noise of the sampled
 output cannot be simulated as such. We estimate it from a .noise analysis of
 one buffer in track and add kT/C of the hold node.
 
+At tt the estimate gives 87 uV rms of differential noise and an SNR of
+72.2 dB at 1 Vpp differential, counting the buffer's noise up to the 10 MHz
+Nyquist frequency. Counting the hold node's noise over the whole band that
+sampling folds gives 160 uV and 66.9 dB. We quote the lower SNR, 67 dB, as
+the estimate for the held samples. The real-number model with these noise
+figures added to each held value gives 72.19 and 66.88 dB on 8192 samples
+(model notes, section Long record).
+
 The noise bench (``benches/noise.sp``) holds one buffer with the bias cell,
 fed from 10 uA in parallel with 10 Mohm and 1 pF, in unity gain. Its load is
 its own bootstrap_switch cell with clk held high, the 1 pF cap_cmim hold
@@ -522,3 +530,52 @@ gives a nonzero drain density. The bench sets the sparse solver, because
 What was not run: a noise transient of the sampled output (ngspice cannot),
 the noise of the second buffer (taken equal to the first), and the noise
 bench on the schematic core.
+
+Real-number model
+-----------------
+
+``model/cattail.sv`` is a real-number SystemVerilog model of both sides,
+built and run by Verilator (``make model``, ``make spectrum``). Each side is
+the buffer's polynomial followed by the switch's, and a hold node that
+follows it with one time constant in track and freezes on the falling clk
+edge. The model bench (``signoff sim signoff/cattail.toml model --corner
+tt``) takes every parameter from block runs at the same corner and sets the
+model's SFDR against the sample run of the transistors (row
+``model_sfdr``). At tt on the extracted core the model gives 79.70 dB
+against 82.06 dB, an error of 2.35 dB. The model notes give the equations,
+the parameters, the block runs and the three attempts that led to the
+switch drive.
+
+Layout
+------
+
+The input stage cores ``input_stage`` and ``input_stage_plain`` are drawn in
+Magic and signed off on their own (``signoff run signoff/input_stage.toml``
+and ``signoff/input_stage_plain.toml``), which run the kit's KLayout DRC
+deck, LVS by Magic and netgen, and a stage bench on the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - DRC errors
+     - LVS
+   * - ``input_stage``
+     - 3080 um2
+     - 361 fF
+     - 0
+     - match
+   * - ``input_stage_plain``
+     - 2895 um2
+     - 267 fF
+     - 0
+     - match
+
+The design notes (section Core layout) describe the placement, and the
+layout notes give the figures of our own LU.b and wide-metal spacing
+script. The bias cell, the folded cascodes, the switches and the
+hold capacitors are not drawn yet, and every figure above simulates them
+from their schematics with estimated wire loads.
+

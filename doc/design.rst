@@ -237,22 +237,24 @@ the design review (R5).
 Held output distortion
 ----------------------
 
-The held output carries far more distortion than the buffer. At tt the
-buffer output in track has an HD3 of -123.2 dBc (``track``), while each side
-of the held output shows HD2 of -65.9 dBc and HD3 of -78.2 dBc, and the
-differential held output an HD3 of -78.1 dBc (``sample``). The switch alone
-does not explain it. The ``switch`` bench drives both switches and their hold
-capacitors from the input sources through 100 ohm, in place of the buffers,
-and gives per side HD2 of -70.8 dBc and HD3 of -88.0 dBc, differential HD3
-of -88.3 dBc.
+The held output carries far more distortion than the buffer. On the
+extracted core at tt the buffer output in track has an HD3 of -122.8 dBc
+(``track``), while each side of the held output shows HD2 of -71.6 dBc and
+HD3 of -82.1 dBc, and the differential held output an HD3 of -82.1 dBc
+(``sample``, the per-side figures read from the held samples of the sample
+run inside the ``model`` bench). The switch alone does not explain it. Driven
+from the input sources through 100 ohm in place of the buffers, both switches
+with their hold capacitors give a differential HD3 of -92.2 dBc (the switch
+run of the ``model`` bench with ``--drive source``, on the present circuit).
 
-The held distortion does not depend on the input frequency. Copies of the
-``sample`` and ``switch`` run decks with the input at 3 cycles in 128 samples
-(0.47 MHz in place of 4.84 MHz) were run by hand at tt and are not kept. The
-whole circuit gave per side HD2 of -67.4 dBc and HD3 of -77.9 dBc, and the
-switch from 100 ohm gave HD2 of -83.0 dBc and HD3 of -89.1 dBc. The per-side
-figures were read from the waveform files of these runs, since the sample
-measurement prints the differential spectrum only.
+Before the power-up hold was added, the schematic gave -78.1 dBc
+differential at tt, and the ``switch`` bench -88.3 dBc. Copies of the
+``sample`` and ``switch`` run decks of that circuit with the input at
+3 cycles in 128 samples (0.47 MHz in place of 4.84 MHz) were run by hand at
+tt and are not kept. The whole circuit gave per side HD2 of -67.4 dBc and
+HD3 of -77.9 dBc, against -65.9 and -78.2 dBc at 4.84 MHz, and the switch
+from 100 ohm gave HD2 of -83.0 dBc and HD3 of -89.1 dBc. The held
+distortion does not depend on the input frequency.
 
 We read this as a static error set at the instant the switch opens. As the
 boosted gate falls, the gate charge of Ms and Mfollow kicks the buffer output
@@ -260,15 +262,16 @@ and the hold node. The charge depends on the input through the body effect on
 the threshold of Ms, whose source and bulk sit at the input level and at VSS.
 The turn-off lasts well under a nanosecond. A 100 ohm source absorbs the kick
 within about 0.1 ns, but the buffer's loop (unity-gain frequency near
-300 MHz) cannot, so at that instant the buffer output behaves as its load
-capacitance alone and part of the kick stays on the hold capacitor. Each
-side then holds a signal-dependent error with strong HD2, which cancels in
-the difference, and HD3 near -78 dBc, which does not.
+300 MHz) cannot, and over the turn-off the buffer output looks like 1/gm of
+the pair in series with an inductance, beside the node capacitance. Part of
+the kick then stays on the hold capacitor. Each side holds a
+signal-dependent error with strong HD2, which cancels in the difference, and
+HD3 near -82 dBc, which does not.
 
-A model of the held output must therefore take the switch's nonlinearity from
-a run in which the buffer drives the switch, or from a source whose impedance
-matches the buffer's output impedance over the turn-off, and not from the
-switch driven through 100 ohm, which gives about 10 dB less HD3.
+The real-number model therefore takes the switch's terms from a switch run
+driven through a network fitted to the buffer's output impedance, and not
+through 100 ohm, which gives about 10 dB less HD3 (model notes, section
+Switch drive).
 
 Core layout
 -----------

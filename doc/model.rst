@@ -312,11 +312,24 @@ the path it used. ``NOISE_RMS_V=...`` sets ``noise_rms`` and adds the SNR.
    * - ``make spectrum NOISE_RMS_V=59e-6``
      - 79.76 dB
      - 72.55 dB
+   * - ``make spectrum NOISE_RMS_V=61.5e-6``
+     - 79.76 dB
+     - 72.19 dB
+   * - ``make spectrum NOISE_RMS_V=113.3e-6``
+     - 79.80 dB
+     - 66.88 dB
 
-Both rows are from the model, with the parameters of the committed bench run
-above. 59 uV is the kT/C noise of the 1.2 pF hold node at 27 C alone, an
-example and not the noise of the circuit. A memoryless model gives the same
-SFDR at any record length, so the long record adds only the noise floor.
+Every row is from the model, with the parameters of the committed bench run
+above. 59 uV is the kT/C noise of the 1.2 pF hold node at 27 C alone. The
+other two are the noise estimate of the datasheet at tt for each side: the
+buffer's input-referred noise to 10 MHz with kT/C (18.3 and 58.7 uV, so
+61.5 uV), and the hold node's noise in track over the whole band that
+sampling folds (113.3 uV). Both are estimates from .noise, because ngspice
+has no periodic noise analysis, and the datasheet (section Noise estimate)
+explains them. The SNR of the model's long record agrees with the estimate's
+own figures (72.2 and 66.9 dB), as it should, since the noise enters the
+model as a plain addition to each held value. A memoryless model gives the
+same SFDR at any record length, so the long record adds only the noise floor.
 
 Limits of the model
 -------------------

@@ -99,16 +99,25 @@ temperature and passives that the four corners leave out, before the offset
 resize and the drawn core. Their results are in the crossings notes under
 doc.
 
-What is not met or not built stands in `signoff/pending`, which CI prints.
-The planted model fault is not built yet.
-
 The real-number model (`model/cattail.sv`) holds both sides, each a buffer
 polynomial followed by a switch polynomial and a first-order hold node. The
 model bench takes its parameters from block runs at the same corner and sets
-its SFDR against the sample run of the transistors. At tt it predicts
+its SFDR against the sample run of the transistors. At tt it predicted
 79.70 dB against 82.06 dB on the extracted input stage (row model_sfdr,
-error 2.35 dB). The model notes under doc give its equations, parameters and
-the attempts that led there.
+error 2.35 dB, in `signoff sim signoff/cattail.toml model --corner tt`). The
+model notes under doc give its equations, parameters and the attempts that
+led there. A planted fault, the sampling switch typed ten times too long,
+moves the model's settling constant past the 2.9 ns of row
+settling_constant.
+
+The datasheet (`doc/datasheet.rst`) gives ports, operating conditions, the
+power-up condition, the devices on the rails, every row at every corner, the
+curves of `make datasheet` and the noise estimate. The noise is an estimate
+from .noise of one buffer plus kT/C of the hold node, because ngspice has no
+periodic noise analysis. At tt it gives an SNR of 67 dB at 1 Vpp
+differential when the whole band that sampling folds is counted.
+
+What is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -154,11 +163,12 @@ writes the plots in doc/ and the noise table of the datasheet:
 
 The model against the transistors at tt, then the model alone on 8192
 samples with the parameters of that run (optionally with the noise of each
-held value in volts, which adds the SNR):
+held value in volts, which adds the SNR; 113.3 uV is the datasheet's
+estimate per side at tt):
 
     signoff sim signoff/cattail.toml model --corner tt
     make spectrum
-    make spectrum NOISE_RMS_V=59e-6
+    make spectrum NOISE_RMS_V=113.3e-6
 
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`, three at a time, about 35 minutes):
@@ -171,8 +181,7 @@ numpy, matplotlib and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The
 plot and the layout rule script need the klayout Python module, which
 `$PYTHON_EXE` names. The tests run that script with the Python of pytest, so
 it must import klayout too (python3 on this machine does). The last line of
-`signoff run` is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+`signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
 
 `.ci/run` installs make and patch from Debian where they are missing and the
@@ -196,5 +205,5 @@ after another at the end of the run.
 | measure | FFT, HD3, SFDR, settling and loop-gain scripts run after each bench |
 | signoff | the sign-off configuration, the locked limits and the open list |
 | crossings | the configuration of the crossings outside CI |
-| tests | pytest tests of the measurements, their cases and the planted faults |
-| doc | design notes, design review and design failures |
+| tests | pytest tests of the measurements, the model and the layout rule script, their cases and the planted faults |
+| doc | datasheet and its plot script, design notes, model notes, layout notes, design review and design failures |
