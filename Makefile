@@ -11,7 +11,7 @@ CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table hd3-sweep datasheet datasheet-plots model spectrum clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum clean
 
 all: netlists
 
@@ -61,6 +61,10 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossin
 crossings: $(CROSSING_RUNS)
 	@for log in $(CROSSING_RUNS); do echo "== $$log"; grep -v "^Not a sign-off" $$log; done
 	@! grep -L "^exit 0$$" $(CROSSING_RUNS) | grep .
+
+# tables of the last crossing runs, written into the crossings notes
+crossings-table:
+	$(PYTHON) crossings/table.py --runs build/crossings --doc doc/crossings.rst
 
 build/crossings/%.log: netlists layout
 	@mkdir -p build/crossings

@@ -331,6 +331,18 @@ own figures (72.2 and 66.9 dB), as it should, since the noise enters the
 model as a plain addition to each held value. A memoryless model gives the
 same SFDR at any record length, so the long record adds only the noise floor.
 
+Settling constant and the planted fault
+---------------------------------------
+
+Row ``settling_constant`` holds ``tau`` to at most 2.9 ns at tt, the time
+constant that settles within the 20 ns of the settling limit (20 ns over
+ln 1000). The planted fault ``tests/faults/switch_length_typo.patch`` types
+the length of Ms as 6u in place of 0.6u. With it, ``signoff sim
+signoff/cattail.toml model --corner tt`` on the extracted input stage gave a
+``tau`` of 3.66 ns, a model SFDR of 89.33 dB against 80.84 dB of the
+transistors, and a switch offset of -211 mV. The whole sign-off plants it in
+a copy of the project and expects the settling constant row to fail.
+
 Limits of the model
 -------------------
 
