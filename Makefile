@@ -113,7 +113,7 @@ spectrum: $(MODEL)
 # README RESULTS
 # The schematic figures beside those of the whole sign-off run on the drawn core
 schematic-figures: netlists layout
-	signoff sim $(CONFIG) track sample step loop power floor compare --schematic --out build/signoff/schematic
+	signoff sim $(CONFIG) track sample step loop power floor compare model --schematic --out build/signoff/schematic
 
 results-table:
 	$(PYTHON) doc/results_table.py --schematic build/signoff/schematic/spec/values.csv \

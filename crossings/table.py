@@ -8,7 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "doc"))
 import datafile  # noqa: E402
+from results_table import load_config  # noqa: E402
 
 BEGIN = ".. crossings tables begin: written by crossings/table.py"
 END = ".. crossings tables end"
@@ -18,15 +20,6 @@ BENCHES = ["track", "step", "sample", "loop"]
 def fail(message):
     print(f"crossings/table.py: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def load(path):
-    config = tomllib.loads(path.read_text())
-    if "include" in config:
-        below = load(ROOT / config["include"])
-        for key in ("corner", "spec"):
-            config[key] = below.get(key, []) + config.get(key, [])
-    return config
 
 
 def figures(folder, bench, crossing):
@@ -90,7 +83,7 @@ def main():
     parser.add_argument("--doc", default="doc/crossings.rst")
     args = parser.parse_args()
 
-    config = load(ROOT / args.config)
+    rows = load_config(ROOT / args.config)
     own = tomllib.loads((ROOT / args.config).read_text())
     crossings = [corner["name"] for corner in own.get("corner", [])]
     if not crossings:
@@ -98,7 +91,7 @@ def main():
 
     lines = [BEGIN, ""]
     for bench in BENCHES:
-        lines += bench_table(bench, crossings, ROOT / args.runs, config["spec"]) + [""]
+        lines += bench_table(bench, crossings, ROOT / args.runs, rows) + [""]
     lines.append(END)
     try:
         datafile.rewrite_block(ROOT / args.doc, BEGIN, END, "\n".join(lines))

@@ -31,6 +31,8 @@ Block diagram
     inn --R--->| buffer n          |---->| switch n    |---+---> outn
                +-------------------+     +-------------+  === Ch 1 pF
 
+R is the 100 ohm source impedance that every bench puts before each input.
+
 Ports
 -----
 

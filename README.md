@@ -31,7 +31,7 @@ the two views side by side, over the four corners of the locked limits: tt
 (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and
 fast_cold (ff, 3.6 V, 0 C). The extracted columns come from one whole
 `signoff run signoff/cattail.toml`, the schematic columns from `signoff sim
-signoff/cattail.toml track sample step loop power floor compare
+signoff/cattail.toml track sample step loop power floor compare model
 --schematic`, both on the same commit. The worst column names its corner,
 and the mismatch rows come from 30 fixed-seed samples at tt. The table is
 written by `doc/results_table.py` from the values.csv of the two runs.
@@ -95,9 +95,9 @@ is set by the switch turn-off acting on the buffer output, as the design
 notes (section Held output distortion) show.
 
 The short benches also ran outside CI at seven crossings of process, supply,
-temperature and passives that the four corners leave out, before the offset
-resize and the drawn core. Their results are in the crossings notes under
-doc.
+temperature and passives that the four corners leave out, on the present
+circuit with the extracted core. All 28 runs met every row. Their results
+are in the crossings notes under doc.
 
 The real-number model (`model/cattail.sv`) holds both sides, each a buffer
 polynomial followed by a switch polynomial and a first-order hold node. The
@@ -171,9 +171,11 @@ estimate per side at tt):
     make spectrum NOISE_RMS_V=113.3e-6
 
 The crossings, outside CI (track, step, sample and loop at each crossing of
-`crossings/crossings.toml`, three at a time, about 35 minutes):
+`crossings/crossings.toml`; two at a time they took about 146 minutes on the
+extracted core), and their tables written into the crossings notes:
 
-    make -j3 crossings
+    make -j2 crossings
+    make crossings-table
 
 The project needs `signoff`, the project's sign-off command, on PATH, with
 ngspice, xschem, Magic, netgen, KLayout, Verilator, make and Python 3 with
