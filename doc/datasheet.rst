@@ -121,7 +121,8 @@ Results
 
 The table gives every row of the sign-off configuration at each corner it is
 judged at. The figures come from one whole ``signoff run
-signoff/cattail.toml`` on the extracted core: the input stage cores of both
+signoff/cattail.toml`` on the extracted core, made by ``.ci/run`` on a clean
+clone of commit 5735488: the input stage cores of both
 buffers are simulated from their Magic extraction, and the folded cascode,
 the bias cell, the switches and the hold capacitors from their schematics
 with estimated wire loads. The mismatch rows give the range over 30
@@ -208,7 +209,7 @@ nothing.
      - 1.005
    * - ``model_sfdr``
      - at most 3 dB
-     - not run
+     - 2.355 dB
      - not judged
      - not judged
      - not judged
@@ -290,6 +291,12 @@ nothing.
      - 0.1241 ns
      - 0.09643 ns
      - 0.04232 ns
+   * - ``settling_constant``
+     - at most 2.9 ns
+     - 0.3857 ns
+     - not judged
+     - not judged
+     - not judged
 
 .. results end
 

@@ -32,7 +32,9 @@ the two views side by side, over the four corners of the locked limits: tt
 fast_cold (ff, 3.6 V, 0 C). The extracted columns come from one whole
 `signoff run signoff/cattail.toml`, the schematic columns from `signoff sim
 signoff/cattail.toml track sample step loop power floor compare model
---schematic`, both on the same commit. The worst column names its corner,
+--schematic`. The two runs were made on commits 5735488 and 9c09121, which
+differ only in documents, make targets and the crossing table script. The
+worst column names its corner,
 and the mismatch rows come from 30 fixed-seed samples at tt. The table is
 written by `doc/results_table.py` from the values.csv of the two runs.
 
@@ -50,7 +52,7 @@ written by `doc/results_table.py` from the values.csv of the two runs.
 | compensation | at least 6 dB | 22.42 dB | tt only | 22.68 dB | tt only |
 | function_tt | 0.99 to 1.01 | 1.002 | tt only | 1.002 | tt only |
 | function | 0.98 to 1.02 | 1.002 | 1.006 (fast_cold) | 1.002 | 1.005 (fast_cold) |
-| model_sfdr | at most 3 dB | not run |  | not run |  |
+| model_sfdr | at most 3 dB | 1.828 dB | tt only | 2.355 dB | tt only |
 | hd3_stretch (stretch) | at most -78 dBc | -122.6 dBc | tt only | -122.8 dBc | tt only |
 | boost_track | at least 0.8 V/V | 0.8395 V/V | 0.8186 V/V (fast_cold) | 0.8395 V/V | 0.8185 V/V (fast_cold) |
 | boost_step | at least 0.8 V/V | 0.8382 V/V | 0.8172 V/V (fast_cold) | 0.8381 V/V | 0.8172 V/V (fast_cold) |
@@ -64,6 +66,7 @@ written by `doc/results_table.py` from the values.csv of the two runs.
 | hd3_tight | at most 1 dB | 0.123 dB | tt only | 0.099 dB | tt only |
 | hold_change | at most 5 mV | 0.000326 mV | 0.001019 mV (slow_hot) | 0.0003174 mV | 0.0009991 mV (slow_hot) |
 | aperture | -1 to 3 ns | 0.07737 ns | 0.04835 ns (fast_cold) | 0.07023 ns | 0.04232 ns (fast_cold) |
+| settling_constant | at most 2.9 ns | 0.3845 ns | tt only | 0.3857 ns | tt only |
 <!-- results end -->
 
 The mismatch rows on the extracted core read better than on the schematic
@@ -187,14 +190,19 @@ it must import klayout too (python3 on this machine does). The last line of
 in `signoff/pending`.
 
 `.ci/run` installs make and patch from Debian where they are missing and the
-Python packages from PyPI, builds the netlists from the xschem sources and
-the core layout from its Magic script, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME
-it took 2760 s on the eight cores of this machine, and ended with SIGNOFF
-OPEN for cattail (only model_sfdr open among the rows) and SIGNOFF PASS for
-both input stage cores. That is over the 30 minutes that CI aims at. The
-benches slowed down about twofold on the extracted core, which gives every
-finger its own device, and the floor bench runs its three track variants one
-after another at the end of the run.
+Python packages from PyPI, checks for the EDA tools and Verilator, builds the
+netlists from the xschem sources and the core layout from its Magic script,
+runs `make test` and prints `signoff/pending`. On a clean clone of commit
+5735488 with an empty HOME it passed in 4277 s on the eight cores of this
+machine, which were shared with two crossing runs and a schematic run for
+part of the time. All 142 pytest tests passed, and every configuration ended
+SIGNOFF PASS: cattail with 25 of 25 spec items and both planted faults
+caught (spec 3220 s, faults 980 s), input_stage and input_stage_plain with
+DRC, LVS and their stage rows. The extracted columns of the table above come
+from that run. CI is well over the 30 minutes that it aims at. The benches
+run about twice as long on the extracted core, which gives every finger its
+own device, and the planted switch fault reruns the model bench, whose
+transistor sample run takes about 15 minutes, after all other benches.
 
 ## Layout of the repository
 
