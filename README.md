@@ -199,7 +199,9 @@ part of the time. All 142 pytest tests passed, and every configuration ended
 SIGNOFF PASS: cattail with 25 of 25 spec items and both planted faults
 caught (spec 3220 s, faults 980 s), input_stage and input_stage_plain with
 DRC, LVS and their stage rows. The extracted columns of the table above come
-from that run. CI is well over the 30 minutes that it aims at. The benches
+from that run. A second clean-clone run, of commit 17c93e4 with the machine
+otherwise idle, passed the same way in 3997 s (spec 2899 s, faults 1032 s).
+CI is well over the 30 minutes that it aims at. The benches
 run about twice as long on the extracted core, which gives every finger its
 own device, and the planted switch fault reruns the model bench, whose
 transistor sample run takes about 15 minutes, after all other benches.
