@@ -18,6 +18,7 @@ import datafile  # noqa: E402
 import polynomial  # noqa: E402
 import sampled  # noqa: E402
 from datafile import MeasureError  # noqa: E402
+from spice_run import simulate, write_run  # noqa: E402
 
 COMMON_MODE = 1.65
 SAMPLES = 128
@@ -56,19 +57,12 @@ def write_deck(name, template, replace=()):
             raise MeasureError(f"{template} no longer has the line '{old}' that this script rewrites")
         deck = deck.replace(old, new)
     deck = re.sub(r"^\.include cells/", f".include {ROOT}/cells/", deck, flags=re.M)
-
-    title, rest = deck.split("\n", 1)
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    (folder / "run.sp").write_text(f"{title}\n{header}{rest}")
+    write_run(folder, deck)
     return folder
 
 
-def simulate(folder):
-    sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = sim.stdout + sim.stderr
-    (folder / "run.log").write_text(log)
-    if sim.returncode != 0 or re.search(r"^(Error|ERROR)", log, re.M):
-        raise MeasureError(f"ngspice failed in {folder}, see its run.log")
+def run(folder):
+    simulate(folder)
     return folder
 
 
@@ -225,18 +219,18 @@ def main():
         replace = ()
         network = {}
         if args.drive != "source":
-            network = output_impedance(simulate(write_deck("output", "benches/model_output.sp")))
+            network = output_impedance(run(write_deck("output", "benches/model_output.sp")))
             replace = drive_lines(args.drive, network)
-        switch = switch_terms(simulate(write_deck("switch", "benches/switch.sp", replace)), vdd)
+        switch = switch_terms(run(write_deck("switch", "benches/switch.sp", replace)), vdd)
         return switch, network
 
     # The sample run is the long one, so it starts first, beside the block
     # runs. Two simulations run at once at most.
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            sample = pool.submit(lambda: transistor_sfdr(simulate(write_deck("sample", "benches/sample.sp")), vdd))
+            sample = pool.submit(lambda: transistor_sfdr(run(write_deck("sample", "benches/sample.sp")), vdd))
             switch = pool.submit(switch_run)
-            side = pool.submit(lambda: buffer_terms_and_tau(simulate(write_deck("side", "benches/model_side.sp"))))
+            side = pool.submit(lambda: buffer_terms_and_tau(run(write_deck("side", "benches/model_side.sp"))))
             buffer = side.result()
             switch_figures, network = switch.result()
             transistor = sample.result()

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 BUFFER = ROOT / "cells" / "buffer.spice"
 PERTURBED = ("input_stage", "folded_cascode")
+
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
+from datafile import MeasureError  # noqa: E402
+from spice_run import simulate, write_run as write_deck_run  # noqa: E402
 
 # KIT MISMATCH
 # sigma of one instance, from the _mismatch sections of the kit's sg13_hv models:
@@ -100,20 +104,18 @@ def write_run(folder, netlist, cell, line, kind, step):
         deck, count = re.subn(r"^(xbufp .*) buffer$", r"\1 buffer_moved", deck, flags=re.M)
         if count != 1:
             fail(f"{OFFSET_DECK} has no single xbufp instance of buffer")
-    title, rest = deck.split("\n", 1)
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {folder / 'cells.spice'}\n"
-    (folder / "run.sp").write_text(f"{title}\n{header}{rest}")
+    write_deck_run(folder, deck, folder / 'cells.spice')
 
 
 def run_offset(task):
     folder, netlist, cell, line, kind, step = task
     folder.mkdir(parents=True, exist_ok=True)
     write_run(folder, netlist, cell, line, kind, step)
-    sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(sim.stdout + sim.stderr)
-    if sim.returncode != 0 or re.search(r"^(Error|ERROR)", sim.stdout + sim.stderr, re.M):
+    try:
+        stdout = simulate(folder)
+    except MeasureError:
         fail(f"ngspice failed, see {folder / 'run.log'}")
-    values = re.findall(r"^offset_mv\s*=\s*(\S+)", sim.stdout, re.M)
+    values = re.findall(r"^offset_mv\s*=\s*(\S+)", stdout, re.M)
     if not values:
         fail(f"no offset_mv in {folder / 'run.log'}")
     return float(values[-1])

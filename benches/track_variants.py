@@ -10,6 +10,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from datafile import MeasureError  # noqa: E402
+from spice_run import simulate, write_run  # noqa: E402
+
 TRACK_DECK = ROOT / "benches" / "track.sp"
 TRACK_POST = ["--freq", "4.9e6", "--start", "1.4040816e-6", "--cycles", "4"]
 TRAN_LINE = "tran 0.1n 2.25u 0 0.1n"
@@ -64,9 +70,7 @@ def write_deck(folder, amp=None, tight=False, plain=False, freq=None):
         deck = deck.replace(TRAN_LINE, f"tran {step:.6g} {end + TRAN_MARGIN:.9g} 0 {step:.6g}")
         deck = deck.replace(WINDOW_END, f"to={end:.9g}")
 
-    title, rest = deck.split("\n", 1)
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    (folder / "run.sp").write_text(f"{title}\n{header}{rest}")
+    write_run(folder, deck)
 
 
 def run_variant(name, **changes):
@@ -79,9 +83,9 @@ def run_variant(name, **changes):
         post_options = ["--freq", f"{changes['freq']:.9g}", "--start", f"{start:.9g}",
                         "--cycles", str(CYCLES)]
 
-    sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(sim.stdout + sim.stderr)
-    if sim.returncode != 0 or re.search(r"^(Error|ERROR)", sim.stdout + sim.stderr, re.M):
+    try:
+        simulate(folder)
+    except MeasureError:
         fail(f"ngspice failed on the {name} variant, see {folder / 'run.log'}")
 
     post = subprocess.run([sys.executable, str(ROOT / "measure" / "track.py"), "--dir", str(folder)] + post_options,
@@ -113,11 +117,9 @@ def frequency_list(text):
 
 def sweep(freqs, jobs):
     """HD3 of the design and of the plain copy at each input frequency."""
-    runs = [(f"{kind}_{freq / 1e6:g}mhz", kind, freq) for freq in freqs for kind in ("design", "plain")]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(kind, freq): pool.submit(run_variant, name, plain=kind == "plain", freq=freq)
-                   for name, kind, freq in runs}
-        hd3 = {key: future.result() for key, future in futures.items()}
+    runs = [((kind, freq), (f"{kind}_{freq / 1e6:g}mhz", {"plain": kind == "plain", "freq": freq}))
+            for freq in freqs for kind in ("design", "plain")]
+    hd3 = dict(zip([key for key, _ in runs], run_variants([variant for _, variant in runs], jobs)))
 
     rows = []
     for freq in freqs:
