@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 vin in 0 1.65
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 xbuf vdd 0 in out vbn vbnr vbnc vbp vbpc vbpf buffer
 
 .control

@@ -30,9 +30,14 @@ vcmn sinn 0 1.65
 rinp sinp inp 100
 rinn sinn inn 100
 
+* MODES
+* awake, 1 pF hold at 20 MS/s
+vpd pd 0 0
+vrate rate 0 0
+
 * DUT, LOOPS BROKEN AT M2'S GATE
 * x is the buffer output, y the injection node, then an ammeter into fb.
-xdut inp inn fbp fbn xp xn clk iref outp outn vdd 0 cattail_open
+xdut inp inn fbp fbn xp xn clk pd rate iref outp outn ready vdd 0 cattail_open
 binjp yp xp v = {vamp} * tones(time)
 binjn yn xn v = {vamp} * tones(time)
 vmyp yp fbp 0

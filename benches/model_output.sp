@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 vin source 0 1.65
 rin source in 100
 xbuf vdd 0 in buf vbn vbnr vbnc vbp vbpc vbpf buffer

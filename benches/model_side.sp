@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 iref 0 iref pwl(0 0 100n 10u)
 rref iref 0 10meg
 cref iref 0 1p
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 
 * CLOCK
 * A burst charges the boost capacitor, then clk stays high from the rising
@@ -26,7 +26,7 @@ rin source in 100
 
 * BUFFER, SWITCH IN TRACK, HOLD AND ADC LOAD
 xbuf vdd 0 in buf vbn vbnr vbnc vbp vbpc vbpf buffer
-xsw vdd 0 clk buf out vbn vbp bootstrap_switch
+xsw vdd 0 clk buf out vbn vbp 0 ready dummy bootstrap_switch
 xch out 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadc out 0 0.2p
 

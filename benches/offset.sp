@@ -16,7 +16,7 @@ rinn sin inn 100
 * BUFFERS
 * The instances keep the order of the track-and-hold (bias, then p, then n),
 * so that a seed draws the same mismatch for them as in the track bench.
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 xbufp vdd 0 inp outp vbn vbnr vbnc vbp vbpc vbpf buffer
 xbufn vdd 0 inn outn vbn vbnr vbnc vbp vbpc vbpf buffer
 

@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 iref 0 iref pwl(0 0 100n 10u)
 rref iref 0 10meg
 cref iref 0 1p
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 
 * INPUT
 * 1.4 V until 1 us, then 0.125 V/us up to 1.9 V, slow enough that the tail

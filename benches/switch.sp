@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 iref 0 iref pwl(0 0 100n 10u)
 rref iref 0 10meg
 cref iref 0 1p
-xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf bias
+xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 
 * CLOCK
 vclk clks 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
@@ -24,8 +24,8 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * SWITCHES, HOLD AND ADC LOAD
-xswp vdd 0 clk inp outp vbn vbp bootstrap_switch
-xswn vdd 0 clk inn outn vbn vbp bootstrap_switch
+xswp vdd 0 clk inp outp vbn vbp 0 readyp dummyp bootstrap_switch
+xswn vdd 0 clk inn outn vbn vbp 0 readyn dummyn bootstrap_switch
 xchp outp 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xchn outn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadcp outp 0 0.2p

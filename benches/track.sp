@@ -24,8 +24,13 @@ vinn sinn 0 sin(1.65 {-amp} {fin} {tsine} 0 0)
 rinp sinp inp 100
 rinn sinn inn 100
 
+* MODES
+* awake, 1 pF hold at 20 MS/s
+vpd pd 0 0
+vrate rate 0 0
+
 * DUT AND ADC LOAD
-xdut inp inn clk iref outp outn vdd 0 cattail
+xdut inp inn clk pd rate iref outp outn ready vdd 0 cattail
 cadcp outp 0 0.2p
 cadcn outn 0 0.2p
 

@@ -11,6 +11,9 @@ C {ipin.sym} -400 -540 0 0 {name=p4 lab=in}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=vbp}
+C {ipin.sym} -400 -460 0 0 {name=p8 lab=pd}
+C {opin.sym} -400 -440 0 0 {name=p9 lab=ready}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=dummy}
 T {CLOCK INPUT AND NON-OVERLAP} -400 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Mi1p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l6 lab=vdd}
