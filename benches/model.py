@@ -81,9 +81,14 @@ def buffer_terms_and_tau(folder):
     terms = polynomial.polynomial_terms(np.interp(grid, time, data["in"]),
                                         np.interp(grid, time, data["buf"]), SINE_CYCLES, COMMON_MODE)
 
+    terms["tau"] = settling_constant(time, data["out"])
+    return terms
+
+
+def settling_constant(time, out):
+    """Time constant of the hold node's step, from its settling time to 0.1%."""
     # A first-order side settles to 0.1% in ln 1000 time constants, so the
     # model gets the settling time of the transistors.
-    out = data["out"]
     before = out[(time > STEP_MIDDLE - 50e-9) & (time < STEP_MIDDLE - 1e-9)].mean()
     final = out[(time > STEP_END - 20e-9) & (time < STEP_END)].mean()
     window = (time > STEP_MIDDLE) & (time < STEP_END - 20e-9)
@@ -94,8 +99,7 @@ def buffer_terms_and_tau(folder):
     last = outside[-1]
     times = time[window]
     settled = times[last] + (error[last] - 1e-3) / (error[last] - error[last + 1]) * (times[last + 1] - times[last])
-    terms["tau"] = (settled - STEP_MIDDLE) / math.log(1000)
-    return terms
+    return (settled - STEP_MIDDLE) / math.log(1000)
 
 
 def output_impedance(folder):

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 from datafile import MeasureError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("model_bench", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -43,6 +45,17 @@ def test_unsettled_step_fails(write_data, tmp_path):
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
     with pytest.raises(MeasureError, match="did not settle"):
         bench.buffer_terms_and_tau(tmp_path)
+
+
+def test_step_alone_gives_the_same_time_constant():
+    """The side bench stops at the end of the step, before the sine."""
+    tau = 0.4e-9
+    whole = np.arange(0, 2.34e-6, 0.02e-9)
+    short = whole[whole <= bench.STEP_END]
+    whole_out = side_record(whole, tau, (0, 0, 0, 0))[2]
+    short_out = side_record(short, tau, (0, 0, 0, 0))[2]
+    assert bench.settling_constant(short, short_out) == bench.settling_constant(whole, whole_out)
+    assert bench.settling_constant(short, short_out) == pytest.approx(tau, rel=2e-3)
 
 
 def test_output_network_from_its_impedance(tmp_path):
