@@ -25,6 +25,7 @@ build/%.spice: cells/%.sch
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/input_stage.gds build/layout/input_stage_plain.gds
+MERGED := $(LAYOUTS:%.gds=%_merged.spice)
 PYTHON_EXE ?= python3
 
 layout:
@@ -32,6 +33,10 @@ layout:
 	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; exit 1; }; done
+	@rm -f $(MERGED)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+	@grep "^extract:" build/extract.log || true
+	@for netlist in $(MERGED); do test -s $$netlist || { echo "magic wrote no $$netlist"; exit 1; }; done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds doc/input_stage_layout.png

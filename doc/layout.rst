@@ -150,6 +150,47 @@ Differences from the kit's deck
   is such a pair of wide lines.
 - The deck runs TM2.bR only with its recommended rules enabled.
 
+Extraction for simulation
+-------------------------
+
+The benches of the whole circuit simulate the cores from an extraction of
+our own. ``make layout`` runs ``layout/extract.tcl`` in Magic after the GDS
+is written. The script flattens each core, extracts its devices and its
+capacitance to every net (no threshold), and writes it with parallel
+devices merged (ext2spice ``merge conservative``), so the fingers of one
+device become one instance with ``M``. The result is
+``build/layout/input_stage_merged.spice`` and
+``build/layout/input_stage_plain_merged.spice``, named by the ``extracted``
+key of each cell in ``signoff/cattail.toml``. The sign-off checks that each
+matches its schematic and holds at least half of the capacitance that its
+own Magic extraction finds. The cores' own configurations are unchanged and
+still sign off on the kit's flow.
+
+The script makes three changes to what Magic writes:
+
+- Inner nets get their schematic names (tail, tailr, sense, inject,
+  sense6), found from the device that joins each to a known net, because
+  the track bench probes ``tail``. A net that cannot be found keeps Magic's
+  name and the script says so in ``build/extract.log``.
+- Every MOS device gets ``pre_layout=0``. Without it the kit's models add
+  their own estimate of overlap and fringe capacitance on top of the
+  extracted wiring.
+- The capacitors are sorted, because Magic's order changes between runs.
+
+The layout is flattened before extraction because Magic otherwise gives the
+junction area of a shared net to the first merged device and multiplies it
+by ``M`` (the replica's tail node read 132 um2 against 38 um2).
+
+Before comparing the two extractions we set the agreement that allows the
+merged one to replace the per-finger extraction of signoff, at tt:
+
+- HD3 of the buffer (``track.hd3_dbc``) within 1 dB
+- both phase margins within 0.5 deg, and the unity-gain frequencies within
+  2%
+- compensation (``compare.hd3_gain_db``) within 0.5 dB
+- pair current within 0.5%, track error within 0.05 mV and the boost ratio
+  within 0.002
+
 Tests
 -----
 
