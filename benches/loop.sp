@@ -3,8 +3,8 @@
 .include cells/buffer.spice
 .include cells/cattail.spice
 
-* Tones are multiples of 0.98 MHz, so each window of 1/0.98 MHz holds whole
-* cycles of every tone. vamp and iamp are swapped between the two runs.
+* Tones are multiples of 4.9 MHz, so each window of 1/4.9 MHz (204 ns) holds
+* whole cycles of every tone. vamp and iamp are swapped between the two runs.
 .param vamp=2m iamp=0
 .func tones(t) {sin(6.2832*4.9e6*t) + sin(6.2832*9.8e6*t+1.1) + sin(6.2832*24.5e6*t+2.3)
 + + sin(6.2832*49e6*t+0.4) + sin(6.2832*98e6*t+1.9) + sin(6.2832*147e6*t+2.9)
@@ -18,10 +18,10 @@ rref iref 0 10meg
 cref iref 0 1p
 
 * CLOCK
-* Burst to 875 ns, low (hold) to 2.05 us, burst, then high from 2.35 us.
+* Burst to 875 ns, low (hold) to 1.25 us, burst, then high from 1.4 us.
 * Each handover falls where the pulse already has the level that follows.
 vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
-bclk clks 0 v = time < 890n ? v(clkp) : (time < 2040n ? 0 : (time < 2360n ? v(clkp) : {vdd}))
+bclk clks 0 v = time < 890n ? v(clkp) : (time < 1240n ? 0 : (time < 1410n ? v(clkp) : {vdd}))
 rclk clks clk 50
 
 * INPUTS
@@ -56,12 +56,14 @@ save v(vdd) v(xp) v(xn) v(yp) v(yn) i(binjp) i(binjn) i(vmyp) i(vmyn)
 + v(xdut.xswp.boost) v(xdut.xswn.boost) v(outp) v(outn)
 
 * SERIES VOLTAGE INJECTION
-tran 0.05n 3.73u 0 0.05n
+* Every node starts from zero with the supply, so uic skips an operating point
+* that ngspice finds only through its transient fallback.
+tran 0.05n 1.71u 0 0.05n uic
 * Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
 let vgsp = v(xdut.xswp.boost) - (v(xp) + v(outp) - abs(v(xp) - v(outp))) / 2
 let vgsn = v(xdut.xswn.boost) - (v(xn) + v(outn) - abs(v(xn) - v(outn))) / 2
-meas tran vgsp_min min vgsp from=2.7u to=3.72u
-meas tran vgsn_min min vgsn from=2.7u to=3.72u
+meas tran vgsp_min min vgsp from=1.5u to=1.704u
+meas tran vgsn_min min vgsn from=1.5u to=1.704u
 * lower of two: (a + b - |a - b|) / 2
 let boost_vgs_v = (vgsp_min + vgsn_min - abs(vgsp_min - vgsn_min)) / 2
 print boost_vgs_v
@@ -79,7 +81,7 @@ wrdata loop_v.txt vx_p vy_p ixy_p iyg_p vx_n vy_n ixy_n iyg_n
 alterparam vamp=0
 alterparam iamp=20u
 reset
-tran 0.05n 3.73u 0 0.05n
+tran 0.05n 1.71u 0 0.05n uic
 let vx_p = v(xp)
 let vy_p = v(yp)
 let ixy_p = -i(binjp)
