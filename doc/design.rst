@@ -408,9 +408,11 @@ The compensation holds the slow change of the pair current only a little
 better than the plain stage (2.00 to 2.09% on the schematic), so most of its
 benefit comes at the signal frequency, where the compare bench measures it.
 
-In ``signoff/cattail.toml`` both cells carry their layout, so every bench of
-the whole circuit simulates the extraction, and the compare bench sets the
-extracted design against the extracted plain stage. The README gives every
+In ``signoff/cattail.toml`` both cells carry their layout and our own
+extraction with the fingers of each device merged (layout notes, section
+Extraction for simulation), so every bench of the whole circuit simulates
+the extraction, and the compare bench sets the extracted design against the
+extracted plain stage. The README gives every
 row on the extracted core beside the schematic. The binding rows it moves
 most are the phase margins, by about 2 deg at fast_cold (69.6 deg in track
 and 72.7 deg in hold against 71.7 and 74.6 deg on the schematic).
@@ -574,12 +576,16 @@ made by ``make offset-record``, which runs the offset bench over 200 fixed
 seeds and writes the mean, the sigma and the 95% upper bound of 3 sigma
 (chi-square on 199 degrees of freedom) into this table.
 
-The mismatch runs of the whole circuit in CI simulate the extracted core,
-where Magic gives every finger its own instance (16 for each device of the
-pair). The kit then draws the length of each finger on its own, so the
-pair's length term comes out about four times smaller than on the schematic,
-and the offset row on the extracted core reads lower than the schematic runs
-above. We design by the schematic figures.
+The mismatch runs of the whole circuit in CI simulate the extracted core.
+Signoff's own extraction gave every finger its own instance (16 for each
+device of the pair), so the kit drew the length of each finger on its own,
+and the pair's length term came out about four times smaller than on the
+schematic (-7.54 to 6.54 mV on 30 samples). Our merged extraction has one
+instance for each device, as the schematic has. The track bench on it, with
+``signoff sim signoff/cattail.toml track --corner tt --samples 30``, gives a
+mean of -0.32 mV and a sigma of 2.80 mV, so -8.71 to 8.07 mV for row
+``offset``, and a worst HD3 of -108.4 dBc (sample 22) for row
+``hd3_mismatch``. We design by the schematic figures.
 
 .. offset record begin
 
@@ -732,6 +738,60 @@ Departures from the architecture budgets
 - The switch cell takes vbn and vbp for its power-up hold, and Mstart has a
   cascode. Neither is in the plan.
 
+Loop bench
+----------
+
+The loop bench breaks each buffer's loop at M2's gate and injects eleven
+tones from 4.9 to 490 MHz, all multiples of 4.9 MHz, first as a series
+voltage and then, in a second transient, as a shunt current. Each reading
+takes one period of 4.9 MHz (204 ns), which holds whole cycles of every tone.
+The hold window opens at 1.0 us, 125 ns after the first clock burst ends,
+and the track window at 1.5 us, 100 ns after clk goes high for good. Each
+transient ends at 1.71 us.
+
+The bench used to read five periods (1.02 us) in each phase, with hold
+from 0.875 to 2.05 us and track from 2.35 us, in two transients of 3.73 us.
+A single period read from different places of that run moved the phase
+margins by less than 0.003 deg and the gain at 4.9 MHz by 0.03 dB, so the
+windows were cut to one period. The maximum step stays at 0.05 ns, because
+``measure/loopgain.py`` asks for 32 points in a period of the highest tone
+(0.064 ns at 490 MHz).
+
+Both transients start with uic from every node at zero. The supply, iref
+and the clock start at zero, so this is the operating point at t = 0 in all
+but the input nodes, which the first step sets. Before, ngspice's gmin and
+source stepping both failed on that point and it was found only through the
+transient fallback, which signoff notes. With uic the log holds no operating
+point and the note is gone. The figures of the two benches, from
+``signoff sim signoff/cattail.toml loop --corner tt --samples 0`` on the
+merged extraction of the input stage (layout notes, section Extraction for
+simulation), agree within 0.002 deg and 0.015 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1.02 us windows, operating point
+     - 204 ns windows, uic
+   * - ``pm_track_deg``
+     - 73.625 deg
+     - 73.623 deg
+   * - ``pm_hold_deg``
+     - 77.843 deg
+     - 77.843 deg
+   * - ``ugf_track_mhz``
+     - 281.76 MHz
+     - 281.76 MHz
+   * - ``ugf_hold_mhz``
+     - 259.26 MHz
+     - 259.26 MHz
+   * - ``gain_4m9_db``
+     - 35.415 dB
+     - 35.402 dB
+   * - run time
+     - 372 s
+     - 189 s
+
 Bench run times
 ---------------
 
@@ -798,11 +858,6 @@ machine. The time of CI on a clean clone is in the README.
 The offset and offset_breakdown times were measured on the same machine
 while it ran other work, with at most two ngspice runs of our own. Neither
 bench has a row, so neither adds to the CI time.
-
-The sign-off notes that the loop bench reaches its operating point only
-through ngspice's transient fallback. Every bench ramps the supply and iref
-from zero and opens its window after 1 us, so no figure is read at that
-operating point.
 
 Sources
 -------

@@ -306,3 +306,25 @@ loop gain that falls over the turn-off, and meets the row by 0.65 dB. The
 model now reads 2.35 dB worse than the transistors, because the switch run
 from the fitted network gives a held HD3 of -79.5 dBc against the -82.1 dBc
 of the whole circuit, while the drive of attempt 2 reads 2.98 dB better.
+
+Merged extraction settled slower than signoff's own
+---------------------------------------------------
+
+The first merged extraction of the input stage (layout notes, section
+Extraction for simulation) gave a settling constant of 0.601 ns at tt in
+the side bench (``signoff sim signoff/cattail.toml side --corner tt``),
+against 0.386 ns on signoff's extraction with one instance per finger and
+0.384 ns on the schematic. Devices, wiring capacitance and the junction
+area of every signal net were the same in both netlists. The hold node and
+the buffer output kept about 1.3 per mille of the step at 3.5 ns, against
+0.1 per mille on signoff's extraction. The difference held with reltol ten
+times tighter, with the dummies taken out, with every merged device split
+back into single fingers and with half of each device's fingers turned
+round, each a hand run of the side deck.
+
+Cause: signoff gives every extracted MOS device ``pre_layout=0``. The kit's
+sg13_hv models otherwise add their own overlap length and fringe capacitance
+on top of the extracted wiring, which slowed a part of the step response.
+
+Fix: ``layout/extract.tcl`` adds ``pre_layout=0`` to every device. The side
+bench then gave 0.38573 ns on both extractions.

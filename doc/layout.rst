@@ -191,6 +191,76 @@ merged one to replace the per-finger extraction of signoff, at tt:
 - pair current within 0.5%, track error within 0.05 mV and the boost ratio
   within 0.002
 
+Each bench was then run at tt on both extractions with ``signoff sim
+signoff/cattail.toml BENCH --corner tt --samples 0``, once with the
+``extracted`` keys and once from a copy of the configuration without them.
+The loop figures are from the loop bench as it stood before its windows
+were cut, with two transients of 3.73 us. The rest of the circuit is
+simulated from its schematic in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - one instance per finger
+     - merged
+   * - devices in input_stage and input_stage_plain
+     - 155 and 135
+     - 16 and 14
+   * - ``track.hd3_dbc``
+     - -122.834 dBc
+     - -122.834 dBc
+   * - ``track.pair_current_ua``
+     - 507.41 uA
+     - 507.41 uA
+   * - ``track.track_error_mv``
+     - 1.1588 mV
+     - 1.1588 mV
+   * - ``track.boost_vgs_ratio``
+     - 0.83953
+     - 0.83951
+   * - ``loop.pm_track_deg``
+     - 73.625 deg
+     - 73.625 deg
+   * - ``loop.pm_hold_deg``
+     - 77.843 deg
+     - 77.843 deg
+   * - ``loop.ugf_track_mhz`` and ``loop.ugf_hold_mhz``
+     - 281.76 and 259.26 MHz
+     - 281.76 and 259.26 MHz
+   * - ``loop.gain_4m9_db``
+     - 35.415 dB
+     - 35.415 dB
+   * - ``compare.hd3_gain_db``
+     - 22.684 dB
+     - 22.684 dB
+   * - ``side.tau_ns``
+     - 0.38573 ns
+     - 0.38573 ns
+   * - track bench time
+     - 204 s
+     - 59 s
+   * - loop bench time
+     - 1235 s
+     - 372 s
+   * - compare bench time
+     - 168 s
+     - 69 s
+   * - side bench time
+     - 107 s
+     - 40 s
+
+Every figure agrees far inside the stated bounds, so the merged extraction
+is kept. The times are wall-clock on this machine while other work shared
+it. Track and loop ran two at a time, compare (two ngspice runs of its own)
+and side alone.
+
+Merging changes the mismatch runs. The kit draws W and L once for each
+instance, so signoff's extraction drew them 16 times for each pair device,
+and the merged one draws them once, as the schematic does. The offset and
+HD3 mismatch rows therefore read as on the schematic. The design notes
+(section Mismatch figures) give the 30-sample run.
+
 Tests
 -----
 
