@@ -36,12 +36,13 @@ cadcn outn 0 0.2p
 set num_threads=1
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 + v(xdut.xcore.vbn) v(xdut.xcore.vbp)
++ v(ready) v(xdut.xcore.readyn) v(xdut.xcore.dummyp) v(xdut.xcore.dummyn)
 foreach side p n
   set x = xdut.xcore.xsw{$side}
   save v({$x}.clkb) v({$x}.clka) v({$x}.nor1) v({$x}.track) v({$x}.nor2) v({$x}.hold)
   save v({$x}.ckb) v({$x}.ck) v({$x}.ckd) v({$x}.trackd) v({$x}.holdb) v({$x}.holdc)
   save v({$x}.holdd) v({$x}.dummyd) v({$x}.top) v({$x}.boost) v({$x}.pgate) v({$x}.bot)
-  save v({$x}.dis) v({$x}.dummy) v({$x}.nand) v({$x}.wait) v({$x}.ready) v({$x}.clamp)
+  save v({$x}.dis) v({$x}.nand) v({$x}.wait) v({$x}.clamp)
   save v({$x}.sink) v({$x}.pst)
 end
 tran 0.05n 7.5u 0 0.1n
@@ -72,6 +73,12 @@ print boost_vgs_max_v boost_vgs_max_ratio
 let stress_vgs_v = 0
 let stress_vgd_v = 0
 let stress_vds_v = 0
+
+* ready and the dummy load are pins of the switch cell, named at the top
+let ready_p = v(ready)
+let ready_n = v(xdut.xcore.readyn)
+let dummy_p = v(xdut.xcore.dummyp)
+let dummy_n = v(xdut.xcore.dummyn)
 foreach name ms mfollow mdummyn mdummyp msink mi1p mi1q mi1n mi1m mi2p mi2n mi3p mi3n mi4p mi4n mi5p mi5n mi6p mi6n mi7p mi7n mi8p mi8n mi9p mi9n mi10p mi10n mnor1p mnor1q mnor1n mnor1m mnor2p mnor2q mnor2n mnor2m mcharge mpass mlock mstart mstartc mground mprotect mdischarge mwaitp mwaitn mw1p mw1n mw2p mw2n mclamp mlift mpreset
   let peak_{$name}_v = 0
 end
@@ -79,24 +86,26 @@ foreach side p n
   set x = xdut.xcore.xsw{$side}
   let vin = v(xdut.buf{$side})
   let vout = v(out{$side})
+  let cell_ready = ready_{$side}
+  let cell_dummy = dummy_{$side}
 
   * rated devices
-  let stress_vgs_v = hi(stress_vgs_v, hi(hi(span(v({$x}.boost), vout), span(v({$x}.boost), v({$x}.bot))), hi(span(v({$x}.holdc), v({$x}.dummy)), span(v({$x}.holdb), vin))))
-  let stress_vgd_v = hi(stress_vgd_v, hi(span(v({$x}.boost), vin), hi(span(v({$x}.holdc), vin), span(v({$x}.holdb), v({$x}.dummy)))))
-  let stress_vds_v = hi(stress_vds_v, hi(hi(span(vin, vout), span(vin, v({$x}.bot))), span(vin, v({$x}.dummy))))
+  let stress_vgs_v = hi(stress_vgs_v, hi(hi(span(v({$x}.boost), vout), span(v({$x}.boost), v({$x}.bot))), hi(span(v({$x}.holdc), cell_dummy), span(v({$x}.holdb), vin))))
+  let stress_vgd_v = hi(stress_vgd_v, hi(span(v({$x}.boost), vin), hi(span(v({$x}.holdc), vin), span(v({$x}.holdb), cell_dummy))))
+  let stress_vds_v = hi(stress_vds_v, hi(hi(span(vin, vout), span(vin, v({$x}.bot))), span(vin, cell_dummy)))
   let stress_vgs_v = hi(stress_vgs_v, vecmax(abs(v({$x}.sink))))
   let stress_vds_v = hi(stress_vds_v, vecmax(abs(v({$x}.sink))))
   let peak_ms_v = hi(peak_ms_v, peak(vin, v({$x}.boost), vout))
   let peak_mfollow_v = hi(peak_mfollow_v, peak(vin, v({$x}.boost), v({$x}.bot)))
-  let peak_mdummyn_v = hi(peak_mdummyn_v, peak(vin, v({$x}.holdc), v({$x}.dummy)))
-  let peak_mdummyp_v = hi(peak_mdummyp_v, peak(v({$x}.dummy), v({$x}.holdb), vin))
+  let peak_mdummyn_v = hi(peak_mdummyn_v, peak(vin, v({$x}.holdc), cell_dummy))
+  let peak_mdummyp_v = hi(peak_mdummyp_v, peak(cell_dummy, v({$x}.holdb), vin))
   let peak_msink_v = hi(peak_msink_v, peak(v({$x}.sink), v({$x}.sink), 0))
 
   * clock inverters and gates
   let peak_mi1p_v = hi(peak_mi1p_v, peak(v({$x}.clkb), v(clk), v(vdd)))
-  let peak_mi1q_v = hi(peak_mi1q_v, peak(v({$x}.clkb), v({$x}.ready), v(vdd)))
+  let peak_mi1q_v = hi(peak_mi1q_v, peak(v({$x}.clkb), cell_ready, v(vdd)))
   let peak_mi1n_v = hi(peak_mi1n_v, peak(v({$x}.clkb), v(clk), v({$x}.nand)))
-  let peak_mi1m_v = hi(peak_mi1m_v, peak(v({$x}.nand), v({$x}.ready), 0))
+  let peak_mi1m_v = hi(peak_mi1m_v, peak(v({$x}.nand), cell_ready, 0))
   let peak_mi2p_v = hi(peak_mi2p_v, peak(v({$x}.clka), v({$x}.clkb), v(vdd)))
   let peak_mi2n_v = hi(peak_mi2n_v, peak(v({$x}.clka), v({$x}.clkb), 0))
   let peak_mi3p_v = hi(peak_mi3p_v, peak(v({$x}.ckb), v({$x}.track), v(vdd)))
@@ -137,12 +146,12 @@ foreach side p n
   * power-up hold
   let peak_mwaitp_v = hi(peak_mwaitp_v, peak(v({$x}.wait), v(xdut.xcore.vbp), v(vdd)))
   let peak_mwaitn_v = hi(peak_mwaitn_v, peak(v({$x}.wait), v(xdut.xcore.vbn), 0))
-  let peak_mw1p_v = hi(peak_mw1p_v, peak(v({$x}.ready), v({$x}.wait), v(vdd)))
-  let peak_mw1n_v = hi(peak_mw1n_v, peak(v({$x}.ready), v({$x}.wait), 0))
-  let peak_mw2p_v = hi(peak_mw2p_v, peak(v({$x}.clamp), v({$x}.ready), v(vdd)))
-  let peak_mw2n_v = hi(peak_mw2n_v, peak(v({$x}.clamp), v({$x}.ready), 0))
+  let peak_mw1p_v = hi(peak_mw1p_v, peak(cell_ready, v({$x}.wait), v(vdd)))
+  let peak_mw1n_v = hi(peak_mw1n_v, peak(cell_ready, v({$x}.wait), 0))
+  let peak_mw2p_v = hi(peak_mw2p_v, peak(v({$x}.clamp), cell_ready, v(vdd)))
+  let peak_mw2n_v = hi(peak_mw2n_v, peak(v({$x}.clamp), cell_ready, 0))
   let peak_mclamp_v = hi(peak_mclamp_v, peak(vin, v({$x}.clamp), v({$x}.sink)))
-  let peak_mlift_v = hi(peak_mlift_v, peak(vin, v({$x}.ready), v(vdd)))
+  let peak_mlift_v = hi(peak_mlift_v, peak(vin, cell_ready, v(vdd)))
   let peak_mpreset_v = hi(peak_mpreset_v, peak(vin, v({$x}.clamp), vout))
 end
 
