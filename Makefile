@@ -5,7 +5,7 @@ export PDK = ihp-sg13g2
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := input_stage input_stage_plain folded_cascode bias bootstrap_switch
+CELLS := input_stage input_stage_plain folded_cascode bias bootstrap_switch release
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3

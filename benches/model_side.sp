@@ -26,7 +26,8 @@ rin source in 100
 
 * BUFFER, SWITCH IN TRACK, HOLD AND ADC LOAD
 xbuf vdd 0 in buf vbn vbnr vbnc vbp vbpc vbpf buffer
-xsw vdd 0 clk buf out vbn vbp 0 ready dummy bootstrap_switch
+xsw vdd 0 clk buf out vbn vbp 0 ready dummy biased bootstrap_switch
+xrelease vdd 0 clk biased biased ready release
 xch out 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadc out 0 0.2p
 

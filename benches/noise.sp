@@ -17,7 +17,9 @@ rin sin in 100 noisy=0
 xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 xbuf vdd 0 in buf vbn vbnr vbnc vbp vbpc vbpf buffer
 vclk clk 0 {vdd}
-xsw vdd 0 clk buf hold vbn vbp 0 ready dummy bootstrap_switch
+* ready is tied high, because the release latch has two operating points
+* with clk high.
+xsw vdd 0 clk buf hold vbn vbp 0 vdd dummy biased bootstrap_switch
 xch hold 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadc hold 0 0.2p
 

@@ -24,8 +24,9 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * SWITCHES, HOLD AND ADC LOAD
-xswp vdd 0 clk inp outp vbn vbp 0 readyp dummyp bootstrap_switch
-xswn vdd 0 clk inn outn vbn vbp 0 readyn dummyn bootstrap_switch
+xswp vdd 0 clk inp outp vbn vbp 0 ready dummyp biasedp bootstrap_switch
+xswn vdd 0 clk inn outn vbn vbp 0 ready dummyn biasedn bootstrap_switch
+xrelease vdd 0 clk biasedp biasedn ready release
 xchp outp 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xchn outn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadcp outp 0 0.2p

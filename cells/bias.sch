@@ -128,3 +128,59 @@ C {sg13g2_pr/cap_cmim.sym} 2000 960 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 2000 930 0 1 {name=p80 lab=vbpf}
 C {lab_pin.sym} 2000 990 0 1 {name=p81 lab=vdd}
 T {decoupling, 1.4 pF} 1940 1010 0 0 0.2 0.2 {}
+T {POWER-DOWN} -60 1300 0 0 0.4 0.4 {}
+T {pd grounds iref as well, or MR2 to MR4 sink 120 uA through the pulls on vbp, vbpc and vbpf.} -60 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=Mpdp l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=p100 lab=vdd}
+C {lab_pin.sym} 20 1430 0 1 {name=p101 lab=pdb}
+C {lab_pin.sym} -20 1400 0 0 {name=p102 lab=pd}
+C {lab_pin.sym} 20 1400 0 1 {name=p103 lab=vdd}
+T {pd inverter, full-rail gate} -60 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1520 0 0 {name=Mpdn l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1490 0 1 {name=p104 lab=pdb}
+C {lab_pin.sym} 20 1550 0 1 {name=p105 lab=vss}
+C {lab_pin.sym} -20 1520 0 0 {name=p106 lab=pd}
+C {lab_pin.sym} 20 1520 0 1 {name=p107 lab=vss}
+T {pd inverter, full-rail gate} -60 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1520 0 0 {name=Moffi l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1490 0 1 {name=p108 lab=iref}
+C {lab_pin.sym} 420 1550 0 1 {name=p109 lab=vss}
+C {lab_pin.sym} 380 1520 0 0 {name=p110 lab=pd}
+C {lab_pin.sym} 420 1520 0 1 {name=p111 lab=vss}
+T {takes the 10 uA reference, iref under 50 mV so MR2 to MR4 are off} 340 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1520 0 0 {name=Moffn l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1490 0 1 {name=p112 lab=vbn}
+C {lab_pin.sym} 820 1550 0 1 {name=p113 lab=vss}
+C {lab_pin.sym} 780 1520 0 0 {name=p114 lab=pd}
+C {lab_pin.sym} 820 1520 0 1 {name=p115 lab=vss}
+T {vbn off, full-rail gate} 740 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1520 0 0 {name=Moffnr l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1490 0 1 {name=p116 lab=vbnr}
+C {lab_pin.sym} 1220 1550 0 1 {name=p117 lab=vss}
+C {lab_pin.sym} 1180 1520 0 0 {name=p118 lab=pd}
+C {lab_pin.sym} 1220 1520 0 1 {name=p119 lab=vss}
+T {vbnr off, full-rail gate} 1140 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1520 0 0 {name=Moffnc l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1490 0 1 {name=p120 lab=vbnc}
+C {lab_pin.sym} 1620 1550 0 1 {name=p121 lab=vss}
+C {lab_pin.sym} 1580 1520 0 0 {name=p122 lab=pd}
+C {lab_pin.sym} 1620 1520 0 1 {name=p123 lab=vss}
+T {vbnc off, full-rail gate} 1540 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=Moffp l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=p124 lab=vdd}
+C {lab_pin.sym} 820 1430 0 1 {name=p125 lab=vbp}
+C {lab_pin.sym} 780 1400 0 0 {name=p126 lab=pdb}
+C {lab_pin.sym} 820 1400 0 1 {name=p127 lab=vdd}
+T {vbp off, full-rail gate} 740 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=Moffpc l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=p128 lab=vdd}
+C {lab_pin.sym} 1220 1430 0 1 {name=p129 lab=vbpc}
+C {lab_pin.sym} 1180 1400 0 0 {name=p130 lab=pdb}
+C {lab_pin.sym} 1220 1400 0 1 {name=p131 lab=vdd}
+T {vbpc off, full-rail gate} 1140 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1400 0 0 {name=Moffpf l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 1 {name=p132 lab=vdd}
+C {lab_pin.sym} 1620 1430 0 1 {name=p133 lab=vbpf}
+C {lab_pin.sym} 1580 1400 0 0 {name=p134 lab=pdb}
+C {lab_pin.sym} 1620 1400 0 1 {name=p135 lab=vdd}
+T {vbpf off, full-rail gate} 1540 1450 0 0 0.2 0.2 {}

@@ -12,8 +12,9 @@ C {opin.sym} -400 -520 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=pd}
-C {opin.sym} -400 -440 0 0 {name=p9 lab=ready}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=ready}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=dummy}
+C {opin.sym} -400 -400 0 0 {name=p11 lab=biased}
 T {CLOCK INPUT AND NON-OVERLAP} -400 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Mi1p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l6 lab=vdd}
@@ -271,7 +272,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -250 0 0 {name=Mdummyn l=0.6u w=27u ng=3 m=1
 C {lab_pin.sym} 3220 -280 0 1 {name=l158 lab=in}
 C {lab_pin.sym} 3220 -220 0 1 {name=l159 lab=dummy}
 C {lab_pin.sym} 3220 -250 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 3180 -250 0 0 {name=l161 lab=holdc}
+C {lab_pin.sym} 3180 -250 0 0 {name=l161 lab=holdn}
 T {dummy switch, low inputs, L at the rating} 3340 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -50 0 0 {name=Mdummyp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -80 0 1 {name=l162 lab=in}
@@ -316,28 +317,28 @@ C {lab_pin.sym} 4000 -220 0 1 {name=l191 lab=wait}
 T {about 40 fF, several times the wait node} 4140 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -100 0 0 {name=Mw1p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -130 0 1 {name=l192 lab=vdd}
-C {lab_pin.sym} 4020 -70 0 1 {name=l193 lab=ready}
+C {lab_pin.sym} 4020 -70 0 1 {name=l193 lab=biased}
 C {lab_pin.sym} 4020 -100 0 1 {name=l194 lab=vdd}
 C {lab_pin.sym} 3980 -100 0 0 {name=l195 lab=wait}
 T {squares up wait, full-rail gate} 4140 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 20 0 0 {name=Mw1n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -10 0 1 {name=l196 lab=ready}
+C {lab_pin.sym} 4020 -10 0 1 {name=l196 lab=biased}
 C {lab_pin.sym} 4020 50 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 4020 20 0 1 {name=l198 lab=vss}
 C {lab_pin.sym} 3980 20 0 0 {name=l199 lab=wait}
 T {squares up wait, full-rail gate} 4140 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 200 0 0 {name=Mw2p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 200 0 0 {name=Mw2p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 170 0 1 {name=l200 lab=vdd}
-C {lab_pin.sym} 4020 230 0 1 {name=l201 lab=clamp}
+C {lab_pin.sym} 4020 230 0 1 {name=l201 lab=clampq}
 C {lab_pin.sym} 4020 200 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 3980 200 0 0 {name=l203 lab=ready}
-T {drives Mclamp, full-rail gate} 4140 190 0 0 0.2 0.2 {}
+T {clamp NOR, series pair 2x wide} 4140 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 320 0 0 {name=Mw2n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 290 0 1 {name=l204 lab=clamp}
 C {lab_pin.sym} 4020 350 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 4020 320 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 3980 320 0 0 {name=l207 lab=ready}
-T {drives Mclamp, full-rail gate} 4140 310 0 0 0.2 0.2 {}
+T {clamp NOR pull-down} 4140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 500 0 0 {name=Mclamp l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 470 0 1 {name=l208 lab=in}
 C {lab_pin.sym} 4020 530 0 1 {name=l209 lab=sink}
@@ -351,7 +352,7 @@ C {lab_pin.sym} 4020 700 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 3980 700 0 0 {name=l215 lab=sink}
 T {diode, takes a railing buffer's 0.5 mA well below 3.3 V} 4140 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 900 0 0 {name=Mlift l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 870 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 4020 870 0 1 {name=l216 lab=lift}
 C {lab_pin.sym} 4020 930 0 1 {name=l217 lab=in}
 C {lab_pin.sym} 4020 900 0 1 {name=l218 lab=vdd}
 C {lab_pin.sym} 3980 900 0 0 {name=l219 lab=ready}
@@ -362,3 +363,96 @@ C {lab_pin.sym} 4020 1130 0 1 {name=l221 lab=out}
 C {lab_pin.sym} 4020 1100 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 3980 1100 0 0 {name=l223 lab=clamp}
 T {brings out to in before release, small to keep hold leakage low} 4140 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 200 0 0 {name=Mw2q l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 170 0 1 {name=l228 lab=clampq}
+C {lab_pin.sym} 4620 230 0 1 {name=l229 lab=clamp}
+C {lab_pin.sym} 4620 200 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 4580 200 0 0 {name=l231 lab=pd}
+T {clamp NOR, series pair 2x wide} 4740 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 320 0 0 {name=Mw2m l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 290 0 1 {name=l232 lab=clamp}
+C {lab_pin.sym} 4620 350 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 4620 320 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 4580 320 0 0 {name=l235 lab=pd}
+T {clamp NOR, opens Mclamp and Mpreset in power-down} 4740 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 900 0 0 {name=Mliftoff l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 870 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 4620 930 0 1 {name=l237 lab=lift}
+C {lab_pin.sym} 4620 900 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 4580 900 0 0 {name=l239 lab=pd}
+T {cuts Mlift in power-down, 2x Mlift so it costs no lift} 4740 890 0 0 0.2 0.2 {}
+T {POWER-DOWN} 5200 -700 0 0 0.4 0.4 {}
+T {pd re-arms the power-up hold, so wake-up follows the power-up path.} 5200 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -500 0 0 {name=Mi11p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 -530 0 1 {name=l240 lab=vdd}
+C {lab_pin.sym} 5320 -470 0 1 {name=l241 lab=pdb}
+C {lab_pin.sym} 5320 -500 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 5280 -500 0 0 {name=l243 lab=pd}
+T {pd inverter, full-rail gate} 5440 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -380 0 0 {name=Mi11n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 -410 0 1 {name=l244 lab=pdb}
+C {lab_pin.sym} 5320 -350 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 5320 -380 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 5280 -380 0 0 {name=l247 lab=pd}
+T {pd inverter, full-rail gate} 5440 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -200 0 0 {name=Mrearm l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 -230 0 1 {name=l248 lab=vdd}
+C {lab_pin.sym} 5320 -170 0 1 {name=l249 lab=wait}
+C {lab_pin.sym} 5320 -200 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 5280 -200 0 0 {name=l251 lab=pdb}
+T {forces wait high, beats Mwaitn while vbn decays} 5440 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 0 0 0 {name=Mpdin l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 -30 0 1 {name=l252 lab=in}
+C {lab_pin.sym} 5320 30 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 5320 0 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 5280 0 0 0 {name=l255 lab=pd}
+T {grounds the buffer output, long so it falls only after the dummy switch is in hold} 5440 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 200 0 0 {name=Mpdout l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 170 0 1 {name=l256 lab=out}
+C {lab_pin.sym} 5320 230 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 5320 200 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 5280 200 0 0 {name=l259 lab=pd}
+T {grounds the hold node, long for the same reason, small for hold leakage} 5440 190 0 0 0.2 0.2 {}
+T {The NMOS dummy switch stays open until release, because in power-down and at wake-up its channel sits at vss while its gate would be at vdd.} 5200 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 400 0 0 {name=Mpddummy l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 370 0 1 {name=l260 lab=dummy}
+C {lab_pin.sym} 5320 430 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 5280 400 0 0 {name=l262 lab=pd}
+C {lab_pin.sym} 5320 400 0 1 {name=l263 lab=vss}
+T {grounds the dummy load, long for the same reason} 5440 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 -500 0 0 {name=Mi12p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5920 -530 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} 5920 -470 0 1 {name=l265 lab=readyb}
+C {lab_pin.sym} 5880 -500 0 0 {name=l266 lab=ready}
+C {lab_pin.sym} 5920 -500 0 1 {name=l267 lab=vdd}
+T {ready inverter, full-rail gate} 6040 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 -380 0 0 {name=Mi12n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5920 -410 0 1 {name=l268 lab=readyb}
+C {lab_pin.sym} 5920 -350 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 5880 -380 0 0 {name=l270 lab=ready}
+C {lab_pin.sym} 5920 -380 0 1 {name=l271 lab=vss}
+T {ready inverter, full-rail gate} 6040 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 -200 0 0 {name=Mnor3p l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5920 -230 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 5920 -170 0 1 {name=l273 lab=nor3}
+C {lab_pin.sym} 5880 -200 0 0 {name=l274 lab=readyb}
+C {lab_pin.sym} 5920 -200 0 1 {name=l275 lab=vdd}
+T {Mdummyn gate NOR, series pair 2x Mi8p} 6040 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 -80 0 0 {name=Mnor3q l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5920 -110 0 1 {name=l276 lab=nor3}
+C {lab_pin.sym} 5920 -50 0 1 {name=l277 lab=holdn}
+C {lab_pin.sym} 5880 -80 0 0 {name=l278 lab=holdb}
+C {lab_pin.sym} 5920 -80 0 1 {name=l279 lab=vdd}
+T {Mdummyn gate NOR, series pair 2x Mi8p} 6040 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 40 0 0 {name=Mnor3n l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5920 10 0 1 {name=l280 lab=holdn}
+C {lab_pin.sym} 5920 70 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 5880 40 0 0 {name=l282 lab=holdb}
+C {lab_pin.sym} 5920 40 0 1 {name=l283 lab=vss}
+T {Mdummyn gate NOR, as Mi8n} 6040 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 160 0 0 {name=Mnor3m l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5920 130 0 1 {name=l284 lab=holdn}
+C {lab_pin.sym} 5920 190 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 5880 160 0 0 {name=l286 lab=readyb}
+C {lab_pin.sym} 5920 160 0 1 {name=l287 lab=vss}
+T {opens Mdummyn until release} 6040 150 0 0 0.2 0.2 {}

@@ -7,8 +7,9 @@
 xbias vdd vss iref vbn vbnr vbnc vbp vbpc vbpf pd bias
 xbufp vdd vss inp fbp bufp vbn vbnr vbnc vbp vbpc vbpf buffer_open
 xbufn vdd vss inn fbn bufn vbn vbnr vbnc vbp vbpc vbpf buffer_open
-xswp vdd vss clk bufp outp vbn vbp pd ready dummyp bootstrap_switch
-xswn vdd vss clk bufn outn vbn vbp pd readyn dummyn bootstrap_switch
+xswp vdd vss clk bufp outp vbn vbp pd ready dummyp biasedp bootstrap_switch
+xswn vdd vss clk bufn outn vbn vbp pd ready dummyn biasedn bootstrap_switch
+xrelease vdd vss clk biasedp biasedn ready release
 * hold capacitors, 1.00 pF each at cap_typ
 xchp outp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xchn outn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
