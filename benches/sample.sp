@@ -34,24 +34,12 @@ cadcn outn 0 0.2p
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
-+ v(xdut.xcore.vbn) v(xdut.xcore.vbp)
-foreach side p n
-  set x = xdut.xcore.xsw{$side}
-  save v({$x}.clkb) v({$x}.clka) v({$x}.nor1) v({$x}.track) v({$x}.nor2) v({$x}.hold)
-  save v({$x}.ckb) v({$x}.ck) v({$x}.ckd) v({$x}.trackd) v({$x}.holdb) v({$x}.holdc)
-  save v({$x}.holdd) v({$x}.dummyd) v({$x}.top) v({$x}.boost) v({$x}.pgate) v({$x}.bot)
-  save v({$x}.dis) v({$x}.dummy) v({$x}.nand) v({$x}.wait) v({$x}.ready) v({$x}.clamp)
-  save v({$x}.sink) v({$x}.pst)
-end
+.include stress_nodes.inc
+save v(inp) v(inn)
 tran 0.05n 7.5u 0 0.1n
 meas tran vdd_v avg v(vdd) from=1u to=7.5u
 
-* higher and lower of two, largest difference of two waves
-define hi(a, b) (a + b + abs(a - b)) / 2
-define lo(a, b) (a + b - abs(a - b)) / 2
-define span(a, b) vecmax(abs(a - b))
-define peak(d, g, s) hi(hi(span(g, s), span(g, d)), span(d, s))
+.include stress.inc
 
 * BOOSTED SWITCH VGS
 * Read against the lower of buffer output and hold node, which is the source
@@ -63,98 +51,6 @@ foreach side p n
 end
 let boost_vgs_max_ratio = boost_vgs_max_v / vdd_v
 print boost_vgs_max_v boost_vgs_max_ratio
-
-* SWITCH DEVICE STRESS
-* Largest |VGS|, |VGD| and |VDS| over both switch cells and the whole run.
-* Ms, Mfollow, Msink and the dummy switch are held to the gate rating. Every
-* other device has a gate or drain that swings between the rails by
-* construction, so its figure is read against the supply.
-let stress_vgs_v = 0
-let stress_vgd_v = 0
-let stress_vds_v = 0
-foreach name ms mfollow mdummyn mdummyp msink mi1p mi1q mi1n mi1m mi2p mi2n mi3p mi3n mi4p mi4n mi5p mi5n mi6p mi6n mi7p mi7n mi8p mi8n mi9p mi9n mi10p mi10n mnor1p mnor1q mnor1n mnor1m mnor2p mnor2q mnor2n mnor2m mcharge mpass mlock mstart mstartc mground mprotect mdischarge mwaitp mwaitn mw1p mw1n mw2p mw2n mclamp mlift mpreset
-  let peak_{$name}_v = 0
-end
-foreach side p n
-  set x = xdut.xcore.xsw{$side}
-  let vin = v(xdut.buf{$side})
-  let vout = v(out{$side})
-
-  * rated devices
-  let stress_vgs_v = hi(stress_vgs_v, hi(hi(span(v({$x}.boost), vout), span(v({$x}.boost), v({$x}.bot))), hi(span(v({$x}.holdc), v({$x}.dummy)), span(v({$x}.holdb), vin))))
-  let stress_vgd_v = hi(stress_vgd_v, hi(span(v({$x}.boost), vin), hi(span(v({$x}.holdc), vin), span(v({$x}.holdb), v({$x}.dummy)))))
-  let stress_vds_v = hi(stress_vds_v, hi(hi(span(vin, vout), span(vin, v({$x}.bot))), span(vin, v({$x}.dummy))))
-  let stress_vgs_v = hi(stress_vgs_v, vecmax(abs(v({$x}.sink))))
-  let stress_vds_v = hi(stress_vds_v, vecmax(abs(v({$x}.sink))))
-  let peak_ms_v = hi(peak_ms_v, peak(vin, v({$x}.boost), vout))
-  let peak_mfollow_v = hi(peak_mfollow_v, peak(vin, v({$x}.boost), v({$x}.bot)))
-  let peak_mdummyn_v = hi(peak_mdummyn_v, peak(vin, v({$x}.holdc), v({$x}.dummy)))
-  let peak_mdummyp_v = hi(peak_mdummyp_v, peak(v({$x}.dummy), v({$x}.holdb), vin))
-  let peak_msink_v = hi(peak_msink_v, peak(v({$x}.sink), v({$x}.sink), 0))
-
-  * clock inverters and gates
-  let peak_mi1p_v = hi(peak_mi1p_v, peak(v({$x}.clkb), v(clk), v(vdd)))
-  let peak_mi1q_v = hi(peak_mi1q_v, peak(v({$x}.clkb), v({$x}.ready), v(vdd)))
-  let peak_mi1n_v = hi(peak_mi1n_v, peak(v({$x}.clkb), v(clk), v({$x}.nand)))
-  let peak_mi1m_v = hi(peak_mi1m_v, peak(v({$x}.nand), v({$x}.ready), 0))
-  let peak_mi2p_v = hi(peak_mi2p_v, peak(v({$x}.clka), v({$x}.clkb), v(vdd)))
-  let peak_mi2n_v = hi(peak_mi2n_v, peak(v({$x}.clka), v({$x}.clkb), 0))
-  let peak_mi3p_v = hi(peak_mi3p_v, peak(v({$x}.ckb), v({$x}.track), v(vdd)))
-  let peak_mi3n_v = hi(peak_mi3n_v, peak(v({$x}.ckb), v({$x}.track), 0))
-  let peak_mi4p_v = hi(peak_mi4p_v, peak(v({$x}.ck), v({$x}.ckb), v(vdd)))
-  let peak_mi4n_v = hi(peak_mi4n_v, peak(v({$x}.ck), v({$x}.ckb), 0))
-  let peak_mi5p_v = hi(peak_mi5p_v, peak(v({$x}.ckd), v({$x}.ck), v(vdd)))
-  let peak_mi5n_v = hi(peak_mi5n_v, peak(v({$x}.ckd), v({$x}.ck), 0))
-  let peak_mi6p_v = hi(peak_mi6p_v, peak(v({$x}.trackd), v({$x}.ckd), v(vdd)))
-  let peak_mi6n_v = hi(peak_mi6n_v, peak(v({$x}.trackd), v({$x}.ckd), 0))
-  let peak_mi7p_v = hi(peak_mi7p_v, peak(v({$x}.holdb), v({$x}.hold), v(vdd)))
-  let peak_mi7n_v = hi(peak_mi7n_v, peak(v({$x}.holdb), v({$x}.hold), 0))
-  let peak_mi8p_v = hi(peak_mi8p_v, peak(v({$x}.holdc), v({$x}.holdb), v(vdd)))
-  let peak_mi8n_v = hi(peak_mi8n_v, peak(v({$x}.holdc), v({$x}.holdb), 0))
-  let peak_mi9p_v = hi(peak_mi9p_v, peak(v({$x}.holdd), v({$x}.holdc), v(vdd)))
-  let peak_mi9n_v = hi(peak_mi9n_v, peak(v({$x}.holdd), v({$x}.holdc), 0))
-  let peak_mi10p_v = hi(peak_mi10p_v, peak(v({$x}.dummyd), v({$x}.holdd), v(vdd)))
-  let peak_mi10n_v = hi(peak_mi10n_v, peak(v({$x}.dummyd), v({$x}.holdd), 0))
-  let peak_mnor1p_v = hi(peak_mnor1p_v, peak(v({$x}.nor1), v({$x}.clkb), v(vdd)))
-  let peak_mnor1q_v = hi(peak_mnor1q_v, peak(v({$x}.track), v({$x}.dummyd), v({$x}.nor1)))
-  let peak_mnor1n_v = hi(peak_mnor1n_v, peak(v({$x}.track), v({$x}.clkb), 0))
-  let peak_mnor1m_v = hi(peak_mnor1m_v, peak(v({$x}.track), v({$x}.dummyd), 0))
-  let peak_mnor2p_v = hi(peak_mnor2p_v, peak(v({$x}.nor2), v({$x}.clka), v(vdd)))
-  let peak_mnor2q_v = hi(peak_mnor2q_v, peak(v({$x}.hold), v({$x}.trackd), v({$x}.nor2)))
-  let peak_mnor2n_v = hi(peak_mnor2n_v, peak(v({$x}.hold), v({$x}.clka), 0))
-  let peak_mnor2m_v = hi(peak_mnor2m_v, peak(v({$x}.hold), v({$x}.trackd), 0))
-
-  * bootstrap devices
-  let peak_mcharge_v = hi(peak_mcharge_v, peak(v({$x}.top), v({$x}.boost), v(vdd)))
-  let peak_mpass_v = hi(peak_mpass_v, peak(v({$x}.boost), v({$x}.pgate), v({$x}.top)))
-  let peak_mlock_v = hi(peak_mlock_v, peak(v({$x}.pgate), v({$x}.boost), v({$x}.top)))
-  let peak_mstart_v = hi(peak_mstart_v, peak(v({$x}.pst), v({$x}.ck), v({$x}.bot)))
-  let peak_mstartc_v = hi(peak_mstartc_v, peak(v({$x}.pgate), v(vdd), v({$x}.pst)))
-  let peak_mground_v = hi(peak_mground_v, peak(v({$x}.bot), v({$x}.holdc), 0))
-  let peak_mprotect_v = hi(peak_mprotect_v, peak(v({$x}.boost), vdd, v({$x}.dis)))
-  let peak_mdischarge_v = hi(peak_mdischarge_v, peak(v({$x}.dis), v({$x}.ckb), 0))
-
-  * power-up hold
-  let peak_mwaitp_v = hi(peak_mwaitp_v, peak(v({$x}.wait), v(xdut.xcore.vbp), v(vdd)))
-  let peak_mwaitn_v = hi(peak_mwaitn_v, peak(v({$x}.wait), v(xdut.xcore.vbn), 0))
-  let peak_mw1p_v = hi(peak_mw1p_v, peak(v({$x}.ready), v({$x}.wait), v(vdd)))
-  let peak_mw1n_v = hi(peak_mw1n_v, peak(v({$x}.ready), v({$x}.wait), 0))
-  let peak_mw2p_v = hi(peak_mw2p_v, peak(v({$x}.clamp), v({$x}.ready), v(vdd)))
-  let peak_mw2n_v = hi(peak_mw2n_v, peak(v({$x}.clamp), v({$x}.ready), 0))
-  let peak_mclamp_v = hi(peak_mclamp_v, peak(vin, v({$x}.clamp), v({$x}.sink)))
-  let peak_mlift_v = hi(peak_mlift_v, peak(vin, v({$x}.ready), v(vdd)))
-  let peak_mpreset_v = hi(peak_mpreset_v, peak(vin, v({$x}.clamp), vout))
-end
-
-let rail_stress_v = 0
-foreach name mi1p mi1q mi1n mi1m mi2p mi2n mi3p mi3n mi4p mi4n mi5p mi5n mi6p mi6n mi7p mi7n mi8p mi8n mi9p mi9n mi10p mi10n mnor1p mnor1q mnor1n mnor1m mnor2p mnor2q mnor2n mnor2m mcharge mpass mlock mstart mstartc mground mprotect mdischarge mwaitp mwaitn mw1p mw1n mw2p mw2n mclamp mlift mpreset
-  let rail_stress_v = hi(rail_stress_v, peak_{$name}_v)
-end
-let rail_stress_ratio = rail_stress_v / vdd_v
-print stress_vgs_v stress_vgd_v stress_vds_v rail_stress_v rail_stress_ratio
-foreach name ms mfollow mdummyn mdummyp msink mi1p mi1q mi1n mi1m mi2p mi2n mi3p mi3n mi4p mi4n mi5p mi5n mi6p mi6n mi7p mi7n mi8p mi8n mi9p mi9n mi10p mi10n mnor1p mnor1q mnor1n mnor1m mnor2p mnor2q mnor2n mnor2m mcharge mpass mlock mstart mstartc mground mprotect mdischarge mwaitp mwaitn mw1p mw1n mw2p mw2n mclamp mlift mpreset
-  print peak_{$name}_v
-end
 
 let clk = v(clk)
 let outp = v(outp)
