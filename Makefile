@@ -5,13 +5,13 @@ export PDK = ihp-sg13g2
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := input_stage input_stage_plain folded_cascode bias bootstrap_switch
+CELLS := input_stage input_stage_plain folded_cascode bias bootstrap_switch hold_extra
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record clean
 
 all: netlists
 
@@ -82,6 +82,16 @@ offset-record: netlists layout
 	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
 		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
 
+# 2 PF RECORD
+# The 2 pF sample at tt with 31 cycles in 128 samples, twice the record of its
+# sign-off row, written into the design notes
+SAMPLE_2PF_COMMAND := signoff sim $(CONFIG) sample --corner tt --at rate=1 --at samples=128 --at cycles=31
+
+sample-2pf-record: netlists layout
+	$(SAMPLE_2PF_COMMAND) --out build/sample-2pf
+	$(PYTHON) measure/sample_record.py --dir build/sample-2pf/spec/sample --doc doc/design.rst \
+		--command "$(SAMPLE_2PF_COMMAND)"
+
 # REAL-NUMBER MODEL
 # Verilator's own makefiles carry no -march flag, and none is added here,
 # because gcc 12.2 miscompiles under -march=native on some hosts.
@@ -123,14 +133,17 @@ results-table:
 # Outside CI. hd3-sweep runs the track deck on the design and on the plain copy
 # at five input frequencies, two ngspice runs at a time, on the extracted core
 # at tt, and writes doc/hd3_sweep.csv. datasheet runs sample, step and loop at
-# tt and noise at every corner, then writes the PNG files in doc/ and the noise
-# table of doc/datasheet.rst. datasheet-plots does the last step alone,
-# from the runs named by DATASHEET_RUN and NOISE_RUN, and their commands.
+# tt and noise at every corner and in the 2 pF mode at tt, then writes the PNG
+# files in doc/ and the noise table of doc/datasheet.rst. datasheet-plots does
+# the last step alone, from the runs named by DATASHEET_RUN, NOISE_RUN and
+# NOISE_2PF_RUN, and their commands.
 HD3_SWEEP_COMMAND := signoff sim $(CONFIG) hd3_sweep --corner tt
 DATASHEET_RUN ?= build/datasheet
 DATASHEET_COMMAND ?= signoff sim $(CONFIG) sample step loop --corner tt
 NOISE_RUN ?= build/datasheet-noise
 NOISE_COMMAND ?= signoff sim $(CONFIG) noise
+NOISE_2PF_RUN ?= build/datasheet-noise-2pf
+NOISE_2PF_COMMAND ?= signoff sim $(CONFIG) noise --corner tt --at rate=1
 
 hd3-sweep: netlists layout
 	$(HD3_SWEEP_COMMAND) --out build/hd3-sweep
@@ -140,11 +153,13 @@ hd3-sweep: netlists layout
 datasheet: netlists layout
 	$(DATASHEET_COMMAND) -j 2 --out $(DATASHEET_RUN)
 	$(NOISE_COMMAND) -j 2 --out $(NOISE_RUN)
+	$(NOISE_2PF_COMMAND) --out $(NOISE_2PF_RUN)
 	$(MAKE) datasheet-plots
 
 datasheet-plots:
 	$(PYTHON) doc/datasheet_plots.py plots --run $(DATASHEET_RUN)/spec --command "$(DATASHEET_COMMAND)" \
-		--noise-run $(NOISE_RUN)/spec --noise-command "$(NOISE_COMMAND)"
+		--noise-run $(NOISE_RUN)/spec --noise-command "$(NOISE_COMMAND)" \
+		--noise-2pf-run $(NOISE_2PF_RUN)/spec --noise-2pf-command "$(NOISE_2PF_COMMAND)"
 
 clean:
 	rm -rf build

@@ -9,6 +9,9 @@ xbufp vdd vss inp fbp bufp vbn vbnr vbnc vbp vbpc vbpf buffer_open
 xbufn vdd vss inn fbn bufn vbn vbnr vbnc vbp vbpc vbpf buffer_open
 xswp vdd vss clk bufp outp vbn vbp pd ready dummyp bootstrap_switch
 xswn vdd vss clk bufn outn vbn vbp pd readyn dummyn bootstrap_switch
+* second 1 pF on each hold node and dummy load while rate is high
+xextrap vdd vss rate outp dummyp hold_extra
+xextran vdd vss rate outn dummyn hold_extra
 * hold capacitors, 1.00 pF each at cap_typ
 xchp outp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xchn outn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1

@@ -1,0 +1,70 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -560 0 0 {name=p3 lab=rate}
+C {iopin.sym} -400 -540 0 0 {name=p4 lab=out}
+C {iopin.sym} -400 -520 0 0 {name=p5 lab=dummy}
+T {RATE INVERTER} -400 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Minvp l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -470 0 1 {name=l2 lab=rateb}
+C {lab_pin.sym} 20 -500 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} -20 -500 0 0 {name=l4 lab=rate}
+T {static, full-rail gate} 140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=Minvn l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -410 0 1 {name=l5 lab=rateb}
+C {lab_pin.sym} 20 -350 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 20 -380 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -20 -380 0 0 {name=l8 lab=rate}
+T {static, full-rail gate} 140 -390 0 0 0.2 0.2 {}
+T {EXTRA HOLD CAPACITOR} 700 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -500 0 0 {name=Mholdn l=0.6u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -530 0 1 {name=l9 lab=out}
+C {lab_pin.sym} 820 -470 0 1 {name=l10 lab=hold_plate}
+C {lab_pin.sym} 820 -500 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 780 -500 0 0 {name=l12 lab=rate}
+T {static switch of the dummy switch size, 240 ohm with Mholdp at slow_hot} 940 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=Mholdp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=hold_plate}
+C {lab_pin.sym} 820 -270 0 1 {name=l14 lab=out}
+C {lab_pin.sym} 820 -300 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 780 -300 0 0 {name=l16 lab=rateb}
+T {full supply from gate to plate while rate is low, L at the rating} 940 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=Mholdclear l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l17 lab=hold_plate}
+C {lab_pin.sym} 820 -70 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 820 -100 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 780 -100 0 0 {name=l20 lab=rateb}
+T {keeps the idle plate at vss, full-rail gate} 940 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Chold model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 120 0 1 {name=l21 lab=hold_plate}
+C {lab_pin.sym} 800 180 0 1 {name=l22 lab=vss}
+T {1.00 pF, the size of the hold capacitor} 940 140 0 0 0.2 0.2 {}
+T {EXTRA DUMMY CAPACITOR} 1500 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -500 0 0 {name=Mdummyn l=0.6u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -530 0 1 {name=l23 lab=dummy}
+C {lab_pin.sym} 1620 -470 0 1 {name=l24 lab=dummy_plate}
+C {lab_pin.sym} 1620 -500 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1580 -500 0 0 {name=l26 lab=rate}
+T {matches Mholdn} 1740 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=Mdummyp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l27 lab=dummy_plate}
+C {lab_pin.sym} 1620 -270 0 1 {name=l28 lab=dummy}
+C {lab_pin.sym} 1620 -300 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1580 -300 0 0 {name=l30 lab=rateb}
+T {matches Mholdp} 1740 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -100 0 0 {name=Mdummyclear l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 1 {name=l31 lab=dummy_plate}
+C {lab_pin.sym} 1620 -70 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1620 -100 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1580 -100 0 0 {name=l34 lab=rateb}
+T {matches Mholdclear} 1740 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 150 0 0 {name=Cdummy model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 120 0 1 {name=l35 lab=dummy_plate}
+C {lab_pin.sym} 1600 180 0 1 {name=l36 lab=vss}
+T {matches Chold} 1740 140 0 0 0.2 0.2 {}
