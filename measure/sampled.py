@@ -44,18 +44,51 @@ def sample_instants(time, clock, threshold, start, samples, before, after):
     return read, fall, settled, periods.mean()
 
 
+def read_record(path):
+    """Sample count and signal periods from the 'samples N' and 'cycles M' lines of a deck."""
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in ("samples", "cycles") or fields[0] in found:
+            raise MeasureError(f"{path.name} line {number}: expected 'samples N' or 'cycles M' once each")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number: {fields[1]}")
+        if value != round(value) or value < 1:
+            raise MeasureError(f"{path.name} line {number}: {fields[0]} must be a positive whole number")
+        found[fields[0]] = int(value)
+    missing = [name for name in ("samples", "cycles") if name not in found]
+    if missing:
+        raise MeasureError(f"{path.name} gives no {' or '.join(missing)}")
+    if math.gcd(found["samples"], found["cycles"]) != 1:
+        raise MeasureError(f"{path.name}: {found['cycles']} cycles in {found['samples']} samples "
+                           "repeat the same sample instants")
+    return found["samples"], found["cycles"]
+
+
 def main():
     parser = datafile.ArgumentParser("SFDR, gain and aperture of the held differential samples")
     parser.add_argument("--vdd", type=datafile.number, required=True, help="supply, V")
     parser.add_argument("--start", type=datafile.number, required=True,
                         help="first rising clk edge after this time, s")
-    parser.add_argument("--samples", type=int, default=128)
-    parser.add_argument("--cycles", type=int, default=31, help="signal periods in the record")
+    parser.add_argument("--samples", type=int)
+    parser.add_argument("--cycles", type=int, help="signal periods in the record")
+    parser.add_argument("--record", help="file of the deck giving samples and cycles in place of the options")
     parser.add_argument("--before", type=datafile.number, default=2e-9,
                         help="read this long before each rising edge, s")
     parser.add_argument("--after", type=datafile.number, default=5e-9,
                         help="hold check this long after the falling edge, s")
     args = parser.parse_args()
+    if args.record:
+        if args.samples is not None or args.cycles is not None:
+            parser.error("give --record or --samples and --cycles, not both")
+        args.samples, args.cycles = read_record(datafile.data_path(args.record, args.dir))
+    else:
+        args.samples = 128 if args.samples is None else args.samples
+        args.cycles = 31 if args.cycles is None else args.cycles
 
     data = datafile.read("sample.txt", ["clk", "outp", "outn", "inp", "inn"], args.dir)
     time = data["time"]
