@@ -10,9 +10,9 @@ rref iref 0 10meg
 cref iref 0 1p
 
 * CLOCK
-* Burst, then high from the rising edge at 850 ns.
-vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
-bclk clks 0 v = time > 860n ? {vdd} : v(clkp)
+* Burst, then high from the rising edge at 850 ns (800 ns at 10 MS/s).
+vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n {period / 2 - 0.3n} {period})
+bclk clks 0 v = time > {860n - 50n * rate} ? {vdd} : v(clkp)
 rclk clks clk 50
 
 * INPUTS
@@ -23,9 +23,10 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * MODES
-* awake, 1 pF hold at 20 MS/s
+* awake, rate=1 for the 2 pF hold at 10 MS/s
+.param rate=0 period={50n * (1 + rate)}
 vpd pd 0 0
-vrate rate 0 0
+vrate rate 0 pwl(0 0 100n {rate * vdd})
 
 * DUT AND ADC LOAD
 xdut inp inn clk pd rate iref outp outn ready vdd 0 cattail
