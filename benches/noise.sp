@@ -21,6 +21,12 @@ xsw vdd 0 clk buf hold vbn vbp 0 ready dummy bootstrap_switch
 xch hold 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 cadc hold 0 0.2p
 
+* MODE
+* rate=1 adds the second 1 pF and halves the sample rate
+.param rate=0
+vrate rate 0 {rate * vdd}
+xextra vdd 0 rate hold dummy hold_extra
+
 * The boosted gate has no DC operating point, so a source from the buffer
 * output stands in for the charged boost capacitor. 0.84 of the supply is
 * the boosted VGS that track prints at tt.
@@ -57,7 +63,8 @@ option sparse rshunt=1e10
 op
 let buffer_out_v = v(buf)
 let hold_v = v(hold)
-let hold_cap_pf = 1e12 * @c.xch.c1[capacitance] + 0.2
+let rate_on = v(rate) / v(vdd)
+let hold_cap_pf = 1e12 * (@c.xch.c1[capacitance] + rate_on * @c.xextra.xchold.c1[capacitance]) + 0.2
 print buffer_out_v hold_v hold_cap_pf
 
 * Constants for the noise plots that follow
@@ -67,6 +74,7 @@ setplot const
 let kt = boltz * op1.temp_k
 let hold_cap_f = op1.cap_f
 let swing_rms = 0.5 / sqrt(2)
+let nyquist_hz = 10e6 / (1 + op1.rate_on)
 
 * DEVICE CHECKS AT 1 MHZ
 * Density against 4kTR, with R read from the divider gain g = R / (1 Mohm + R)
@@ -90,7 +98,7 @@ print mos_noise_nv
 * Input-referred, from 10 kHz, below which noise moves little within one
 * receive line and acts as offset. It includes the in-band thermal noise of
 * the switch, which kT/C counts again.
-noise v(hold) vin dec 20 10k 10meg
+noise v(hold) vin dec 20 10k $&nyquist_hz
 let buffer_noise_uv = 1e6 * inoise_total
 
 * KT/C AND DIFFERENTIAL TOTAL

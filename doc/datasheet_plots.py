@@ -292,6 +292,19 @@ NOISE_FIGURES = ["hold_cap_pf", "buffer_noise_uv", "ktc_noise_uv", "noise_diff_u
                  "rppd_noise_ratio", "switch_noise_ratio", "switch_on_ohm", "mos_noise_nv"]
 
 
+def noise_log(log):
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
+    figures = {}
+    for name in NOISE_FIGURES:
+        try:
+            figures[name] = float(printed[name])
+        except (KeyError, ValueError):
+            fail(f"{log} prints no number for {name}")
+        if not math.isfinite(figures[name]):
+            fail(f"{log}: {name} is not finite")
+    return figures
+
+
 def noise_figures(run):
     """Figures that the noise bench printed at each corner, in the order of the limits file."""
     table = {}
@@ -299,17 +312,22 @@ def noise_figures(run):
         log = Path(run) / "noise" / corner["name"] / "run.log"
         if not log.is_file():
             fail(f"{log} not found; run the noise bench at every corner")
-        printed = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
-        figures = {}
-        for name in NOISE_FIGURES:
-            try:
-                figures[name] = float(printed[name])
-            except (KeyError, ValueError):
-                fail(f"{log} prints no number for {name}")
-            if not math.isfinite(figures[name]):
-                fail(f"{log}: {name} is not finite")
-        table[corner["name"]] = (figures, view_of(log.parent))
+        table[corner["name"]] = (noise_log(log), view_of(log.parent))
     return table
+
+
+def noise_figures_2pf(run):
+    """Figures of the one noise run at tt with rate high."""
+    folders = sorted((Path(run) / "noise").glob(f"{CORNER}_rate_1*"))
+    if len(folders) != 1:
+        fail(f"{run} needs exactly one noise run at {CORNER} with rate=1, found {len(folders)}")
+    log = folders[0] / "run.log"
+    if not log.is_file():
+        fail(f"{log} not found")
+    figures = noise_log(log)
+    if not 2.0 < figures["hold_cap_pf"] < 2.5:
+        fail(f"{log}: the hold node has {figures['hold_cap_pf']:.3f} pF, so rate was not high")
+    return figures, view_of(folders[0])
 
 
 def list_table(header, rows, title=None):
@@ -320,24 +338,28 @@ def list_table(header, rows, title=None):
     return lines
 
 
-def write_noise_table(run, command):
+def write_noise_table(run, command, run_2pf, command_2pf):
     table = noise_figures(run)
-    views = {view for _, view in table.values()}
+    wide = {**table, f"{CORNER}, 2 pF": noise_figures_2pf(run_2pf)}
+    views = {view for _, view in wide.values()}
     if len(views) != 1:
         fail(f"the noise runs mix views: {', '.join(sorted(views))}")
     names = list(table)
+    columns = list(wide)
+
+    def row(label, name, digits):
+        return [label, *(f"{wide[column][0][name]:.{digits}f}" for column in columns)]
+
     estimate = list_table(
-        ["figure", *names],
-        [["hold node capacitance (pF)", *(f"{table[name][0]['hold_cap_pf']:.3f}" for name in names)],
-         ["buffer, input-referred, 10 kHz to 10 MHz (uV rms)",
-          *(f"{table[name][0]['buffer_noise_uv']:.1f}" for name in names)],
-         ["kT/C of the hold node (uV rms)", *(f"{table[name][0]['ktc_noise_uv']:.1f}" for name in names)],
-         ["differential total (uV rms)", *(f"{table[name][0]['noise_diff_uv']:.1f}" for name in names)],
-         ["SNR at 1 Vpp differential (dB)", *(f"{table[name][0]['snr_db']:.1f}" for name in names)],
-         ["hold node in track, 10 kHz to 10 GHz, per side (uV rms)",
-          *(f"{table[name][0]['sampled_noise_uv']:.1f}" for name in names)],
-         ["the same, differential (uV rms)", *(f"{table[name][0]['sampled_diff_uv']:.1f}" for name in names)],
-         ["SNR with it (dB)", *(f"{table[name][0]['snr_sampled_db']:.1f}" for name in names)]],
+        ["figure", *columns],
+        [row("hold node capacitance (pF)", "hold_cap_pf", 3),
+         row("buffer, input-referred, 10 kHz to Nyquist (uV rms)", "buffer_noise_uv", 1),
+         row("kT/C of the hold node (uV rms)", "ktc_noise_uv", 1),
+         row("differential total (uV rms)", "noise_diff_uv", 1),
+         row("SNR at 1 Vpp differential (dB)", "snr_db", 1),
+         row("hold node in track, 10 kHz to 10 GHz, per side (uV rms)", "sampled_noise_uv", 1),
+         row("the same, differential (uV rms)", "sampled_diff_uv", 1),
+         row("SNR with it (dB)", "snr_sampled_db", 1)],
         "Noise estimate, not a simulation of sampled noise")
     check = list_table(
         ["figure", *names],
@@ -349,6 +371,7 @@ def write_noise_table(run, command):
         "Device noise check at 1 MHz")
     block = [NOISE_BEGIN, "",
              f"Written by ``make datasheet`` from ``{command}``,",
+             f"with the 2 pF column from ``{command_2pf}``,",
              f"on the {views.pop()}.", "",
              *estimate, "", *check, "", NOISE_END]
 
@@ -367,6 +390,8 @@ def main():
     plots.add_argument("--command", required=True, help="the command that made that run")
     plots.add_argument("--noise-run", required=True, help="spec folder of a noise run at every corner")
     plots.add_argument("--noise-command", required=True, help="the command that made that run")
+    plots.add_argument("--noise-2pf-run", required=True, help="spec folder of a noise run at tt with rate=1")
+    plots.add_argument("--noise-2pf-command", required=True, help="the command that made that run")
     plots.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
     args = parser.parse_args()
 
@@ -380,7 +405,7 @@ def main():
         plot_hd3(SWEEP, out)
         plot_step(args.run, args.command, out)
         plot_loop(args.run, args.command, out)
-        write_noise_table(args.noise_run, args.noise_command)
+        write_noise_table(args.noise_run, args.noise_command, args.noise_2pf_run, args.noise_2pf_command)
     except datafile.MeasureError as error:
         fail(str(error))
 

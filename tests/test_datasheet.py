@@ -153,3 +153,40 @@ def test_noise_corner_missing_fails(tmp_path):
     (tmp_path / "noise" / "slow_hot" / "run.log").unlink()
     with pytest.raises(SystemExit):
         datasheet_plots.noise_figures(tmp_path)
+
+
+def write_noise_2pf_run(folder, log):
+    run = folder / "noise" / "tt_rate_1.0"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(log)
+    (run / "cells.spice").write_text(f"* The cells of bench noise\n{datasheet_plots.EXTRACTED_MARK}\n")
+
+
+NOISE_2PF_LOG = NOISE_LOG.replace("hold_cap_pf = 1.2025880000e+00", "hold_cap_pf = 2.2051760000e+00").replace(
+    "snr_sampled_db = 6.6872593186e+01", "snr_sampled_db = 6.9900000000e+01")
+
+
+def test_noise_table_with_2pf_column(tmp_path, monkeypatch):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"before\n\n{datasheet_plots.NOISE_BEGIN}\nstale table\n{datasheet_plots.NOISE_END}\n\nafter\n")
+    monkeypatch.setattr(datasheet_plots, "DATASHEET", sheet)
+    write_noise_runs(tmp_path / "corners")
+    write_noise_2pf_run(tmp_path / "rate", NOISE_2PF_LOG)
+    datasheet_plots.write_noise_table(tmp_path / "corners", "corners command", tmp_path / "rate", "rate command")
+
+    text = sheet.read_text()
+    assert "stale table" not in text and text.startswith("before") and text.rstrip().endswith("after")
+    assert "``rate command``" in text
+    assert "     - tt, 2 pF" in text
+    assert "     - 2.205" in text and "     - 69.9" in text
+
+
+def test_noise_2pf_run_at_1pf_fails(tmp_path):
+    write_noise_2pf_run(tmp_path, NOISE_LOG)
+    with pytest.raises(SystemExit):
+        datasheet_plots.noise_figures_2pf(tmp_path)
+
+
+def test_noise_2pf_run_missing_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet_plots.noise_figures_2pf(tmp_path)
