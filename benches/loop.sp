@@ -19,9 +19,10 @@ cref iref 0 1p
 
 * CLOCK
 * Burst to 875 ns, low (hold) to 2.05 us, burst, then high from 2.35 us.
-* Each handover falls where the pulse already has the level that follows.
-vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
-bclk clks 0 v = time < 890n ? v(clkp) : (time < 2040n ? 0 : (time < 2360n ? v(clkp) : {vdd}))
+* Each handover falls where the pulse already has the level that follows, so
+* at 10 MS/s the second burst runs from 2.1 to 2.3 us.
+vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n {period / 2 - 0.3n} {period})
+bclk clks 0 v = time < 890n ? v(clkp) : (time < {2040n + 50n * rate} ? 0 : (time < {2360n - 50n * rate} ? v(clkp) : {vdd}))
 rclk clks clk 50
 
 * INPUTS
@@ -31,9 +32,10 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * MODES
-* awake, 1 pF hold at 20 MS/s
+* awake, rate=1 for the 2 pF hold at 10 MS/s
+.param rate=0 period={50n * (1 + rate)}
 vpd pd 0 0
-vrate rate 0 0
+vrate rate 0 pwl(0 0 100n {rate * vdd})
 
 * DUT, LOOPS BROKEN AT M2'S GATE
 * x is the buffer output, y the injection node, then an ammeter into fb.
