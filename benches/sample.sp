@@ -56,7 +56,7 @@ foreach side p n
   save v({$x}.dis) v(xdut.xcore.dummy{$side}) v({$x}.nand) v({$x}.wait) v({$x}.clamp)
   save v({$x}.sink) v({$x}.pst)
   set e = xdut.xcore.xextra{$side}
-  save v({$e}.rateb) v({$e}.hold_plate) v({$e}.dummy_plate)
+  save v({$e}.rateb) v({$e}.rate_buffered) v({$e}.hold_plate) v({$e}.dummy_plate)
 end
 run
 meas tran vdd_v avg v(vdd) from=1u to=7.5u
@@ -183,10 +183,12 @@ foreach side p n
   let vdummy = v(xdut.xcore.dummy{$side})
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rateb), v(rate), v(vdd)))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rateb), v(rate), 0))
-  let rail_stress_v = hi(rail_stress_v, peak(vout, v(rate), v({$e}.hold_plate)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rate_buffered), v({$e}.rateb), v(vdd)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rate_buffered), v({$e}.rateb), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(vout, v({$e}.rate_buffered), v({$e}.hold_plate)))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rateb), vout))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rateb), 0))
-  let rail_stress_v = hi(rail_stress_v, peak(vdummy, v(rate), v({$e}.dummy_plate)))
+  let rail_stress_v = hi(rail_stress_v, peak(vdummy, v({$e}.rate_buffered), v({$e}.dummy_plate)))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rateb), vdummy))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rateb), 0))
 end

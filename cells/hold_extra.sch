@@ -9,25 +9,38 @@ C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=rate}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=dummy}
-T {RATE INVERTER} -400 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Minvp l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {RATE INVERTERS} -400 -700 0 0 0.4 0.4 {}
+T {Each gate line has a strong driver of its own, so the switch gates do not hang on the rate pin and the signal barely moves them.} -400 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Minvp l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -470 0 1 {name=l2 lab=rateb}
 C {lab_pin.sym} 20 -500 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l4 lab=rate}
-T {static, full-rail gate} 140 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=Minvn l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the PMOS gates at vdd, full-rail gate} 140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=Minvn l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l5 lab=rateb}
 C {lab_pin.sym} 20 -350 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -380 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -20 -380 0 0 {name=l8 lab=rate}
-T {static, full-rail gate} 140 -390 0 0 0.2 0.2 {}
+T {holds the PMOS gates at vss, full-rail gate} 140 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=Mbufp l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 20 -170 0 1 {name=l38 lab=rate_buffered}
+C {lab_pin.sym} 20 -200 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} -20 -200 0 0 {name=l40 lab=rateb}
+T {holds the NMOS gates at vdd, full-rail gate} 140 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=Mbufn l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l41 lab=rate_buffered}
+C {lab_pin.sym} 20 -50 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 20 -80 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} -20 -80 0 0 {name=l44 lab=rateb}
+T {holds the NMOS gates at vss, full-rail gate} 140 -90 0 0 0.2 0.2 {}
 T {EXTRA HOLD CAPACITOR} 700 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -500 0 0 {name=Mholdn l=0.6u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 820 -470 0 1 {name=l10 lab=hold_plate}
 C {lab_pin.sym} 820 -500 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 780 -500 0 0 {name=l12 lab=rate}
+C {lab_pin.sym} 780 -500 0 0 {name=l12 lab=rate_buffered}
 T {static switch of the dummy switch size, 240 ohm with Mholdp at slow_hot} 940 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=Mholdp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=hold_plate}
@@ -50,7 +63,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -500 0 0 {name=Mdummyn l=0.6u w=27u ng=3 m=1
 C {lab_pin.sym} 1620 -530 0 1 {name=l23 lab=dummy}
 C {lab_pin.sym} 1620 -470 0 1 {name=l24 lab=dummy_plate}
 C {lab_pin.sym} 1620 -500 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1580 -500 0 0 {name=l26 lab=rate}
+C {lab_pin.sym} 1580 -500 0 0 {name=l26 lab=rate_buffered}
 T {matches Mholdn} 1740 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=Mdummyp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l27 lab=dummy_plate}
