@@ -1,10 +1,16 @@
-* cattail sample bench: held samples at 20 MS/s, SFDR and gain
+* cattail sample bench: held samples, SFDR and gain
 
 .include cells/buffer.spice
 .include cells/cattail.spice
 
-* 31 cycles in 128 samples
-.param amp=0.25 fin=4.84375e6
+* RECORD
+* rate=1 selects the 2 pF mode at 10 MS/s, with 15 cycles in 64 samples in
+* place of 31 in 128. samples and cycles may be set on their own as well.
+.param rate=0
+.param period={50n * (1 + rate)}
+.param samples={128 - 64 * rate} cycles={31 - 16 * rate}
+.param amp=0.25 fin={cycles / (samples * period)}
+.param stop={1.1u + samples * period}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -13,7 +19,7 @@ rref iref 0 10meg
 cref iref 0 1p
 
 * CLOCK
-vclk clks 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
+vclk clks 0 pulse(0 {vdd} 0 0.3n 0.3n {period / 2 - 0.3n} {period})
 rclk clks clk 50
 
 * INPUTS
@@ -23,21 +29,32 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * MODES
-* awake, 1 pF hold at 20 MS/s
+* awake, rate follows the supply ramp
 vpd pd 0 0
-vrate rate 0 0
+vrate rate 0 pwl(0 0 100n {rate * vdd})
+
+* record length, written out for the post script
+vsamples samples 0 {samples}
+vcycles cycles 0 {cycles}
 
 * DUT AND ADC LOAD
 xdut inp inn clk pd rate iref outp outn ready vdd 0 cattail
 cadcp outp 0 0.2p
 cadcn outn 0 0.2p
 
+.tran 0.05n {stop} 0 0.1n
+
 .control
 set num_threads=1
 .include stress_nodes.inc
-save v(inp) v(inn)
-tran 0.05n 7.5u 0 0.1n
+save v(inp) v(inn) v(samples) v(cycles)
+run
 meas tran vdd_v avg v(vdd) from=1u to=7.5u
+
+let record_samples = v(samples)[0]
+let record_cycles = v(cycles)[0]
+echo "samples $&record_samples" > record.txt
+echo "cycles $&record_cycles" >> record.txt
 
 .include stress.inc
 
@@ -51,6 +68,21 @@ foreach side p n
 end
 let boost_vgs_max_ratio = boost_vgs_max_v / vdd_v
 print boost_vgs_max_v boost_vgs_max_ratio
+
+* EXTRA CAPACITOR PLATES
+* How far any plate of the hold_extra cells leaves the rails, power-up included
+let plate_min_v = 10
+let plate_max_v = -10
+let plate_excursion_v = -10
+foreach side p n
+  foreach plate hold_plate dummy_plate
+    let vplate = v(xdut.xcore.xextra{$side}.{$plate})
+    let plate_min_v = lo(plate_min_v, vecmin(vplate))
+    let plate_max_v = hi(plate_max_v, vecmax(vplate))
+    let plate_excursion_v = hi(plate_excursion_v, hi(-vecmin(vplate), vecmax(vplate - v(vdd))))
+  end
+end
+print plate_min_v plate_max_v plate_excursion_v
 
 let clk = v(clk)
 let outp = v(outp)

@@ -155,6 +155,22 @@ let rail_stress_v = 0
 foreach name $switch_rail $shared_rail
   let rail_stress_v = hi(rail_stress_v, peak_{$name}_v)
 end
+* hold_extra devices, whose gates sit on the rails
+foreach side p n
+  set e = xdut.xcore.xextra{$side}
+  let vout = v(out{$side})
+  let vdummy = v(xdut.xcore.dummy{$side})
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rateb), v(rate), v(vdd)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rateb), v(rate), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rate_buffered), v({$e}.rateb), v(vdd)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rate_buffered), v({$e}.rateb), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(vout, v({$e}.rate_buffered), v({$e}.hold_plate)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rateb), vout))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rateb), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(vdummy, v({$e}.rate_buffered), v({$e}.dummy_plate)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rateb), vdummy))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rateb), 0))
+end
 let rail_stress_ratio = rail_stress_v / vdd_v
 print stress_vgs_v stress_vgd_v stress_vds_v rail_stress_v rail_stress_ratio
 foreach name $rated $switch_rail $shared_rail

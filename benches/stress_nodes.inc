@@ -1,5 +1,5 @@
 * nodes of the stress figures, saved before the transient
-save v(vdd) v(clk) v(pd) v(ready) v(iref) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
+save v(vdd) v(clk) v(pd) v(rate) v(ready) v(iref) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 save v(xdut.xcore.vbn) v(xdut.xcore.vbnr) v(xdut.xcore.vbnc)
 save v(xdut.xcore.vbp) v(xdut.xcore.vbpc) v(xdut.xcore.vbpf) v(xdut.xcore.xbias.pdb)
 save v(xdut.xcore.biasedp) v(xdut.xcore.biasedn)
@@ -14,4 +14,8 @@ foreach side p n
   save v({$x}.dis) v({$x}.nand) v({$x}.wait) v({$x}.clamp) v({$x}.clampq)
   save v({$x}.sink) v({$x}.pst) v({$x}.lift) v({$x}.pdb) v(xdut.xcore.dummy{$side})
   save v({$x}.holdn) v({$x}.readyb) v({$x}.nor3)
+end
+foreach side p n
+  set e = xdut.xcore.xextra{$side}
+  save v({$e}.rateb) v({$e}.rate_buffered) v({$e}.hold_plate) v({$e}.dummy_plate)
 end
