@@ -792,72 +792,84 @@ simulation), agree within 0.002 deg and 0.015 dB:
      - 372 s
      - 189 s
 
+The short windows were also run at slow_cold, where the bias comes up last,
+and at fast_cold, where the margins are lowest (``signoff sim
+signoff/cattail.toml loop --corner slow_cold,fast_cold --samples 0 -j 2``).
+They gave 75.48 and 84.94 deg at slow_cold and 69.64 and 72.65 deg at
+fast_cold in track and hold, the same as the long windows on signoff's
+extraction in the datasheet (75.48 and 84.94 deg, 69.64 and 72.66 deg).
+
 Bench run times
 ---------------
 
-Times are wall-clock for one run of each bench at tt, with seven or eight
-such runs sharing the eight cores of this machine, one ngspice thread each.
-Each was measured around ``signoff sim signoff/cattail.toml BENCH --corner tt
---samples 0``. The loop time is read from the start and end of its log.
+The table gives the wall-clock time of one run of each bench at tt on the
+merged extraction of the input stage (layout notes, section Extraction for
+simulation), measured around ``signoff sim signoff/cattail.toml BENCH
+--corner tt --samples 0``. One ngspice thread runs for each simulation, and
+at most two ran at once, on eight cores that other work shared. Track and
+loop ran beside each other, step and power beside sample, switch beside
+sample, noise beside offset, and the rest alone. Floor runs its three
+variants with ``--jobs 3`` in the configuration, which would exceed two
+simulations at once, so it was timed with ``--jobs 2`` in a copy of the
+configuration.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - budget
-     - measured
+     - rows
+     - time at tt
    * - track
-     - 1 min
-     - 105 s
+     - hd3_buffer, boost_track, track_error, pair_current, offset,
+       hd3_mismatch
+     - 59 s, and 994 s for 30 samples with ``-j 2``
    * - sample
-     - 6 min
-     - 293 s
+     - sfdr, function, the stress rows, hold_change, aperture
+     - 306 s
    * - step
-     - 1 min
-     - 82 s
+     - settling, boost_step
+     - 80 s
    * - loop
-     - 2 min
-     - about 370 s
+     - phase_margin_track, phase_margin_hold
+     - 189 s
    * - power
-     - 1 min
-     - 113 s
+     - power
+     - 120 s
    * - floor
-     - 3 min
-     - 401 s
+     - hd3_tight
+     - 199 s (``--jobs 2``)
    * - compare
-     - 2 min
-     - 187 s
-   * - bias_point
+     - compensation
+     - 69 s
+   * - model
+     - model_sfdr
+     - 346 s
+   * - side
+     - settling_constant
+     - 40 s
+   * - switch
      - none
-     - 1 s
+     - 205 s
+   * - noise
+     - none
+     - 4 s
    * - offset
      - none
-     - 1 s a sample
-   * - offset_breakdown
-     - none
-     - 226 s
+     - 3 s
 
-These times are from the schematic before the core was drawn. Every bench
-but sample runs over its budget. The boosted switch has edges of a few
-hundred picoseconds, so each transient needs a small maximum step. Loop runs
-two transients of 3.73 us (one for each injection), and floor runs track
-three times, once with half the step and reltol ten times tighter.
+The boosted switch has edges of a few hundred picoseconds, so each
+transient needs a small maximum step. The track bench uses 0.1 ns, which a
+copy of its deck showed to move HD3 by 0.09 dB against 0.05 ns, and the
+floor bench keeps checking that step with half of it and reltol ten times
+tighter.
 
-The extracted core holds one device for every finger (155 in input_stage
-against 12 on the schematic), and the benches slowed down with it. At tt the
-loop bench took 845 s and the track bench 223 s on the extracted core. We
-took the maximum step of track from 0.05 ns to 0.1 ns. A copy of the track
-run deck at tt on the extracted core gave an HD3 of -122.90 dBc at 0.1 ns
-against -122.81 dBc at 0.05 ns, in 151 s against 223 s, with the offset,
-pair current, boost and track error unchanged in their first four digits.
-The floor bench keeps checking the step, since its tight variant now halves
-0.1 ns. The whole ``signoff run signoff/cattail.toml -j 5`` on the extracted
-core took 57.5 minutes, while a schematic run of the same benches shared the
-machine. The time of CI on a clean clone is in the README.
-
-The offset and offset_breakdown times were measured on the same machine
-while it ran other work, with at most two ngspice runs of our own. Neither
-bench has a row, so neither adds to the CI time.
+Signoff's own extraction holds one device for every finger (155 in
+input_stage against 12 on the schematic), and every bench ran two to three
+times longer on it (layout notes). The planted switch fault now reruns the
+side bench (33 s) in place of the model bench. ``bias_point`` and
+``offset_breakdown`` name devices of the input stage and run only with
+``--schematic``, and ``hd3_sweep`` runs outside CI, so none of them was timed
+here. ``python3 -m pytest -q tests`` took 40 s.
 
 Sources
 -------

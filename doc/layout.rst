@@ -163,8 +163,9 @@ device become one instance with ``M``. The result is
 ``build/layout/input_stage_plain_merged.spice``, named by the ``extracted``
 key of each cell in ``signoff/cattail.toml``. The sign-off checks that each
 matches its schematic and holds at least half of the capacitance that its
-own Magic extraction finds. The cores' own configurations are unchanged and
-still sign off on the kit's flow.
+own Magic extraction finds. The cores' own configurations
+(``signoff/input_stage.toml`` and ``signoff/input_stage_plain.toml``) are
+unchanged.
 
 The script makes three changes to what Magic writes:
 

@@ -336,12 +336,20 @@ Settling constant and the planted fault
 
 Row ``settling_constant`` holds ``tau`` to at most 2.9 ns at tt, the time
 constant that settles within the 20 ns of the settling limit (20 ns over
-ln 1000). The planted fault ``tests/faults/switch_length_typo.patch`` types
-the length of Ms as 6u in place of 0.6u. With it, ``signoff sim
-signoff/cattail.toml model --corner tt`` on the extracted input stage gave a
+ln 1000). The row reads the side bench (``benches/side.py``), which runs the
+side deck only to the end of its step (1.3 us) and takes ``tau`` with the
+same function as the model bench. It gives 0.38573 ns at tt on the merged
+extraction of the input stage, as does the model bench, in 40 s.
+
+The planted fault ``tests/faults/switch_length_typo.patch`` types the length
+of Ms as 6u in place of 0.6u. With it, ``signoff sim signoff/cattail.toml
+model --corner tt`` on signoff's extraction of the input stage gave a
 ``tau`` of 3.66 ns, a model SFDR of 89.33 dB against 80.84 dB of the
-transistors, and a switch offset of -211 mV. The whole sign-off plants it in
-a copy of the project and expects the settling constant row to fail.
+transistors, and a switch offset of -211 mV. The side bench on the merged
+extraction, in a patched copy of the project after ``make netlists``, gave
+3.664 ns (``signoff sim signoff/cattail.toml side --corner tt``). The whole
+sign-off plants the fault in a copy of the project and expects the settling
+constant row to fail.
 
 Limits of the model
 -------------------
