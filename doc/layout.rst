@@ -194,8 +194,9 @@ merged one to replace the per-finger extraction of signoff, at tt:
 
 Each bench was then run at tt on both extractions with ``signoff sim
 signoff/cattail.toml BENCH --corner tt --samples 0``, once with the
-``extracted`` keys and once from a copy of the configuration without them.
-The loop figures are from the loop bench as it stood before its windows
+``extracted`` keys and once from a copy of the project before they were
+added (for the side bench, a copy of the configuration without them). The
+loop figures are from the loop bench as it stood before its windows
 were cut, with two transients of 3.73 us. The rest of the circuit is
 simulated from its schematic in both.
 
