@@ -163,8 +163,9 @@ device become one instance with ``M``. The result is
 ``build/layout/input_stage_plain_merged.spice``, named by the ``extracted``
 key of each cell in ``signoff/cattail.toml``. The sign-off checks that each
 matches its schematic and holds at least half of the capacitance that its
-own Magic extraction finds. The cores' own configurations are unchanged and
-still sign off on the kit's flow.
+own Magic extraction finds. The cores' own configurations
+(``signoff/input_stage.toml`` and ``signoff/input_stage_plain.toml``) are
+unchanged.
 
 The script makes three changes to what Magic writes:
 
@@ -193,8 +194,9 @@ merged one to replace the per-finger extraction of signoff, at tt:
 
 Each bench was then run at tt on both extractions with ``signoff sim
 signoff/cattail.toml BENCH --corner tt --samples 0``, once with the
-``extracted`` keys and once from a copy of the configuration without them.
-The loop figures are from the loop bench as it stood before its windows
+``extracted`` keys and once from a copy of the project before they were
+added (for the side bench, a copy of the configuration without them). The
+loop figures are from the loop bench as it stood before its windows
 were cut, with two transients of 3.73 us. The rest of the circuit is
 simulated from its schematic in both.
 
