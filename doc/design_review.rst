@@ -196,6 +196,61 @@ run, added five cases (C1 to C5).
        Compensation against the node loads). The drawn cores replace the
        estimates with their extraction.
      - Row ``compensation`` at tt with both cores extracted.
+   * - M1
+     - With pd high and the reference still flowing, the mirrors that take
+       their gates from iref (vbp, vbpc, vbpf) keep sinking about 40 uA each
+       through the new pull-ups, so the supply draws about 120 uA in sleep.
+     - high
+     - pd also pulls iref to vss. The reference's own 10 uA then flows to
+       vss and is stated beside the average power.
+     - Row ``sleep_current`` (1 uA) on the sleep bench at every corner, read
+       from the transient with the reference at 10 uA, and the planted fault
+       ``iref_pull_missing``, which leaves the pull out.
+   * - M2
+     - pd turns off both devices that drive the power-up hold's wait node,
+       and Cwait lifts it only on a supply ramp. wait keeps its low state,
+       ready stays high through the sleep, and at wake the outputs run
+       toward vdd before vbn is up, so the boosted gate could reach about
+       1.8 times the supply.
+     - high
+     - pd forces wait high in each cell, so the cell is in hold and the
+       boost capacitor is not refreshed during sleep.
+     - Rows ``sleep_stress_vgs``, ``sleep_stress_vgd``,
+       ``sleep_stress_vds`` and ``sleep_rail_stress`` on the sleep bench at
+       every corner. ``make pd-cases`` adds clk stopped high and low, pd
+       raised mid-track at fast_cold and the supply ramping with pd high
+       (design notes, section Power-down).
+   * - M3
+     - With ready low, Mlift feeds the buffer output, which Mclamp ties to
+       the diode Msink, a DC path of tens of uA in each cell.
+     - high
+     - Mlift and the clamp are switched off by pd, and pd-gated NMOS
+       devices pull the buffer outputs, the hold nodes and the dummy loads
+       to vss.
+     - Row ``sleep_current`` at every corner.
+   * - M4
+     - Each cell made its own ready, which could rise shortly before a
+       falling clk edge, so one side could start with a runt track phase
+       and a first sample hundreds of mV off.
+     - medium
+     - One release cell, shared by both switch cells, lets ready through
+       only while clk is low, and drives the ready port.
+     - Rows ``first_track`` and ``wake`` on the sleep bench at every corner.
+       ``make pd-cases`` steps the pd falling edge across one clock period
+       at slow_cold and fast_cold (design notes, section Power-down).
+   * - M5
+     - The 2 pF sample at 31 of 128 cycles, with step, loop and the sleep
+       deck, would add about 165 core-minutes to a CI that already ran 54
+       to 67 minutes.
+     - medium
+     - Row ``settling_constant`` reads its own short bench (``side``), so
+       the planted switch fault no longer reruns the model bench. The input
+       stage is simulated from an extraction with parallel devices merged
+       (layout notes, section Merged extraction). The loop bench runs one
+       204 ns window in each phase. The 2 pF sample runs 15 of 64 cycles,
+       with 31 of 128 as ``make sample-2pf-record``, and sleep and wake
+       share one deck.
+     - The CI time recorded in the README with its commit.
 
 Devices on the full rail
 ------------------------

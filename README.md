@@ -9,17 +9,21 @@ bootstrapped NMOS switch with a switched dummy load follows each buffer and
 samples onto a 1 pF cap_cmim hold capacitor at 20 MS/s.
 
 ```
-            +-------------------+     +-------------+
- inp --R--->| buffer p          |---->| switch p    |---+---> outp
-            |  input_stage      |     |  bootstrap  |   |
-            |  folded_cascode   |     |  dummy load |  === Ch 1 pF
-            +-------------------+     +-------------+   |
-                     ^ vbn vbnr vbnc vbp vbpc  ^       vss
- iref -->[ bias ]----+                        clk
-                     v                         v
-            +-------------------+     +-------------+
- inn --R--->| buffer n          |---->| switch n    |---+---> outn
-            +-------------------+     +-------------+  === Ch 1 pF
+            +-----------------+   +--------------+
+ inp --R--->| buffer p        |-->| switch p     |---+----------------> outp
+            |  input_stage    |   |  bootstrap   |   |
+            |  folded_cascode |   |  dummy load  |  === Ch 1 pF
+            +-----------------+   +--------------+   |
+                                    |  dummy   +--------------+
+                                    +--------->| hold_extra p |<-- rate
+                                               | 1 pF + 1 pF  |
+                   ^ vbn vbnr vbnc             +--------------+
+                   | vbp vbpc vbpf        ^ clk, pd, ready
+ iref, pd --->[ bias ]        clk --->[ release ]---> ready
+                   v                      v
+            +-----------------+   +--------------+
+ inn --R--->| buffer n        |-->| switch n     |---+---> outn (as side p)
+            +-----------------+   +--------------+
 ```
 
 ## Results
