@@ -11,7 +11,7 @@ CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum pd-cases pd-table clean
 
 all: netlists
 
@@ -71,6 +71,41 @@ build/crossings/%.log: netlists layout
 	signoff sim crossings/crossings.toml $(firstword $(subst -, ,$*)) \
 		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
+
+# POWER-DOWN CASES
+# Outside CI. The sleep deck at its four corners, then its limit cases: clk
+# stopped high and low in sleep, the supply ramping with pd high, and the pd
+# falling edge at four places in one clock period at slow_cold and fast_cold.
+# Each case is one signoff sim run in its own folder, so `make -j2 pd-cases`
+# runs two at a time. pd-table writes their figures into the design notes.
+PD_CORNERS_COMMAND := signoff sim $(CONFIG) sleep
+PD_CASE_clock_high := --corner fast_cold --at clock_stopped=1 --at clock_high=1
+PD_CASE_clock_low := --corner fast_cold --at clock_stopped=1 --at clock_high=0
+PD_CASE_ramp_high := --corner fast_cold --at pd_start=1
+PD_FALLS := 2.7e-6 2.7125e-6 2.725e-6 2.7375e-6
+$(foreach corner,slow_cold fast_cold,$(foreach fall,$(PD_FALLS),\
+	$(eval PD_CASE_wake_$(corner)_$(fall) := --corner $(corner) --at pd_fall=$(fall))))
+PD_CASES := clock_high clock_low ramp_high \
+	$(foreach corner,slow_cold fast_cold,$(PD_FALLS:%=wake_$(corner)_%))
+PD_RUNS := build/pd-cases/corners.log $(PD_CASES:%=build/pd-cases/%.log)
+
+# A case away from tt misses average_power, which holds at tt alone, so the
+# target shows the rows and leaves the judgement to pd-table.
+pd-cases: $(PD_RUNS)
+	@grep -H "^row" $(PD_RUNS)
+
+build/pd-cases/corners.log: netlists layout
+	@mkdir -p build/pd-cases
+	$(PD_CORNERS_COMMAND) -j 1 --out build/pd-cases/corners > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
+
+build/pd-cases/%.log: netlists layout
+	@mkdir -p build/pd-cases
+	signoff sim $(CONFIG) sleep $(PD_CASE_$*) -j 1 --out build/pd-cases/$* > $@.part 2>&1; \
+		echo "exit $$?" >> $@.part; mv $@.part $@
+
+pd-table:
+	$(PYTHON) doc/pd_table.py --runs build/pd-cases --doc doc/design.rst \
+		--command "$(PD_CORNERS_COMMAND)" $(foreach case,$(PD_CASES),--case "$(case)=$(PD_CASE_$(case))")
 
 # offset over 200 fixed seeds on the schematic, written into the design notes
 OFFSET_SAMPLES := 200
