@@ -49,12 +49,19 @@ Ports
      - input
      - sample clock, 0 to VDD. High tracks, low holds. The falling edge
        samples.
+   * - ``pd``
+     - input
+     - power-down, 0 to VDD. High turns every current path off.
    * - ``iref``
      - input
      - 10 uA reference current into the pin
    * - ``outp``, ``outn``
      - output
      - held outputs on the hold capacitors, each loaded by the ADC
+   * - ``ready``
+     - output
+     - 0 to VDD. High once both sides are biased. It rises only while clk is
+       low, so the first track phase after it is a whole one.
    * - ``vdd``, ``vss``
      - supply
      - 3.0 to 3.6 V, and ground
@@ -100,6 +107,25 @@ The boost capacitor charges only while clk is low, so the switch needs one
 low clock phase after release before its first track phase. Every bench
 therefore runs clk at 20 MS/s from the start and reads its figures after
 1 us.
+
+Power-down
+----------
+
+With pd high, every switch is in hold, and the buffer outputs, outp and
+outn go to vss, so the held samples are lost. The reference may keep
+flowing, because iref is grounded. The supply current then rests on leakage.
+The sleep bench reads -0.03 to 0.05 uA over the corners and the limit cases,
+with clk running or stopped at either level, which is the resolution of its
+transient rather than a leakage figure. pd may rise at any point of the clock
+period, and may be high while the supply ramps.
+
+When pd falls, the bias comes up as at power-up, and ready rises 187 to
+250 ns later, always while clk is low. The first held sample within 0.1% of
+its final value is taken 225 to 300 ns after pd falls. A 1 ms frame with a
+100 us receive window averages 1.22 mW at tt, and 0.033 mW more if the
+reference keeps flowing. These figures come from ``signoff sim
+signoff/cattail.toml sleep`` and its limit cases on the extracted input
+stage (design notes, section Power-down).
 
 Devices on the rails
 --------------------

@@ -145,14 +145,18 @@ its final value:
 - Mwaitp (1/8 of the vbp diode) and Mwaitn (1/4 of the vbn diode) fight on
   the node wait, which Cwait lifts with the supply before any bias current
   flows. wait falls when the vbn mirror carries half its final current.
-- Two inverters give ready and clamp. ready gates clk in the input NAND, so
-  the cell runs its hold phase (boost capacitor charging, dummy switch
-  closed) until release.
+- An inverter squares wait up into biased, the cell's output to the release
+  cell, which combines both sides into one ready (section Power-down). ready
+  gates clk in the input NAND, so the cell runs its hold phase (boost
+  capacitor charging) until release. A NOR of ready and pd gives clamp.
 - While clamp is high, Mclamp ties the buffer output to the diode Msink and
   the weak Mlift lifts it from below, which keeps the output between about
   0.8 and 1.6 V. The dummy switch and Ms then see neither the supply nor
   ground across their gates. Mpreset brings the hold node to the buffer
   output, so the first track does not dump an empty hold capacitor onto it.
+- The NMOS half of the dummy switch (Mdummyn) stays open until release. The
+  PMOS half closes as soon as the buffer output is a threshold above vss, so
+  the dummy load follows the output through the hold.
 
 Release came about 265 ns after the start of the supply ramp at tt, in the
 cut copy of the sample deck described in the failures notes, which also gave
@@ -162,6 +166,350 @@ Mlift and Mpreset add junction capacitance to the buffer output and the hold
 node (Mpreset is 1 um wide to keep hold leakage low). With them and the
 Mstart cascode, SFDR at tt went from 78.1 to 81.6 dB, the held gain from
 0.9981 to 1.0019, and settling at slow_hot from 5.47 to 5.76 ns.
+
+Power-down
+----------
+
+pd at VDD turns off every current path of the macro, and pd at vss starts
+the power-up path again. pd, like clk, is a static pin at VDD levels, and
+each cell that needs its complement has its own inverter.
+
+- In the bias cell, Moffi grounds iref and Moffn, Moffnr and Moffnc ground
+  vbn, vbnr and vbnc. Moffp, Moffpc and Moffpf lift vbp, vbpc and vbpf to
+  vdd. The pull on iref matters most, because MR2, MR3 and MR4 take their
+  gates from iref and would otherwise sink 40 uA each through the pulls on
+  the PMOS lines. The reference keeps flowing into Moffi and costs no vdd
+  current.
+- In each switch cell, Mrearm lifts wait to vdd, so biased falls and the
+  release clears ready within a gate delay. clk then no longer reaches the
+  switch, whatever it does, and the cell stays in its hold phase with the
+  boost capacitor charged and not refreshed. When the supply ramps with pd
+  high, Mrearm and Cwait hold wait high together.
+- clamp is a NOR of ready and pd, so Mclamp and Mpreset open, and Mliftoff
+  cuts Mlift. The current path of the power-up hold is then off.
+- Mpdin, Mpdout and Mpddummy ground the buffer output, the hold node and the
+  dummy load. They are 4 um long, so these nodes fall over tens of
+  nanoseconds, well after the dummy switch has reached its hold state (see
+  the failures notes).
+
+Nothing in the release cell toggles with clk while a side is unbiased, so
+a running clock draws no sleep current. Its ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``clk``
+     - input
+     - the sample clock
+   * - ``biasedp``, ``biasedn``
+     - input
+     - high when the power-up hold of that side has let go
+   * - ``ready``
+     - output
+     - to both switch cells and the ``ready`` port of the macro
+
+A three-input NAND of clk, biasedp and biasedn sets a static latch, which
+only the falling edge of biasedp or biasedn clears. ready therefore rises
+only while clk is low, and the first track phase after wake is a whole one on
+both sides. When pd falls, the bias lines recover as at power-up, and ready
+rises 187 to 250 ns later over the runs below. The first track phase then recharges the
+hold node from vss.
+
+The sleep bench ramps the supply as every bench does, tracks a 0.5 V
+differential DC input, raises pd in the middle of the track phase at
+1.0125 us and lowers it at 2.7 us, with the reference at 10 uA throughout.
+Its figures are worked out by ``measure/sleep.py``:
+
+- ``sleep_current_ua`` is the vdd current averaged from 0.4 us after pd
+  rises to 0.1 us before it falls (1.2 us).
+- ``wake_ns`` runs from pd falling to the falling clk edge of the first held
+  sample after which every sample stays within 0.1% of the settled value.
+  The settled value is the mean of the samples taken in the last 250 ns of
+  the run, 1.3 us or more after pd falls. Each sample is read 2 ns before the
+  next rising clk edge, as in the sample bench.
+- ``first_track_ratio`` is the first track phase after wake over a steady
+  one, the shorter of the two sides, read on the track node of each cell.
+- ``average_power_mw`` is the mean over a 1 ms frame of the wake-up, a 100 us
+  receive window and sleep for the rest. The active power is the mean over
+  the eight clock periods before pd rises, and the wake energy the integral
+  of the supply power from pd falling to the end of ``wake_ns``. The
+  reference's 10 uA is not included. ``reference_power_mw`` gives what it
+  adds at the supply voltage if it keeps flowing.
+- The stress figures are those of the sample bench, over the whole run, and
+  cover the power-down devices and the release cell as rail devices.
+
+The limit cases are parameters of the same deck. They run outside CI with
+``make -j2 pd-cases`` (15 runs on the extracted input stage, two at a time)
+and ``make pd-table`` writes the tables below. clock_stopped and clock_high
+stop clk in sleep at either level, pd_start holds pd high from the supply ramp,
+and pd_fall moves the falling pd edge across one clock period in steps of
+12.5 ns. The corner run also covers pd rising at fast_cold in the middle of a
+track phase with clk running.
+
+One run of the sleep bench took 3.1 to 3.8 minutes at tt on the schematic,
+and 8 to 10 minutes at one corner on the extracted input stage, with one
+other run of ours and the work of others on the machine. Its 4.3 us are the
+1 us of power-up and tracking, 1.7 us of sleep and 1.6 us after wake-up, of
+which the last 250 ns give the settled value.
+
+Every row holds at its corners and in every case (``average_power`` holds
+at tt alone and the cases away from tt read it too). The wake time depends
+on where the pd edge falls in the clock period, from 225 to 300 ns. The
+first track phase is a whole one on both sides wherever the pd edge falls,
+and the two sides start it within 0.1 ns of each other. The sleep current
+reads -0.03 to 0.05 uA, which is the resolution of the transient rather than
+leakage (with clk stopped low it reads below zero). The figure therefore
+shows that no current path is left on, and gives no leakage figure.
+The highest rated-device stress of the run is VGS of Ms in steady tracking
+at fast_cold (3.087 V), as in the sample bench. The average power at tt
+leaves 0.077 mW to its row, and the 0.033 mW of the reference would still
+fit.
+
+The planted fault of the sign-off leaves Moffi out of the bias cell. On a
+patched copy, ``signoff sim signoff/cattail.toml sleep --corner tt
+--schematic`` gave a sleep current of 127.8 uA and an average power of
+1.60 mW, so row ``sleep_current`` catches it.
+
+.. power-down tables begin: written by doc/pd_table.py
+
+From ``signoff sim signoff/cattail.toml sleep`` on the extracted input stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``sleep_current_ua``
+     - at most 1 uA
+     - 0.01106
+     - 0.01499
+     - 0.00781
+     - 0.01113
+   * - ``wake_ns``
+     - at most 1000 ns
+     - 274.7
+     - 274.7
+     - 274.7
+     - 224.7
+   * - ``first_track_ratio``
+     - at least 0.95
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``stress_vgs_v``
+     - at most 3.3 V
+     - 2.907
+     - 2.701
+     - 2.699
+     - 3.087
+   * - ``stress_vgd_v``
+     - at most 3.3 V
+     - 2.89
+     - 2.685
+     - 2.684
+     - 3.068
+   * - ``stress_vds_v``
+     - at most 3.3 V
+     - 2.255
+     - 2.24
+     - 2.256
+     - 2.229
+   * - ``rail_stress_ratio``
+     - at most 1.25
+     - 1.114
+     - 1.204
+     - 1.202
+     - 1.103
+   * - ``ready_fall_ns``
+     - none
+     - 1.032
+     - 1.582
+     - 1.274
+     - 0.74
+   * - ``ready_rise_ns``
+     - none
+     - 225.3
+     - 225.6
+     - 230.7
+     - 190.9
+   * - ``ready_sleep_max_v``
+     - none
+     - 0.06274
+     - 0.02715
+     - 0.02225
+     - 0.08054
+   * - ``active_power_mw``
+     - none
+     - 12.22
+     - 10.84
+     - 10.45
+     - 13.89
+   * - ``wake_energy_nj``
+     - none
+     - 1.369
+     - 1.066
+     - 0.984
+     - 1.086
+   * - ``average_power_mw``
+     - at most 1.3 mW at tt
+     - 1.223
+     - 1.085
+     - 1.046
+     - 1.39
+   * - ``reference_power_mw``
+     - none, not in the average
+     - 0.033
+     - 0.03
+     - 0.03
+     - 0.036
+
+Each case is ``signoff sim signoff/cattail.toml sleep`` with the options given, on the extracted input stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - options
+     - ``sleep_current_ua``
+     - ``wake_ns``
+     - ``ready_rise_ns``
+     - ``ready_rise_clk_ratio``
+     - ``first_track_ratio``
+     - ``first_track_skew_ns``
+     - ``stress_vgs_v``
+     - ``rail_stress_ratio``
+     - rows missed
+   * - clock_high
+     - ``--corner fast_cold --at clock_stopped=1 --at clock_high=1``
+     - 0.009989
+     - 224.7
+     - 190.9
+     - 1.62e-05
+     - 1
+     - 0.04686
+     - 3.087
+     - 1.103
+     - none
+   * - clock_low
+     - ``--corner fast_cold --at clock_stopped=1 --at clock_high=0``
+     - -0.03288
+     - 224.7
+     - 190.9
+     - 1.60e-05
+     - 1
+     - 0.04686
+     - 3.087
+     - 1.103
+     - none
+   * - ramp_high
+     - ``--corner fast_cold --at pd_start=1``
+     - -0.01853
+     - 224.7
+     - 187.3
+     - 1.91e-05
+     - 1
+     - 0.04677
+     - 3.086
+     - 1.103
+     - none
+   * - wake_slow_cold_2.7e-6
+     - ``--corner slow_cold --at pd_fall=2.7e-6``
+     - 0.00781
+     - 274.7
+     - 230.7
+     - -2.18e-05
+     - 1
+     - 0.08946
+     - 2.699
+     - 1.202
+     - none
+   * - wake_slow_cold_2.7125e-6
+     - ``--corner slow_cold --at pd_fall=2.7125e-6``
+     - 0.007881
+     - 262.2
+     - 230.7
+     - -3.31e-05
+     - 1
+     - 0.08608
+     - 2.699
+     - 1.202
+     - none
+   * - wake_slow_cold_2.725e-6
+     - ``--corner slow_cold --at pd_fall=2.725e-6``
+     - 0.03912
+     - 299.7
+     - 250.4
+     - -5.00e-05
+     - 1
+     - 0.08948
+     - 2.699
+     - 1.202
+     - none
+   * - wake_slow_cold_2.7375e-6
+     - ``--corner slow_cold --at pd_fall=2.7375e-6``
+     - 0.03865
+     - 287.2
+     - 237.9
+     - -5.77e-05
+     - 1
+     - 0.08945
+     - 2.699
+     - 1.202
+     - none
+   * - wake_fast_cold_2.7e-6
+     - ``--corner fast_cold --at pd_fall=2.7e-6``
+     - 0.01113
+     - 224.7
+     - 190.9
+     - 1.67e-05
+     - 1
+     - 0.04684
+     - 3.087
+     - 1.103
+     - none
+   * - wake_fast_cold_2.7125e-6
+     - ``--corner fast_cold --at pd_fall=2.7125e-6``
+     - 0.01118
+     - 262.2
+     - 212.7
+     - 2.09e-05
+     - 1
+     - 0.04686
+     - 3.085
+     - 1.103
+     - none
+   * - wake_fast_cold_2.725e-6
+     - ``--corner fast_cold --at pd_fall=2.725e-6``
+     - 0.05258
+     - 249.7
+     - 200.2
+     - 2.08e-05
+     - 1
+     - 0.04675
+     - 3.085
+     - 1.103
+     - none
+   * - wake_fast_cold_2.7375e-6
+     - ``--corner fast_cold --at pd_fall=2.7375e-6``
+     - 0.05205
+     - 237.2
+     - 190.9
+     - 2.03e-05
+     - 1
+     - 0.04687
+     - 3.087
+     - 1.103
+     - none
+
+.. power-down tables end
 
 Device stress
 -------------

@@ -197,6 +197,58 @@ run, added five cases (C1 to C5).
        estimates with their extraction.
      - Row ``compensation`` at tt with both cores extracted.
 
+Review of the modes plan
+------------------------
+
+The plan for power-down was read against the built switch and bias cells,
+again by hand. Four of its cases are power-down's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - With pd high and the reference still flowing, MR2, MR3 and MR4 take
+       their gates from iref and each sinks 40 uA through the pulls on vbp,
+       vbpc and vbpf, about 120 uA in all.
+     - high
+     - Moffi grounds iref in power-down (design notes, section Power-down).
+     - Row ``sleep_current`` at every corner, read from a transient with the
+       reference at 10 uA, and the planted fault that leaves Moffi out.
+   * - M2
+     - pd turns off both devices that drive wait, so wait keeps its low
+       state, the cells keep switching on clk through sleep, and at wake the
+       outputs run towards vdd before vbn is up.
+     - high
+     - Mrearm lifts wait in power-down, so the cell is in hold with clk
+       running or stopped, and when the supply ramps with pd high.
+     - Rows ``sleep_rail_stress`` and the sleep stress rows at every corner.
+       ``make pd-cases`` with clk stopped high and low and with pd high
+       through the supply ramp. The sleep bench fails if a track node
+       pulses while pd is high.
+   * - M3
+     - With ready low, Mlift feeds the buffer output, which Mclamp ties to
+       the diode Msink, a DC path of tens of uA in each cell.
+     - high
+     - clamp is a NOR of ready and pd, Mliftoff cuts Mlift, and long NMOS
+       devices ground the buffer outputs, hold nodes and dummy loads.
+     - Row ``sleep_current``.
+   * - M4
+     - Each cell made its own ready, which reached the clock NAND at any
+       point of the clock period, so one side could start with a runt track
+       phase.
+     - medium
+     - One release cell for both sides lets ready rise only while clk is
+       low, and the ``ready`` port comes from it.
+     - Row ``first_track`` at every corner, and ``make pd-cases`` with the
+       pd edge at four places in one clock period at slow_cold and
+       fast_cold.
+
 Devices on the full rail
 ------------------------
 
@@ -268,3 +320,59 @@ which is below the 5.3 V drain-source breakdown of the process specification
 (section 2.4). Mstart and its cascode Mstartc stay within the supply. Row
 ``rail_stress`` holds the largest of these at 1.25 of the supply as a guard,
 not as a rating.
+
+The power-down devices of the switch and bias cells and the devices of the
+release cell have their gates on pd, its complement, ready or the logic
+levels of the release, so they see the full supply as well. The sleep bench
+reads them through power-down and wake-up (``signoff sim
+signoff/cattail.toml sleep``, extracted input stage):
+
+=========== ====== ========= ========== ==========
+device      tt     slow_hot  slow_cold  fast_cold
+=========== ====== ========= ========== ==========
+Mi11p       3.31   3.02      3.01       3.61
+Mi11n       3.33   3.04      3.03       3.63
+Mi12p       3.39   3.08      3.08       3.67
+Mi12n       3.39   3.07      3.08       3.67
+Mnor3p      3.38   3.07      3.07       3.68
+Mnor3q      3.61   3.25      3.30       3.93
+Mnor3n      3.43   3.11      3.11       3.72
+Mnor3m      3.43   3.11      3.11       3.72
+Mw2q        3.35   3.05      3.05       3.64
+Mw2m        3.33   3.04      3.04       3.63
+Mliftoff    3.35   3.05      3.05       3.65
+Mrearm      3.31   3.02      3.01       3.61
+Mpdin       3.30   3.00      3.00       3.60
+Mpdout      3.30   3.00      3.00       3.60
+Mpddummy    3.30   3.00      3.00       3.60
+Mpdp        3.31   3.02      3.01       3.61
+Mpdn        3.33   3.04      3.03       3.63
+Moffi       3.30   3.00      3.00       3.60
+Moffn       3.30   3.00      3.00       3.60
+Moffnr      3.30   3.00      3.00       3.60
+Moffnc      3.30   3.00      3.00       3.60
+Moffp       3.31   3.02      3.01       3.61
+Moffpc      3.31   3.02      3.01       3.61
+Moffpf      3.31   3.02      3.01       3.61
+Mg1p        3.46   3.18      3.15       3.74
+Mg2p        3.46   3.18      3.15       3.74
+Mg3p        3.46   3.18      3.15       3.74
+Mg1n        3.39   3.08      3.08       3.70
+Mg2n        3.40   3.11      3.09       3.70
+Mg3n        3.35   3.06      3.05       3.65
+Ma1p        3.44   3.12      3.12       3.75
+Ma2p        3.44   3.12      3.12       3.75
+Ma3p        3.46   3.18      3.15       3.74
+Ma4p        3.65   3.30      3.36       3.97
+Ma1n        3.68   3.35      3.43       3.96
+Ma2n        3.35   3.06      3.05       3.65
+Ma3n        3.40   3.11      3.10       3.68
+Ma4n        3.37   3.06      3.07       3.68
+Mo1p        3.44   3.12      3.12       3.75
+Mo1n        3.43   3.12      3.12       3.75
+=========== ====== ========= ========== ==========
+
+The pulls of the bias cell and the long pulls of the switch cell see the
+supply and no more. The latch devices Ma4p and Ma1n see up to 0.43 V more on
+the edges of the release, and Mnor3q up to 0.33 V, as the series NOR devices
+above do. Row ``sleep_rail_stress`` holds all of them at 1.25 of the supply.

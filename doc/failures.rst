@@ -306,3 +306,44 @@ loop gain that falls over the turn-off, and meets the row by 0.65 dB. The
 model now reads 2.35 dB worse than the transistors, because the switch run
 from the fitted network gives a held HD3 of -79.5 dBc against the -82.1 dBc
 of the whole circuit, while the drive of attempt 2 reads 2.98 dB better.
+
+Dummy switch over the rating in power-down
+------------------------------------------
+
+The first cut of power-down grounded the buffer output and the hold node
+through NMOS devices 0.6 um long and left the dummy switch as it was. The
+sleep bench gave ``stress_vgs_v`` of 3.304 V at tt, over the 3.3 V of row
+``sleep_stress_vgs`` (``signoff sim signoff/cattail.toml sleep --corner tt
+--schematic``, as are the figures below).
+
+Cause: in power-down the cell sits in its hold phase, so the dummy switch was
+closed with the gate of Mdummyn at vdd while its channel sat at vss. The
+normal operation and the power-up hold keep that channel between about 0.8
+and 1.9 V, and the rating rests on it.
+
+Attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ``stress_vgs_v`` at tt
+   * - 1
+     - first cut, Mpdin 2 um by 0.6 um and Mpdout 1 um by 0.6 um
+     - 3.304 V (Mdummyn)
+   * - 2
+     - Mdummyn driven by a NOR of holdb and the inverse of ready, so it
+       stays open until release, and Mpddummy (1 um by 0.6 um) grounds the
+       dummy load
+     - 3.103 V (Mdummyp)
+   * - 3
+     - as 2, with Mpdin, Mpdout and Mpddummy 1 um by 4 um
+     - 2.907 V (Ms, in steady tracking)
+
+We read attempt 2 as a race. pd rises during a track phase, when the gate
+of Mdummyp is at vdd, and holdb falls only at the end of the non-overlap
+chain after ready. The short pulls took the buffer output and the dummy load
+towards vss before that. Fix: attempt 3. The long pulls let these nodes fall
+over tens of nanoseconds, so the dummy switch reaches its hold state first,
+and the peak of Mdummyp fell from 3.103 V to 2.132 V.

@@ -120,6 +120,17 @@ from .noise of one buffer plus kT/C of the hold node, because ngspice has no
 periodic noise analysis. At tt it gives an SNR of 67 dB at 1 Vpp
 differential when the whole band that sampling folds is counted.
 
+pd powers the macro down between receive windows (design notes, section
+Power-down). It grounds the reference and the bias lines, holds both switch
+cells in hold and grounds the buffer outputs, hold nodes and dummy loads. One
+release cell gives the `ready` port, which rises only while clk is low, so
+both sides wake with a whole track phase. The sleep bench raises pd during
+track with the reference still at 10 uA and lowers it again. Over the four
+corners on the extracted input stage (`signoff sim signoff/cattail.toml
+sleep`) it drew 8 to 15 nA in sleep and woke in 225 to 275 ns. A 1 ms frame
+with a 100 us receive window averages 1.22 mW at tt, and the reference adds
+0.033 mW if it keeps flowing.
+
 What is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Commands
@@ -150,6 +161,12 @@ last whole sign-off run and those figures:
 
     make schematic-figures
     make results-table
+
+The sleep bench at its four corners and its limit cases, outside CI (15 runs,
+two at a time), and their tables written into the design notes:
+
+    make -j2 pd-cases
+    make pd-table
 
 The offset over 200 fixed seeds on the schematic, written into the design notes:
 
