@@ -11,7 +11,7 @@ CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes clean
 
 all: netlists
 
@@ -70,6 +70,19 @@ crossings: $(CROSSING_RUNS)
 # tables of the last crossing runs, written into the crossings notes
 crossings-table:
 	$(PYTHON) crossings/table.py --runs build/crossings --doc doc/crossings.rst
+
+# The modes at the same crossings: the sleep bench, and the sample bench in
+# the 2 pF mode alone.
+MODE_CROSSING_RUNS := $(CROSSINGS:%=build/crossings/sleep-%.log) $(CROSSINGS:%=build/crossings/sample_2pf-%.log)
+
+crossings-modes: $(MODE_CROSSING_RUNS)
+	@for log in $(MODE_CROSSING_RUNS); do echo "== $$log"; grep -v "^Not a sign-off" $$log; done
+	@! grep -L "^exit 0$$" $(MODE_CROSSING_RUNS) | grep .
+
+build/crossings/sample_2pf-%.log: netlists layout
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml sample --corner $* --samples 0 --at rate=1 \
+		--out build/crossings/sample_2pf-$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
 
 build/crossings/%.log: netlists layout
 	@mkdir -p build/crossings
