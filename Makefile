@@ -178,8 +178,10 @@ spectrum: $(MODEL)
 schematic-figures: netlists layout
 	signoff sim $(CONFIG) track sample step loop power floor compare model --schematic --out build/signoff/schematic
 
+# SCHEMATIC_RUN= leaves the schematic columns out
+SCHEMATIC_RUN ?= build/signoff/schematic
 results-table:
-	$(PYTHON) doc/results_table.py --schematic build/signoff/schematic/spec/values.csv \
+	$(PYTHON) doc/results_table.py $(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN)/spec/values.csv) \
 		--extracted build/signoff/cattail/spec/values.csv
 
 # DATASHEET

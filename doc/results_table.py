@@ -80,7 +80,7 @@ def cells(row, figures):
     worst_where, worst = min(figures, key=lambda item: margin(row, item[1]))
     if row.get("samples"):
         return f"{number(worst)}{unit}", f"{len(figures)} samples at tt"
-    typical = [value for where, value in figures if where == "tt"]
+    typical = [value for where, value in figures if corner_of(where) == "tt"]
     tt_text = f"{number(typical[0])}{unit}" if typical else ""
     if len({corner_of(where) for where, _ in figures}) == 1:
         return tt_text, f"{corner_of(worst_where)} only"
@@ -88,14 +88,13 @@ def cells(row, figures):
 
 
 def table(rows, schematic, extracted):
-    lines = [
-        "| row | limit | schematic tt | schematic worst | extracted tt | extracted worst |",
-        "|---|---|---|---|---|---|",
-    ]
+    """Extracted columns, with the schematic ones beside them where a schematic run is given."""
+    views = ([("schematic", schematic)] if schematic is not None else []) + [("extracted", extracted)]
+    header = "".join(f" {name} tt | {name} worst |" for name, _ in views)
+    lines = [f"| row | limit |{header}", "|---|---|" + "---|---|" * len(views)]
     for row in rows:
-        name = row["name"]
-        columns = [*cells(row, schematic.get(name, [])), *cells(row, extracted.get(name, []))]
-        label = f"{name} (stretch)" if row.get("stretch") else name
+        columns = [cell for _, values in views for cell in cells(row, values.get(row["name"], []))]
+        label = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(columns) + " |")
     return "\n".join(lines)
 
@@ -133,7 +132,7 @@ def sheet_table(rows, extracted):
 def main():
     parser = argparse.ArgumentParser(description="README results table from two sign-off runs")
     parser.add_argument("--config", default="signoff/cattail.toml")
-    parser.add_argument("--schematic", required=True, help="values.csv of the schematic run")
+    parser.add_argument("--schematic", help="values.csv of the schematic run, for columns beside the extracted ones")
     parser.add_argument("--extracted", required=True, help="values.csv of the run on the drawn core")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
@@ -141,7 +140,8 @@ def main():
 
     rows = load_config(ROOT / args.config)
     extracted = load_values(Path(args.extracted))
-    text = table(rows, load_values(Path(args.schematic)), extracted)
+    schematic = load_values(Path(args.schematic)) if args.schematic else None
+    text = table(rows, schematic, extracted)
     sheet = sheet_table(rows, extracted)
     try:
         datafile.rewrite_block(ROOT / args.readme, START, END, f"{START}\n{text}\n{END}")
