@@ -268,6 +268,46 @@ at fast_cold (3.087 V), as in the sample bench. The average power at tt
 leaves 0.077 mW to its row, and the 0.033 mW of the reference would still
 fit.
 
+The power-down devices load the signal path with their junctions and gates,
+and Mdummyn now waits for release. The locked rows at tt on the schematic
+moved little (``signoff sim signoff/cattail.toml BENCH --corner tt
+--schematic``, with ``--samples 0`` for track, against the schematic tt
+column of the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before power-down
+     - with power-down
+   * - ``hd3_buffer``
+     - -122.6 dBc
+     - -122.6 dBc
+   * - ``sfdr``
+     - 81.71 dB
+     - 82.06 dB
+   * - ``function_tt``
+     - 1.002
+     - 1.002
+   * - ``settling``
+     - 2.819 ns
+     - 2.824 ns
+   * - ``phase_margin_track``
+     - 75.88 deg
+     - 75.89 deg
+   * - ``phase_margin_hold``
+     - 79.95 deg
+     - 79.96 deg
+   * - ``stress_vds``
+     - 2.249 V
+     - 2.348 V
+   * - ``rail_stress``
+     - 1.108
+     - 1.108
+
+Every other row of these benches holds at tt as well. The other corners of
+the locked rows were not run with the power-down devices in place.
+
 The planted fault of the sign-off leaves Moffi out of the bias cell. On a
 patched copy, ``signoff sim signoff/cattail.toml sleep --corner tt
 --schematic`` gave a sleep current of 127.8 uA and an average power of
