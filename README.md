@@ -127,7 +127,8 @@ release cell gives the `ready` port, which rises only while clk is low, so
 both sides wake with a whole track phase. The sleep bench raises pd during
 track with the reference still at 10 uA and lowers it again. Over the four
 corners on the extracted input stage (`signoff sim signoff/cattail.toml
-sleep`) it drew 8 to 15 nA in sleep and woke in 225 to 275 ns. A 1 ms frame
+sleep`) the sleep current read 0.015 uA or less, which is the resolution of
+the transient, and the macro woke in 225 to 275 ns. A 1 ms frame
 with a 100 us receive window averages 1.22 mW at tt, and the reference adds
 0.033 mW if it keeps flowing.
 
