@@ -13,7 +13,7 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=vbp}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=vbpc}
 C {opin.sym} -600 -240 0 0 {name=p71 lab=vbpf}
-C {ipin.sym} -600 -220 0 0 {name=p72 lab=pd}
+C {ipin.sym} -600 -220 0 0 {name=p136 lab=pd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MR1 l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=p9 lab=iref}
 C {lab_pin.sym} 20 510 0 1 {name=p10 lab=vss}
