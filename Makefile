@@ -11,7 +11,7 @@ CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table clean
 
 all: netlists
 
@@ -78,6 +78,9 @@ MODE_CROSSING_RUNS := $(CROSSINGS:%=build/crossings/sleep-%.log) $(CROSSINGS:%=b
 crossings-modes: $(MODE_CROSSING_RUNS)
 	@for log in $(MODE_CROSSING_RUNS); do echo "== $$log"; grep -v "^Not a sign-off" $$log; done
 	@! grep -L "^exit 0$$" $(MODE_CROSSING_RUNS) | grep .
+
+crossings-modes-table:
+	$(PYTHON) crossings/table.py --modes --runs build/crossings --doc doc/crossings.rst
 
 build/crossings/sample_2pf-%.log: netlists layout
 	@mkdir -p build/crossings
