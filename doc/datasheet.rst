@@ -52,6 +52,10 @@ Ports
    * - ``pd``
      - input
      - power-down, 0 to VDD. High turns every current path off.
+   * - ``rate``
+     - input
+     - hold mode, 0 to VDD. Low: 1 pF hold at 20 MS/s. High: 2 pF hold at
+       10 MS/s.
    * - ``iref``
      - input
      - 10 uA reference current into the pin
@@ -85,7 +89,8 @@ Operating conditions
    * - input source
      - 100 ohm per side, 1 ns edges
    * - sample rate
-     - 20 MS/s, 50% duty, clk through 50 ohm with 0.3 ns edges
+     - 20 MS/s with rate low, 10 MS/s with rate high, 50% duty, clk through
+       50 ohm with 0.3 ns edges
    * - reference
      - 10 uA in parallel with 10 Mohm and 1 pF
    * - load
@@ -126,6 +131,57 @@ its final value is taken 225 to 300 ns after pd falls. A 1 ms frame with a
 reference keeps flowing. These figures come from ``signoff sim
 signoff/cattail.toml sleep`` and its limit cases on the extracted input
 stage (design notes, section Power-down).
+
+The 2 pF mode
+-------------
+
+With rate high, a second 1 pF cap_cmim joins each hold node and each dummy
+load through a static transmission gate (cell hold_extra), so the buffer
+sees the same load in track and hold in both modes. The mode is meant for
+10 MS/s, where kT/C noise is 3 dB lower. Its rows (``sfdr_2pf`` at 15 of 64
+cycles, ``settling_2pf``, ``phase_margin_track_2pf`` and
+``phase_margin_hold_2pf``) are in the results table at every corner. With
+rate low, the extra plates are held at vss (row ``plate_excursion``).
+
+The system changes rate while pd is high, and changes clk between 20 and
+10 MS/s with it. A change while the macro runs is allowed at a rising clk
+edge. The extra capacitor then starts from vss or from the last held value,
+so the first held sample after the change is not guaranteed. The second is
+within 0.1% of its settled value (row ``rate_change``: 0.00074% at tt,
+``signoff sim signoff/cattail.toml rate_change --corner tt`` on the
+extracted input stage).
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - condition
+     - figure
+   * - pd rises, ready falls
+     - any point of the clock period
+     - 0.7 to 1.6 ns
+   * - pd falls, ready rises
+     - ready rises only while clk is low
+     - 187 to 250 ns
+   * - pd falls, first held sample within 0.1%
+     - 0.5 V differential DC input
+     - 225 to 300 ns (row ``wake``, at most 1 us)
+   * - first track phase after ready
+     - both sides, against a steady phase
+     - whole (row ``first_track``)
+   * - rate changes
+     - while pd is high
+     - no cost
+   * - rate changes while running
+     - at a rising clk edge
+     - second held sample within 0.1% (row ``rate_change``)
+
+The pd and ready figures come from the sleep bench at the four corners and
+its limit cases (design notes, section Power-down), on the extracted input
+stage.
 
 Devices on the rails
 --------------------
