@@ -257,7 +257,8 @@ time that the new benches add to CI.
      - Row ``settling_constant`` reads its own short bench (``side``), so
        the planted switch fault no longer reruns the model bench. The input
        stage is simulated from an extraction with parallel devices merged
-       (layout notes, section Merged extraction). The loop bench runs one
+       (layout notes, section Extraction
+       for simulation). The loop bench runs one
        204 ns window in each phase. The 2 pF sample runs 15 of 64 cycles,
        with 31 of 128 as ``make sample-2pf-record``, and sleep and wake
        share one deck.
