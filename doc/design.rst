@@ -273,6 +273,415 @@ driven through a network fitted to the buffer's output impedance, and not
 through 100 ohm, which gives about 10 dB less HD3 (model notes, section
 Switch drive).
 
+2 pF mode
+---------
+
+The rate pin selects the hold capacitance. With rate low the track-and-hold
+runs at 20 MS/s on 1 pF, and every locked row applies. With rate high it runs
+at 10 MS/s on 2 pF, which lowers kT/C noise by 3 dB for the low-frequency
+probes. Both sides carry a ``hold_extra`` cell, instanced in the top level
+beside the switch cell:
+
+- Chold, a second cap_cmim of 25.8 um square (1.00 pF, the size of the hold
+  capacitor), joins the hold node through a transmission gate (Mholdn
+  27 um by 0.6 um, Mholdp 75 um by 0.5 um).
+- Cdummy, of the same size, joins the dummy node of the switch cell through a
+  matching gate. The dummy load then stays equal to the hold load in both
+  modes (1.2 pF with rate low, 2.2 pF with rate high, ADC included).
+- Mholdclear and Mdummyclear (1 um by 0.6 um) pull both plates to vss while
+  rate is low, so the idle plates cannot drift outside the rails and forward
+  bias a junction of the gate.
+- Two inverters of 20 um PMOS and 10 um NMOS make rateb and rate_buffered.
+  The switch gates then sit on strong drivers of their own, and the rate pin
+  sees only the first inverter. A first cut with a 2 um and 1 um inverter and
+  the NMOS gates on the pin gave 9.15 ns of 2 pF settling at tt on the
+  schematic, against 8.93 ns with these (``step``).
+
+The gates are static while the circuit runs, so they carry no charge onto
+the hold node when Ms opens. We took the dummy switch sizes because their
+on-resistance is flat over the input range. A hand-run DC sweep at slow_hot
+(not kept) gave 218 to 244 ohm from 1.3 to 2.0 V, and 38 fF on the hold node
+with the gate off at 1.65 V. A gate half that size gave 430 to 476 ohm and
+20 fF. The on-resistance sits in series with the extra capacitor and forms a
+zero near 660 MHz, well above the unity-gain frequency of the loop in this
+mode (173 MHz at tt). Every device that sees the full supply from gate to
+channel (the inverters, the clear devices, and the PMOS of each gate while
+rate is low) has the rated length, and it is counted in the ``rail_stress``
+figure of the sample bench.
+
+Loads in the 1 pF mode
+~~~~~~~~~~~~~~~~~~~~~~
+
+With rate low the off gates and the clear devices stay on the hold node and
+the dummy node. The table sets the 1 pF figures at tt with ``hold_extra`` in
+place against the README table, which was made before the cell existed.
+The schematic column comes from ``signoff sim signoff/cattail.toml sample
+loop --corner tt --schematic --at rate=0``, ``... step --corner tt
+--schematic`` and ``... track --corner tt --schematic --samples 0``, the
+extracted column from the sample run of the next table. Track, step and loop
+were not run on the extracted input stage with rate low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - README, schematic
+     - now, schematic
+     - README, extracted
+     - now, extracted
+   * - HD3 of the worse buffer (dBc)
+     - -122.6
+     - -122.6
+     - -122.8
+     - not run
+   * - SFDR (dB)
+     - 81.71
+     - 81.80
+     - 82.05
+     - 81.61
+   * - settling (ns)
+     - 2.819
+     - 3.433
+     - 2.967
+     - not run
+   * - phase margin, track (deg)
+     - 75.88
+     - 76.45
+     - 73.62
+     - not run
+   * - phase margin, hold (deg)
+     - 79.95
+     - 80.46
+     - 77.84
+     - not run
+   * - held gain
+     - 1.002
+     - 1.0020
+     - 1.002
+     - 1.0018
+   * - track error (mV)
+     - 1.159
+     - 1.191
+     - 1.159
+     - not run
+   * - pair current (uA)
+     - 507.4
+     - 507.4
+     - 507.4
+     - not run
+   * - hold change (mV)
+     - 0.00033
+     - 0.00079
+     - 0.00032
+     - 0.00076
+   * - aperture (ns)
+     - 0.077
+     - 0.062
+     - 0.070
+     - 0.055
+   * - peak boosted VGS (V)
+     - 2.897
+     - 2.897
+     - 2.897
+     - 2.897
+   * - rail stress over the supply
+     - 1.108
+     - 1.108
+     - 1.108
+     - 1.108
+
+The settling figure moves more than the 3% of added load suggests. The
+1 mV band is crossed where the step's tail turns over, so a small change of
+the approach moves the crossing by about 0.6 ns. On commit cc2c95d, the
+circuit without the cell, ``signoff sim signoff/cattail.toml step --corner tt
+--schematic`` gave 2.819 ns.
+
+Rows and figures
+~~~~~~~~~~~~~~~~
+
+Rows ``sfdr_2pf``, ``settling_2pf``, ``phase_margin_track_2pf`` and
+``phase_margin_hold_2pf`` run the sample, step and loop decks with
+``at = {rate = 1}``. The decks take the clock period, and the sample deck
+also the record length, from the rate parameter. The sample deck writes the
+sample count and the cycles into ``record.txt``, where ``sampled.py`` reads
+them. The loop and step decks move their clock handovers by 50 ns at
+10 MS/s, so each still falls where the pulse already has the level that
+follows. The 2 pF sample run keeps 7.4 us of simulated time, the same as the
+1 pF one, with 15 cycles in 64 samples (2.34375 MHz).
+
+On the extracted input stage, from ``signoff sim signoff/cattail.toml sample
+--corner tt,slow_hot,slow_cold,fast_cold -j 2`` and ``signoff sim
+signoff/cattail.toml step loop --corner tt,slow_hot,slow_cold,fast_cold --at
+rate=1 -j 2``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - SFDR (``sfdr_2pf``)
+     - at least 62 dB
+     - 74.84
+     - 84.80
+     - 81.89
+     - 70.43
+   * - settling (``settling_2pf``)
+     - at most 20 ns
+     - 8.92
+     - 11.98
+     - 9.99
+     - 7.27
+   * - phase margin, track (``phase_margin_track_2pf``)
+     - at least 60 deg
+     - 92.1
+     - 99.5
+     - 95.8
+     - 87.2
+   * - phase margin, hold (``phase_margin_hold_2pf``)
+     - at least 60 deg
+     - 94.5
+     - 105.1
+     - 105.0
+     - 87.5
+   * - unity-gain frequency, track (MHz)
+     - 
+     - 173
+     - 156
+     - 173
+     - 192
+   * - loop gain at 4.9 MHz (dB)
+     - 
+     - 30.4
+     - 28.7
+     - 30.0
+     - 31.6
+   * - held gain
+     - 
+     - 1.00169
+     - 1.00101
+     - 1.00094
+     - 1.00419
+   * - hold change (mV)
+     - 
+     - 0.084
+     - 0.200
+     - 0.112
+     - 0.036
+   * - aperture (ns)
+     - 
+     - -0.61
+     - -0.81
+     - -0.67
+     - -0.50
+   * - lowest boosted VGS over the step, over the supply
+     - 
+     - 0.838
+     - 0.855
+     - 0.855
+     - 0.817
+
+The stress figures with rate high equal those of the 1 pF mode to within
+2 mV. The negative aperture is the lag of the hold node behind the buffer
+through Ms with 2.2 pF, and it has no row in this mode.
+
+The held HD3 is 7 to 13 dB worse than in the 1 pF mode (81.6, 96.2, 89.4
+and 83.4 dB of SFDR in the same runs at rate low). The hold node in track,
+read 1 ns before each falling edge of those runs and put through the FFT of
+``measure/spectrum.py`` by hand, carries an HD3 of -94.5 dBc at tt and
+-95.3 dBc at fast_cold with rate high. Most of the held HD3 is therefore set
+at turn-off, as in the 1 pF mode (section Held output distortion). We have
+not traced why the turn-off error grows with the larger capacitance.
+
+Record of 31 cycles in 128 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sample-2pf-record`` runs the 2 pF sample deck at tt with 31 cycles in
+128 samples (2.421875 MHz), twice the record of the row, and writes this
+table. It takes about twice as long as the row's run.
+
+.. 2 pF record begin
+
+Run by ``make sample-2pf-record`` as
+``signoff sim signoff/cattail.toml sample --corner tt --at rate=1 --at samples=128 --at cycles=31``,
+with 31 cycles in 128 samples, on the extracted input stage at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - SFDR
+     - 74.75 dB
+   * - HD3
+     - -74.75 dBc
+   * - gain
+     - 1.00166
+   * - hold change
+     - 0.0880 mV
+   * - aperture
+     - -0.607 ns
+   * - peak boosted VGS
+     - 2.898 V
+   * - largest rated VGS
+     - 2.898 V
+   * - largest rated VGD
+     - 2.885 V
+   * - largest rated VDS
+     - 2.253 V
+   * - rail stress over the supply
+     - 1.108
+
+.. 2 pF record end
+
+Noise
+~~~~~
+
+The noise bench takes the same rate parameter. With rate high it adds
+``hold_extra`` in its 2 pF state to the hold node and integrates the buffer
+noise to 5 MHz in place of 10 MHz. At tt on the extracted input stage, from
+``signoff sim signoff/cattail.toml noise --corner tt --at rate=0,1``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1 pF
+     - 2 pF
+   * - hold node capacitance (pF)
+     - 1.203
+     - 2.205
+   * - buffer, input-referred, 10 kHz to Nyquist (uV rms)
+     - 18.3
+     - 14.1
+   * - kT/C of the hold node (uV rms)
+     - 58.7
+     - 43.4
+   * - differential total (uV rms)
+     - 87.0
+     - 64.5
+   * - SNR at 1 Vpp differential (dB)
+     - 72.2
+     - 74.8
+   * - hold node in track, 10 kHz to 10 GHz, per side (uV rms)
+     - 111.7
+     - 85.6
+   * - SNR with it (dB)
+     - 67.0
+     - 69.3
+
+The whole band that sampling folds gives 69.3 dB in the 2 pF mode, 2.3 dB
+above the 1 pF mode, against the 3 dB of kT/C alone. ``make datasheet`` now
+runs the 2 pF case as well and writes it as a column of the datasheet's
+noise table. That target was not run here.
+
+Idle plates
+~~~~~~~~~~~
+
+Row ``plate_excursion`` holds how far any of the four extra plates goes
+outside the rails over the sample run with rate low, power-up included, to
+0.1 V. The plates of the same runs as the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - lowest plate (mV)
+     - -0.038
+     - -0.025
+     - -0.032
+     - -0.045
+   * - highest plate (mV)
+     - 21.2
+     - 20.7
+     - 21.4
+     - 21.6
+   * - ``plate_excursion_v`` (mV), row at most 100
+     - 0.038
+     - 0.025
+     - 0.032
+     - 0.045
+
+The bench prints the extremes over the whole run and does not say when they
+fall.
+
+Mode contract
+~~~~~~~~~~~~~
+
+- rate is a static input at VDD levels. The system changes it while pd is
+  high, and the first wake-up then runs in the new mode.
+- A change while active is allowed at a rising clk edge, with clk moving to
+  the rate of the new mode at the same edge. The samples are spoiled until
+  one full track phase has passed. The second held sample after the change
+  is within 0.1% of the settled value of the new mode (row ``rate_change``).
+- When rate rises, the extra plates join the hold and dummy nodes from vss.
+  The first track phase then recharges them, about 1 pF per side from vss to
+  the input level.
+- A change during hold spoils the held sample. With rate rising, the plate
+  at vss shares charge with the held node at once.
+
+The rate change bench runs both changes at tt with 0.5 V differential held at
+the input, 20 MS/s to 10 MS/s at 1.5 us and back at 2.6 us. The errors
+against the mean of four settled samples of the new mode, from ``signoff sim
+signoff/cattail.toml rate_change --corner tt`` on the extracted input stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - settled value
+     - first sample
+     - second sample
+   * - 1 pF to 2 pF
+     - 501.13 mV
+     - 0.0035%
+     - 0.00002%
+   * - 2 pF to 1 pF
+     - 501.20 mV
+     - 0.0024%
+     - 0.00022%
+
+Row ``rate_change`` reads the larger second-sample error, 0.00022% against
+0.1%. The first sample after each change is already within 0.004%, so the
+plates recharge well within the first track phase of 50 ns at this input.
+
+Run times
+~~~~~~~~~
+
+Wall-clock times at tt on the extracted input stage, two runs of our own at
+a time on a machine shared with other work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time
+   * - sample, 1 pF
+     - 1012 s
+   * - sample, 2 pF, 15 cycles in 64 samples
+     - 821 s
+   * - sample, 2 pF, 31 cycles in 128 samples (``make sample-2pf-record``)
+     - 1790 s
+   * - step, 2 pF
+     - 187 s
+   * - loop, 2 pF
+     - 1100 s
+   * - rate_change
+     - 506 s
+   * - noise, each mode
+     - under 15 s
+
+The 2 pF sample run costs no more than the 1 pF one. Together the three
+2 pF rows add one sample, one step and one loop run at each corner to the
+sign-off, and ``rate_change`` one run at tt.
+
 Core layout
 -----------
 

@@ -268,3 +268,11 @@ which is below the 5.3 V drain-source breakdown of the process specification
 (section 2.4). Mstart and its cascode Mstartc stay within the supply. Row
 ``rail_stress`` holds the largest of these at 1.25 of the supply as a guard,
 not as a rating.
+
+The hold_extra cell of the 2 pF mode adds devices of the same kind. Its rate
+inverters (Minvp, Minvn, Mbufp, Mbufn) and clear devices (Mholdclear,
+Mdummyclear) see the supply by construction, and so do the PMOS devices of
+its gates (Mholdp, Mdummyp) while rate is low, with their gate at vdd and the
+plate at vss. All have the rated lengths. The sample bench counts them in
+``rail_stress`` but does not print them one by one, so they are not in the
+table above.

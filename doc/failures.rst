@@ -306,3 +306,20 @@ loop gain that falls over the turn-off, and meets the row by 0.65 dB. The
 model now reads 2.35 dB worse than the transistors, because the switch run
 from the fitted network gives a held HD3 of -79.5 dBc against the -82.1 dBc
 of the whole circuit, while the drive of attempt 2 reads 2.98 dB better.
+
+Sample bench reading pins by their inner names
+----------------------------------------------
+
+When the switch cell gained its dummy and ready pins, the sample bench still
+read ``v(xdut.xcore.xswp.dummy)`` and ``v(xdut.xcore.xswp.ready)`` for its
+stress figures. Those vectors do not exist once the nodes are pins, so the
+bench would fail on its stress lines. The sample bench was not run on that
+commit.
+
+Cause: ngspice names a pin of a subcircuit by the node that the instance
+connects to it, and only inner nodes by their path (shown with a small
+resistor deck run by hand, not kept).
+
+Fix: the bench reads the dummy nodes as ``xdut.xcore.dummyp`` and
+``xdut.xcore.dummyn``, and ready as the top-level ``ready`` and
+``xdut.xcore.readyn``.

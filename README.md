@@ -113,6 +113,18 @@ led there. A planted fault, the sampling switch typed ten times too long,
 moves the model's settling constant past the 2.9 ns of row
 settling_constant.
 
+The rate pin selects a second mode for low-frequency probes, with 2 pF
+hold capacitors at 10 MS/s. A hold_extra cell on each side adds 1 pF to the
+hold node and to the dummy load through a static transmission gate, and
+clears the idle plates to vss in the 1 pF mode. On the extracted input stage
+the 2 pF mode gives at worst 70.43 dB of SFDR (fast_cold), 11.98 ns of
+settling (slow_hot) and 87.2 and 87.5 deg of phase margin in track and hold
+(fast_cold), and the noise estimate 69.3 dB of SNR at tt. With the cell in
+place the 1 pF mode gives 81.61 dB of SFDR at tt on the extracted input
+stage, against 82.05 dB in the table above, and 3.43 ns of settling on the
+schematic, against 2.82 ns. The design notes (section 2 pF mode) give every
+figure with its command, and the mode contract.
+
 The datasheet (`doc/datasheet.rst`) gives ports, operating conditions, the
 power-up condition, the devices on the rails, every row at every corner, the
 curves of `make datasheet` and the noise estimate. The noise is an estimate
@@ -172,6 +184,11 @@ estimate per side at tt):
     signoff sim signoff/cattail.toml model --corner tt
     make spectrum
     make spectrum NOISE_RMS_V=113.3e-6
+
+The 2 pF mode's sample run at tt with 31 cycles in 128 samples, twice the
+record of its sign-off row, written into the design notes (section 2 pF mode):
+
+    make sample-2pf-record
 
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`; two at a time they took about 146 minutes on the
