@@ -342,7 +342,8 @@ levels of the release, so they see the full supply as well. The sleep bench
 reads them through power-down and wake-up (``signoff sim
 signoff/cattail.toml sleep``, extracted input stage):
 
-=========== ====== ========= ========== ==========
+=========== ====== ========= ========== ===
+
 device      tt     slow_hot  slow_cold  fast_cold
 =========== ====== ========= ========== ==========
 Mi11p       3.31   3.02      3.01       3.61
@@ -391,3 +392,11 @@ The pulls of the bias cell and the long pulls of the switch cell see the
 supply and no more. The latch devices Ma4p and Ma1n see up to 0.43 V more on
 the edges of the release, and Mnor3q up to 0.33 V, as the series NOR devices
 above do. Row ``sleep_rail_stress`` holds all of them at 1.25 of the supply.
+=======
+The hold_extra cell of the 2 pF mode adds devices of the same kind. Its rate
+inverters (Minvp, Minvn, Mbufp, Mbufn) and clear devices (Mholdclear,
+Mdummyclear) see the supply by construction, and so do the PMOS devices of
+its gates (Mholdp, Mdummyp) while rate is low, with their gate at vdd and the
+plate at vss. All have the rated lengths. The sample bench counts them in
+``rail_stress`` but does not print them one by one, so they are not in the
+tables above.

@@ -369,3 +369,20 @@ chain after ready. The short pulls took the buffer output and the dummy load
 towards vss before that. Fix: attempt 3. The long pulls let these nodes fall
 over tens of nanoseconds, so the dummy switch reaches its hold state first,
 and the peak of Mdummyp fell from 3.103 V to 2.132 V.
+
+Sample bench reading pins by their inner names
+----------------------------------------------
+
+When the switch cell gained its dummy and ready pins, the sample bench still
+read ``v(xdut.xcore.xswp.dummy)`` and ``v(xdut.xcore.xswp.ready)`` for its
+stress figures. Those vectors do not exist once the nodes are pins, so the
+bench would fail on its stress lines. The sample bench was not run on that
+commit.
+
+Cause: ngspice names a pin of a subcircuit by the node that the instance
+connects to it, and only inner nodes by their path (shown with a small
+resistor deck run by hand, not kept).
+
+Fix: the bench reads the dummy nodes as ``xdut.xcore.dummyp`` and
+``xdut.xcore.dummyn``, and ready as the top-level ``ready`` and
+``xdut.xcore.readyn``.
