@@ -406,7 +406,7 @@ also the record length, from the rate parameter. The sample deck writes the
 sample count and the cycles into ``record.txt``, where ``sampled.py`` reads
 them. The loop and step decks move their clock handovers by 50 ns at
 10 MS/s, so each still falls where the pulse already has the level that
-follows. The 2 pF sample run keeps 7.4 us of simulated time, the same as the
+follows. The 2 pF sample run keeps 7.5 us of simulated time, the same as the
 1 pF one, with 15 cycles in 64 samples (2.34375 MHz).
 
 On the extracted input stage, from ``signoff sim signoff/cattail.toml sample
