@@ -48,6 +48,16 @@ def fail(message):
 
 # DECKS AND RUNS
 
+def include_path(template, name):
+    """An include of the deck as the run folder must name it: the project's cells, or a file beside the deck."""
+    if Path(name).is_absolute() or name.startswith("cells/"):
+        return ROOT / name
+    beside = (ROOT / template).parent / name
+    if not beside.is_file():
+        raise MeasureError(f"{template} includes {name}, which is not beside it")
+    return beside
+
+
 def write_deck(name, template, replace=()):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -56,7 +66,8 @@ def write_deck(name, template, replace=()):
         if old not in deck:
             raise MeasureError(f"{template} no longer has the line '{old}' that this script rewrites")
         deck = deck.replace(old, new)
-    deck = re.sub(r"^\.include cells/", f".include {ROOT}/cells/", deck, flags=re.M)
+    deck = re.sub(r"^\.include (\S+)", lambda match: f".include {include_path(template, match.group(1))}",
+                  deck, flags=re.M)
     write_run(folder, deck)
     return folder
 
