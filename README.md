@@ -28,19 +28,25 @@ samples onto a 1 pF cap_cmim hold capacitor at 20 MS/s.
 
 ## Results
 
-The input stage cores are drawn in Magic, and every bench of the whole
-circuit simulates their extraction in both buffers. The rest of the circuit
-is simulated from its schematic with estimated wire loads. The table sets
-the two views side by side, over the four corners of the locked limits: tt
-(3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and
-fast_cold (ff, 3.6 V, 0 C). The extracted columns come from one whole
-`signoff run signoff/cattail.toml`, the schematic columns from `signoff sim
-signoff/cattail.toml track sample step loop power floor compare model
---schematic`. The two runs were made on commits 5735488 and 9c09121, which
-differ only in documents, make targets and the crossing table script. The
-worst column names its corner,
-and the mismatch rows come from 30 fixed-seed samples at tt. The table is
-written by `doc/results_table.py` from the values.csv of the two runs.
+The input stage cores are drawn in Magic. Every bench of the whole circuit
+simulates their extraction in both buffers, made by our own Magic script with
+the fingers of each device merged (layout notes, section Extraction for
+simulation). It gives the same figures as signoff's own extraction with one
+instance a finger, and the benches run about three times faster. The rest of
+the circuit is simulated from its schematic with estimated wire loads.
+
+The table below is that of the circuit before the modes: the extracted
+columns come from one whole `signoff run signoff/cattail.toml` on commit
+5735488, the schematic columns from `signoff sim signoff/cattail.toml track
+sample step loop power floor compare model --schematic` on 9c09121, over the
+four corners of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V,
+85 C), slow_cold (ss, 3.0 V, 0 C) and fast_cold (ff, 3.6 V, 0 C). It has not
+been written again for the present circuit, whose rows of the modes it
+lacks, because no whole run of the present circuit had finished when it was
+last written. The paragraphs below give the present circuit's figures with
+the runs that made them. `make results-table` writes the table from the last
+whole run. The worst column names its corner, and the mismatch rows come
+from 30 fixed-seed samples at tt.
 
 <!-- results start: written by doc/results_table.py -->
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst |
@@ -102,20 +108,25 @@ is set by the switch turn-off acting on the buffer output, as the design
 notes (section Held output distortion) show.
 
 The short benches also ran outside CI at seven crossings of process, supply,
-temperature and passives that the four corners leave out, on the present
-circuit with the extracted core. All 28 runs met every row. Their results
-are in the crossings notes under doc.
+temperature and passives that the four corners leave out, on the circuit
+before the modes with the extracted core. All 28 runs met every row. The
+sleep bench and the 2 pF sample ran at the same crossings on the present
+circuit (`make -j3 crossings-modes`), and every row that holds at every
+corner was met. The tightest is the 2 pF SFDR at ss, 3.6 V and cap wcs,
+62.54 dB against 62 dB. Their results are in the crossings notes under doc.
 
 The real-number model (`model/cattail.sv`) holds both sides, each a buffer
 polynomial followed by a switch polynomial and a first-order hold node. The
 model bench takes its parameters from block runs at the same corner and sets
-its SFDR against the sample run of the transistors. At tt it predicted
-79.70 dB against 82.06 dB on the extracted input stage (row model_sfdr,
-error 2.35 dB, in `signoff sim signoff/cattail.toml model --corner tt`). The
+its SFDR against the sample run of the transistors. On the present circuit
+at tt it predicted 79.72 dB against 82.45 dB on the merged extraction (row
+model_sfdr, error 2.73 dB, in `signoff sim signoff/cattail.toml model
+--corner tt --samples 0`); before the modes it gave an error of 2.35 dB. The
 model notes under doc give its equations, parameters and the attempts that
-led there. A planted fault, the sampling switch typed ten times too long,
-moves the model's settling constant past the 2.9 ns of row
-settling_constant.
+led there. Row settling_constant reads the model's settling constant from a
+short bench of its own (`side`, 0.386 ns at tt), and a planted fault, the
+sampling switch typed ten times too long, moves it to 3.66 ns, past its
+2.9 ns.
 
 The rate pin selects a second mode for low-frequency probes, with 2 pF
 hold capacitors at 10 MS/s. A hold_extra cell on each side adds 1 pF to the
@@ -219,6 +230,13 @@ extracted core), and their tables written into the crossings notes:
     make -j2 crossings
     make crossings-table
 
+The sleep bench and the 2 pF sample at the same crossings (14 runs; three at
+a time they took about 40 minutes on the merged extraction, beside other
+work), and their tables:
+
+    make -j3 crossings-modes
+    make crossings-modes-table
+
 The project needs `signoff`, the project's sign-off command, on PATH, with
 ngspice, xschem, Magic, netgen, KLayout, Verilator, make and Python 3 with
 numpy, matplotlib and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The
@@ -230,20 +248,22 @@ in `signoff/pending`.
 
 `.ci/run` installs make and patch from Debian where they are missing and the
 Python packages from PyPI, checks for the EDA tools and Verilator, builds the
-netlists from the xschem sources and the core layout from its Magic script,
-runs `make test` and prints `signoff/pending`. On a clean clone of commit
-5735488 with an empty HOME it passed in 4277 s on the eight cores of this
-machine, which were shared with two crossing runs and a schematic run for
-part of the time. All 142 pytest tests passed, and every configuration ended
-SIGNOFF PASS: cattail with 25 of 25 spec items and both planted faults
-caught (spec 3220 s, faults 980 s), input_stage and input_stage_plain with
-DRC, LVS and their stage rows. The extracted columns of the table above come
-from that run. A second clean-clone run, of commit 17c93e4 with the machine
-otherwise idle, passed the same way in 3997 s (spec 2899 s, faults 1032 s).
-CI is well over the 30 minutes that it aims at. The benches
-run about twice as long on the extracted core, which gives every finger its
-own device, and the planted switch fault reruns the model bench, whose
-transistor sample run takes about 15 minutes, after all other benches.
+netlists from the xschem sources, the core layout from its Magic script and
+its merged extraction, runs `make test` and prints `signoff/pending`.
+
+CI is over the 40 minutes that it aims at with the modes in. A clean-clone
+run of commit 2775e52 with an empty HOME, on the eight cores of this
+machine, which two other simulations shared for its first 30 minutes, took
+2178 s for the spec items of cattail alone. Its model bench failed there
+(its sample deck could not find the stress includes, mended in b0b8f4d), so
+that run was stopped before the faults and the two core configurations, and
+it has no verdict. The model bench at tt alone takes about 10 minutes on
+the idle machine. From the bench times in the design notes (section Bench
+run times) and that run, the whole CI comes to about 50 minutes: the build
+and pytest about 2, the spec items about 38, the three planted faults about
+8 (the sleep fault reruns the sleep bench at every corner) and the two core
+configurations about 2. The previous circuit, before the merged extraction
+and the modes, took 3997 s on commit 17c93e4 with the machine idle.
 
 ## Layout of the repository
 
