@@ -212,6 +212,12 @@ fixed-seed samples at tt. ``make results-table`` writes the table from that
 run, with the README table beside it. Rows marked stretch are printed and gate
 nothing.
 
+The table is that of the circuit before power-down and the 2 pF mode, and
+lacks their rows. The figures of the present circuit are in sections
+Power-down, The 2 pF mode and Timing above, and in the design notes with
+their runs. The table will be written again from the first whole run of the
+present circuit.
+
 .. results start: written by doc/results_table.py
 
 .. list-table::

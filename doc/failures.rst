@@ -386,3 +386,20 @@ resistor deck run by hand, not kept).
 Fix: the bench reads the dummy nodes as ``xdut.xcore.dummyp`` and
 ``xdut.xcore.dummyn``, and ready as the top-level ``ready`` and
 ``xdut.xcore.readyn``.
+
+Model bench lost the stress includes of the sample deck
+-------------------------------------------------------
+
+The first clean-clone CI run with the modes (commit 2775e52) stopped the
+model bench at tt with an ngspice error. The sample deck now includes
+``stress_nodes.inc`` and ``stress.inc``, which it names beside itself, and the
+model bench writes its own copy of that deck into its run folder, where
+neither file is. The rows of every plain deck passed in that run.
+
+Cause: the model bench made only the includes of ``cells/`` absolute.
+
+Fix: it names every include by its full path, a file of the project's cells
+or one beside the deck, and fails with the name of a file it cannot find.
+``signoff sim signoff/cattail.toml model --corner tt --samples 0`` then gave
+an SFDR error of 2.73 dB (row ``model_sfdr``, at most 3 dB).
+
