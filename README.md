@@ -262,7 +262,10 @@ the idle machine. From the bench times in the design notes (section Bench
 run times) and that run, the whole CI comes to about 50 minutes: the build
 and pytest about 2, the spec items about 38, the three planted faults about
 8 (the sleep fault reruns the sleep bench at every corner) and the two core
-configurations about 2. The previous circuit, before the merged extraction
+configurations about 2. A second clean-clone run, of commit b0b8f4d with the machine idle, passed
+pytest (162 tests) and all 39 spec items of cattail in 1778 s. Its faults and
+the core configurations were still running when these notes were written, so
+its verdict and total time are not recorded here. The previous circuit, before the merged extraction
 and the modes, took 3997 s on commit 17c93e4 with the machine idle.
 
 ## Layout of the repository
