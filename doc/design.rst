@@ -1668,6 +1668,106 @@ side bench (33 s) in place of the model bench. ``bias_point`` and
 ``--schematic``, and ``hd3_sweep`` runs outside CI, so none of them was timed
 here. ``python3 -m pytest -q tests`` took 40 s.
 
+Verification cost
+-----------------
+
+CI is cut at 120 minutes and may run on two cores, so the sign-off is
+budgeted at 200 CPU-minutes for the whole ``.ci/run``. We cut the cost of a
+bench and never its coverage: every row keeps its corners, and the mismatch
+run keeps its 30 samples. Each change is run at tt and at the corner where
+its row is tightest, before and after, on the same machine, and it is kept
+only if no figure moves by more than the tolerance below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tolerance
+   * - SFDR, and HD3 above -100 dBc
+     - 0.5 dB
+   * - HD3 below -100 dBc
+     - 1 dB
+   * - settling, wake time, currents
+     - 2%
+   * - phase margin
+     - 0.5 deg
+   * - offset
+     - 0.1 mV
+
+The estimates below were made by hand before the bench work. They start
+from the CPU-minutes of one whole run of 45a5c8c on another eight-core
+machine (the before column) and from its split of cost: at 20 MS/s a
+simulated microsecond of clocked time costs about 2.1 CPU-minutes, and the
+0.1 ns cap on the time step about 0.6 of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - lever
+     - before
+     - estimate
+   * - track, 34 runs
+     - operating point with clk low in place of power-up and burst (2.25 us
+       to about 1.1 us), then the shortest window that keeps offset, pair
+       current and HD3
+     - 109
+     - 45
+   * - sample, 8 runs
+     - 96 samples of 23 cycles and fewer in the 2 pF mode (7.5 us to about
+       5.4 us), shorter start-up, coarser step where the figures allow
+     - 132
+     - 80
+   * - loop, 8 runs
+     - operating point with clk low, track segment alone in the transient,
+       hold margin from .ac (2 x 1.71 us to about 2 x 0.4 us)
+     - 75
+     - 20
+   * - sleep, 4 runs
+     - end once wake can be read (4.3 us to about 3.2 us)
+     - 36
+     - 27
+   * - step, 8 runs
+     - operating point with clk low, segments sized by the 20 ns row
+       (1.4 us to about 0.25 us)
+     - 30
+     - 7
+   * - model, 1 run
+     - the sample run's new settings, side deck from an operating point
+     - 21
+     - 15
+   * - floor, power, rate_change, compare, side, 5 runs
+     - floor and compare follow track, side from an operating point
+     - 29
+     - 20
+   * - power-down fault, 5 runs
+     - a short row at tt with pd raised with the supply, in place of the
+       whole sleep deck at four corners
+     - 42
+     - 8
+   * - other faults, 8 runs
+     - follow track and side
+     - 22
+     - 10
+
+With every lever the benches come to about 230 CPU-minutes by this
+estimate, so no lever can be left out.
+
+Loop and step
+~~~~~~~~~~~~~
+
+The loop and step benches were changed as follows.
+
+Sample, model and side
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sample, model and side benches were changed as follows.
+
+Track, sleep and the power-down fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The track and sleep benches and the power-down fault were changed as follows.
+
 Sources
 -------
 
