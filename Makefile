@@ -8,12 +8,30 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := input_stage input_stage_plain folded_cascode bias bootstrap_switch release hold_extra
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cattail.toml
-PYTHON ?= python3
 
-.PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
+# PYTHON
+# Every Python step runs in a virtual environment under build/, because
+# Debian's own python3 refuses pip installs (PEP 668). It sees the system's
+# packages, so the klayout module stays visible. Its bin/ leads PATH, so the
+# benches' post scripts that signoff starts run in it as well.
+BASE_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
 	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table clean
 
 all: netlists
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "no python3 on PATH"; exit 1; }
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -c "import klayout.db, numpy, matplotlib, pytest"
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -26,7 +44,6 @@ build/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/input_stage.gds build/layout/input_stage_plain.gds
 MERGED := $(LAYOUTS:%.gds=%_merged.spice)
-PYTHON_EXE ?= python3
 
 layout:
 	@mkdir -p build/layout
@@ -38,20 +55,20 @@ layout:
 	@grep "^extract:" build/extract.log || true
 	@for netlist in $(MERGED); do test -s $$netlist || { echo "magic wrote no $$netlist"; exit 1; }; done
 
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds doc/input_stage_layout.png
+layout-plot: venv layout
+	$(PYTHON) layout/plot.py build/layout/input_stage.gds doc/input_stage_layout.png
 
 # our own measurement of LU.b and the wide-line spacing rules on the drawn GDS
-layout-rules: layout
-	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+layout-rules: venv layout
+	$(PYTHON) layout/rules.py $(LAYOUTS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout layout-rules
+test: venv netlists layout layout-rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-main: netlists
+main: venv netlists layout
 	signoff sim $(CONFIG) sample --corner tt
 
 # CROSSINGS
@@ -68,7 +85,7 @@ crossings: $(CROSSING_RUNS)
 	@! grep -L "^exit 0$$" $(CROSSING_RUNS) | grep .
 
 # tables of the last crossing runs, written into the crossings notes
-crossings-table:
+crossings-table: venv
 	$(PYTHON) crossings/table.py --runs build/crossings --doc doc/crossings.rst
 
 # The modes at the same crossings: the sleep bench, and the sample bench in
@@ -79,15 +96,15 @@ crossings-modes: $(MODE_CROSSING_RUNS)
 	@for log in $(MODE_CROSSING_RUNS); do echo "== $$log"; grep -v "^Not a sign-off" $$log; done
 	@! grep -L "^exit 0$$" $(MODE_CROSSING_RUNS) | grep .
 
-crossings-modes-table:
+crossings-modes-table: venv
 	$(PYTHON) crossings/table.py --modes --runs build/crossings --doc doc/crossings.rst
 
-build/crossings/sample_2pf-%.log: netlists layout
+build/crossings/sample_2pf-%.log: venv netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml sample --corner $* --samples 0 --at rate=1 \
 		--out build/crossings/sample_2pf-$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
 
-build/crossings/%.log: netlists layout
+build/crossings/%.log: venv netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(firstword $(subst -, ,$*)) \
 		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \
@@ -115,16 +132,16 @@ PD_RUNS := build/pd-cases/corners.log $(PD_CASES:%=build/pd-cases/%.log)
 pd-cases: $(PD_RUNS)
 	@grep -H "^row" $(PD_RUNS)
 
-build/pd-cases/corners.log: netlists layout
+build/pd-cases/corners.log: venv netlists layout
 	@mkdir -p build/pd-cases
 	$(PD_CORNERS_COMMAND) -j 1 --out build/pd-cases/corners > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
 
-build/pd-cases/%.log: netlists layout
+build/pd-cases/%.log: venv netlists layout
 	@mkdir -p build/pd-cases
 	signoff sim $(CONFIG) sleep $(PD_CASE_$*) -j 1 --out build/pd-cases/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
 
-pd-table:
+pd-table: venv
 	$(PYTHON) doc/pd_table.py --runs build/pd-cases --doc doc/design.rst \
 		--command "$(PD_CORNERS_COMMAND)" $(foreach case,$(PD_CASES),--case "$(case)=$(PD_CASE_$(case))")
 
@@ -133,7 +150,7 @@ OFFSET_SAMPLES := 200
 OFFSET_JOBS ?= 2
 OFFSET_COMMAND := signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) --schematic
 
-offset-record: netlists layout
+offset-record: venv netlists layout
 	$(OFFSET_COMMAND) -j $(OFFSET_JOBS) --out build/offset-record
 	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
 		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
@@ -143,7 +160,7 @@ offset-record: netlists layout
 # sign-off row, written into the design notes
 SAMPLE_2PF_COMMAND := signoff sim $(CONFIG) sample --corner tt --at rate=1 --at samples=128 --at cycles=31
 
-sample-2pf-record: netlists layout
+sample-2pf-record: venv netlists layout
 	$(SAMPLE_2PF_COMMAND) --out build/sample-2pf
 	$(PYTHON) measure/sample_record.py --dir build/sample-2pf/spec/sample --doc doc/design.rst \
 		--command "$(SAMPLE_2PF_COMMAND)"
@@ -169,7 +186,7 @@ MODEL_PARAMS ?= $(firstword $(shell ls -t build/signoff/cattail/spec/model/tt/mo
 SPECTRUM_SAMPLES := 8192
 SPECTRUM_CYCLES := 1983
 
-spectrum: $(MODEL)
+spectrum: venv $(MODEL)
 	@test -n "$(MODEL_PARAMS)" || { echo "no model.params of a model bench run at tt under build/signoff"; exit 1; }
 	@echo "parameters from $(MODEL_PARAMS)"
 	$(MODEL) --params $(MODEL_PARAMS) --out build/model/spectrum.txt --samples $(SPECTRUM_SAMPLES) \
@@ -178,12 +195,12 @@ spectrum: $(MODEL)
 
 # README RESULTS
 # The schematic figures beside those of the whole sign-off run on the drawn core
-schematic-figures: netlists layout
+schematic-figures: venv netlists layout
 	signoff sim $(CONFIG) track sample step loop power floor compare model --schematic --out build/signoff/schematic
 
 # SCHEMATIC_RUN= leaves the schematic columns out
 SCHEMATIC_RUN ?= build/signoff/schematic
-results-table:
+results-table: venv
 	$(PYTHON) doc/results_table.py $(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN)/spec/values.csv) \
 		--extracted build/signoff/cattail/spec/values.csv
 
@@ -203,18 +220,18 @@ NOISE_COMMAND ?= signoff sim $(CONFIG) noise
 NOISE_2PF_RUN ?= build/datasheet-noise-2pf
 NOISE_2PF_COMMAND ?= signoff sim $(CONFIG) noise --corner tt --at rate=1
 
-hd3-sweep: netlists layout
+hd3-sweep: venv netlists layout
 	$(HD3_SWEEP_COMMAND) --out build/hd3-sweep
 	$(PYTHON) doc/datasheet_plots.py sweep-record --folder build/hd3-sweep/spec/hd3_sweep/tt \
 		--command "$(HD3_SWEEP_COMMAND)"
 
-datasheet: netlists layout
+datasheet: venv netlists layout
 	$(DATASHEET_COMMAND) -j 2 --out $(DATASHEET_RUN)
 	$(NOISE_COMMAND) -j 2 --out $(NOISE_RUN)
 	$(NOISE_2PF_COMMAND) --out $(NOISE_2PF_RUN)
 	$(MAKE) datasheet-plots
 
-datasheet-plots:
+datasheet-plots: venv
 	$(PYTHON) doc/datasheet_plots.py plots --run $(DATASHEET_RUN)/spec --command "$(DATASHEET_COMMAND)" \
 		--noise-run $(NOISE_RUN)/spec --noise-command "$(NOISE_COMMAND)" \
 		--noise-2pf-run $(NOISE_2PF_RUN)/spec --noise-2pf-command "$(NOISE_2PF_COMMAND)"
