@@ -52,7 +52,12 @@ def watch(root, record, interval):
             if pid == os.getpid():
                 continue
             _, start, seconds, folder, command = table[pid]
-            seen[f"{pid}:{start}"] = [seconds, folder, command]
+            key = f"{pid}:{start}"
+            # a process that has exited but not been reaped has an empty command
+            # line and no folder, so the first sighting's stay
+            if key in seen and not command:
+                folder, command = seen[key][1], seen[key][2]
+            seen[key] = [seconds, folder, command]
         with open(record + ".part", "w") as handle:
             json.dump(seen, handle)
         os.replace(record + ".part", record)
