@@ -54,8 +54,9 @@ def post_options(bench):
         fail(f"{CONFIG} has no bench {bench}")
     options = {}
     for index, word in enumerate(words):
-        if word.startswith("--") and index + 1 < len(words):
-            options[word[2:]] = words[index + 1]
+        if word.startswith("--"):
+            following = words[index + 1] if index + 1 < len(words) else "--"
+            options[word[2:]] = True if following.startswith("--") else following
     return options
 
 
@@ -230,13 +231,20 @@ def plot_loop(run, command, out):
     columns = [f"{name}_{side}" for side in "pn" for name in ("vx", "vy", "ixy", "iyg")]
     voltage_run = datafile.read("loop_v.txt", columns, folder)
     current_run = datafile.read("loop_i.txt", columns, folder)
+    if options.get("hold-ac"):
+        voltage_ac = datafile.read_phasors("loop_ac_v.txt", columns, folder)
+        current_ac = datafile.read_phasors("loop_ac_i.txt", columns, folder)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     margins = []
     for name, marker in (("track", "o-"), ("hold", "s--")):
-        start, stop = window(options[name])
-        gains = {side: loopgain.loop_gains(voltage_run, current_run, side, start, stop, list(tones))[2]
-                 for side in "pn"}
+        if name == "hold" and options.get("hold-ac"):
+            gains = {side: loopgain.ac_loop_gains(voltage_ac, current_ac, side, list(tones))[2]
+                     for side in "pn"}
+        else:
+            start, stop = window(options[name])
+            gains = {side: loopgain.loop_gains(voltage_run, current_run, side, start, stop, list(tones))[2]
+                     for side in "pn"}
         # both buffers are drawn when they differ by more than a line width
         sides = "pn" if np.max(np.abs(20 * np.log10(np.abs(gains["p"] / gains["n"])))) > 0.1 else "p"
         for side in sides:

@@ -92,6 +92,55 @@ def read(name, names, directory=None):
     return read_columns(data_path(name, directory), ["time", *names])
 
 
+def read_phasors(name, names, directory=None):
+    """Complex columns of an AC run's wrdata file, each written as real and imaginary under its name twice."""
+    path = data_path(name, directory)
+    with path.open() as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path.name}: empty file or no header line")
+
+    header = [column.lower() for column in lines[0].split()]
+    if header[0] != "frequency":
+        raise MeasureError(f"{path.name}: first column is '{header[0]}', not 'frequency'")
+    indices = []
+    for column in names:
+        candidates = [column.lower(), f"v({column.lower()})"]
+        places = [index for index, word in enumerate(header) if word in candidates]
+        if not places:
+            raise MeasureError(f"column '{column}' missing (file has: {' '.join(header)})")
+        if len(places) != 2 or places[1] != places[0] + 1:
+            raise MeasureError(f"{path.name}: '{column}' is not a complex column (real and imaginary)")
+        indices.append(places[0])
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(
+                f"{path.name} line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number: {line.strip()[:60]}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name} line {number}: value is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path.name}: no data rows")
+
+    table = np.array(rows)
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path.name}: frequency does not rise from row to row")
+    columns = {"frequency": frequency}
+    for column, index in zip(names, indices):
+        columns[column] = table[:, index] + 1j * table[:, index + 1]
+    return columns
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -68,28 +68,61 @@ def loop_gains(voltage_run, current_run, side, start, stop, tones):
     return voltage_gain, current_gain, combine(voltage_gain, current_gain)
 
 
+def tone_rows(frequency, tones):
+    rows = []
+    for tone in tones:
+        match = np.flatnonzero(np.abs(frequency - tone) <= 1e-6 * tone)
+        if match.size == 0:
+            raise MeasureError(f"the AC run holds no point at {tone:.6g} Hz")
+        rows.append(match[0])
+    return np.array(rows)
+
+
+def ac_loop_gains(voltage_run, current_run, side, tones):
+    """Tv, Ti and the combined T at each tone, from the two AC runs."""
+    voltage_rows = tone_rows(voltage_run["frequency"], tones)
+    current_rows = tone_rows(current_run["frequency"], tones)
+    voltage_gain = -voltage_run[f"vx_{side}"][voltage_rows] / voltage_run[f"vy_{side}"][voltage_rows]
+    current_gain = -current_run[f"ixy_{side}"][current_rows] / current_run[f"iyg_{side}"][current_rows]
+    return voltage_gain, current_gain, combine(voltage_gain, current_gain)
+
+
 def main():
     parser = datafile.ArgumentParser("loop gain by double injection, track and hold")
     parser.add_argument("--tones", type=tone_list, required=True, help="comma list, Hz")
     parser.add_argument("--hold", type=window, help="hold window START,STOP in s")
+    parser.add_argument("--hold-ac", action="store_true",
+                        help="hold loop gain from the AC runs in loop_ac_v.txt and loop_ac_i.txt")
     parser.add_argument("--track", type=window, help="track window START,STOP in s")
     parser.add_argument("--sides", type=side_list, default=["p", "n"])
     args = parser.parse_args()
+    if args.hold and args.hold_ac:
+        parser.error("give --hold or --hold-ac, not both")
     windows = {name: getattr(args, name) for name in WINDOWS if getattr(args, name)}
+    if args.hold_ac:
+        windows["hold"] = None
     if not windows:
-        parser.error("give --track, --hold or both")
+        parser.error("give --track, --hold or --hold-ac")
 
     columns = [f"{name}_{side}" for side in args.sides for name in ("vx", "vy", "ixy", "iyg")]
-    voltage_run = datafile.read("loop_v.txt", columns, args.dir)
-    current_run = datafile.read("loop_i.txt", columns, args.dir)
+    if any(windows.values()):
+        voltage_run = datafile.read("loop_v.txt", columns, args.dir)
+        current_run = datafile.read("loop_i.txt", columns, args.dir)
+    if args.hold_ac:
+        voltage_ac = datafile.read_phasors("loop_ac_v.txt", columns, args.dir)
+        current_ac = datafile.read_phasors("loop_ac_i.txt", columns, args.dir)
     tones = np.array(args.tones)
 
     figures, gains_4m9 = {}, []
-    for name, (start, stop) in windows.items():
+    for name, span in windows.items():
         margins, unity, single = {}, {}, {"v": {}, "i": {}}
         for side in args.sides:
-            voltage_gain, current_gain, gain = loop_gains(
-                voltage_run, current_run, side, start, stop, args.tones)
+            if span is None:
+                voltage_gain, current_gain, gain = ac_loop_gains(
+                    voltage_ac, current_ac, side, args.tones)
+            else:
+                voltage_gain, current_gain, gain = loop_gains(
+                    voltage_run, current_run, side, *span, args.tones)
             result = crossover(tones, gain)
             if result is None:
                 raise MeasureError(

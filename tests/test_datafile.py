@@ -56,3 +56,19 @@ def test_too_few_rows(tmp_path):
     path.write_text(" time  outp\n 0.0  1.0\n")
     with pytest.raises(MeasureError, match="too few points"):
         datafile.read_columns(path, ["outp"])
+
+
+def test_complex_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  vx  vx  v(vy)  v(vy)\n 1e6  1  2  3  -4\n 2e6  5  6  7  8\n")
+    columns = datafile.read_phasors("ac.txt", ["vx", "vy"], tmp_path)
+    assert columns["frequency"][1] == 2e6
+    assert columns["vx"][0] == 1 + 2j
+    assert columns["vy"][0] == 3 - 4j
+
+
+def test_complex_frequency_order(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  vx  vx\n 2e6  1  2\n 1e6  5  6\n")
+    with pytest.raises(MeasureError, match="frequency does not rise"):
+        datafile.read_phasors("ac.txt", ["vx"], tmp_path)

@@ -10,6 +10,7 @@ import loopgain
 from conftest import garble, nonuniform_grid
 
 DECK = Path(__file__).parent / "cases" / "two_pole_loop.sp"
+AC_DECK = Path(__file__).parent / "cases" / "two_pole_loop_ac.sp"
 TONES = np.array([1, 2, 5, 10, 14, 17, 19, 21, 23, 26, 32, 45, 70]) * 1e6
 HOLD, TRACK = (0.5e-6, 1.5e-6), (1.5e-6, 2.5e-6)
 
@@ -76,6 +77,36 @@ def injection_runs(stages):
                 run[f"{name}_{side}"] = np.real(
                     values[None, :] * np.exp(2j * np.pi * TONES[None, :] * time[:, None])).sum(axis=1)
     return time, voltage_run, current_run
+
+
+def injection_phasors(stages, frequency):
+    """Both AC runs of every side at each frequency, 1 V and 1 A injected."""
+    voltage_run, current_run = {}, {}
+    for side, model in stages.items():
+        transconductance, output, gate = model.parts(frequency)
+        vy = np.ones(len(frequency), complex)
+        iyg = np.ones(len(frequency), complex)
+        voltage = {"vx": -(transconductance * output + output / gate) * vy, "vy": vy,
+                   "ixy": vy / gate, "iyg": vy / gate}
+        current = {"vx": iyg * gate, "vy": iyg * gate,
+                   "ixy": -(transconductance * gate + gate / output) * iyg, "iyg": iyg}
+        for run, phasors in ((voltage_run, voltage), (current_run, current)):
+            for name, values in phasors.items():
+                run[f"{name}_{side}"] = values
+    return voltage_run, current_run
+
+
+@pytest.fixture
+def write_phasors(tmp_path):
+    """Writes an AC file the way ngspice wrdata does, each complex vector as two columns."""
+    def write(name, frequency, **columns):
+        header = " frequency       " + "".join(f"{column:<16}{column:<16}" for column in columns)
+        parts = [frequency]
+        for values in columns.values():
+            parts += [np.real(values), np.imag(values)]
+        np.savetxt(tmp_path / name, np.column_stack(parts), fmt=" %.10e", header=header, comments="")
+        return tmp_path / name
+    return write
 
 
 def run_loopgain(run_measure, *extra):
@@ -159,10 +190,74 @@ def test_garbled_line(write_data, run_measure, loops):
     assert "loop_i.txt line 5001" in result.stderr
 
 
+# HOLD FROM TWO AC RUNS
+
+AC_GRID = np.arange(1, 71) * 1e6
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_hold_from_ac(write_data, write_phasors, run_measure, loops, worse):
+    better = "n" if worse == "p" else "p"
+    stages = {worse: loops["low"], better: loops["high"]}
+    time, voltage_run, current_run = injection_runs(stages)
+    write_data("loop_v.txt", time, **voltage_run)
+    write_data("loop_i.txt", time, **current_run)
+    voltage_ac, current_ac = injection_phasors(stages, AC_GRID)
+    write_phasors("loop_ac_v.txt", AC_GRID, **voltage_ac)
+    write_phasors("loop_ac_i.txt", AC_GRID, **current_ac)
+    transient = run_loopgain(run_measure)
+    result = run_measure("loopgain.py", "--tones", ",".join(f"{tone:g}" for tone in TONES),
+                         "--track", "%g,%g" % TRACK, "--hold-ac")
+    assert result.returncode == 0, result.stderr
+
+    assert set(result.figures) == set(transient.figures)
+    for name, value in transient.figures.items():
+        assert result.figures[name] == pytest.approx(value, abs=0.01), name
+    unity, margin = loops["low"].margin()
+    assert result.figures["pm_hold_deg"] == pytest.approx(margin, abs=0.1)
+    assert result.figures["ugf_hold_mhz"] == pytest.approx(unity / 1e6, rel=1e-3)
+    assert result.figures[f"pm_hold_{better}_deg"] == pytest.approx(loops["high"].margin()[1], abs=0.1)
+
+
+def test_hold_ac_alone(write_phasors, run_measure, loops):
+    voltage_ac, current_ac = injection_phasors({"p": loops["low"], "n": loops["high"]}, AC_GRID)
+    write_phasors("loop_ac_v.txt", AC_GRID, **voltage_ac)
+    write_phasors("loop_ac_i.txt", AC_GRID, **current_ac)
+    result = run_measure("loopgain.py", "--tones", ",".join(f"{tone:g}" for tone in TONES), "--hold-ac")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["pm_hold_deg"] == pytest.approx(loops["low"].margin()[1], abs=0.1)
+    assert "pm_track_deg" not in result.figures
+    assert "gain_4m9_db" not in result.figures
+
+
+def test_ac_tone_missing(write_phasors, run_measure, loops):
+    grid = AC_GRID[AC_GRID != 23e6]
+    voltage_ac, current_ac = injection_phasors({"p": loops["low"], "n": loops["high"]}, grid)
+    write_phasors("loop_ac_v.txt", grid, **voltage_ac)
+    write_phasors("loop_ac_i.txt", grid, **current_ac)
+    result = run_measure("loopgain.py", "--tones", ",".join(f"{tone:g}" for tone in TONES), "--hold-ac")
+    assert result.returncode != 0
+    assert "no point at 2.3e+07 Hz" in result.stderr
+
+
+def test_hold_twice(run_measure):
+    result = run_measure("loopgain.py", "--tones", "1e6,2e6", "--hold", "%g,%g" % HOLD, "--hold-ac")
+    assert result.returncode != 0
+    assert "not both" in result.stderr
+
+
+def test_ac_column_not_complex(tmp_path, run_measure):
+    (tmp_path / "loop_ac_v.txt").write_text(" frequency vx_p vy_p\n 1e6 1 2\n")
+    (tmp_path / "loop_ac_i.txt").write_text(" frequency vx_p vy_p\n 1e6 1 2\n")
+    result = run_measure("loopgain.py", "--tones", "1e6,2e6", "--hold-ac", "--sides", "p")
+    assert result.returncode != 0
+    assert "not a complex column" in result.stderr
+
+
 # DESIGN-REVIEW CASE
 
-def deck_loops():
-    text = DECK.read_text()
+def deck_loops(deck=DECK):
+    text = deck.read_text()
     values = dict(re.findall(r"(\w+)=([-+0-9.e]+)", " ".join(
         line for line in text.splitlines() if line.startswith(".param"))))
     names = ("gm1", "r1", "c1", "gm2", "ro", "co", "ci")
@@ -190,3 +285,19 @@ def test_two_pole_loop_deck(tmp_path, run_measure):
         assert result.figures[f"pm_{window}_n_deg"] == pytest.approx(stages["n"].margin()[1], abs=1)
         assert result.figures[f"ugf_{window}_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
         assert result.figures[f"pm_{window}_v_deg"] - margin > 10
+
+
+def test_two_pole_loop_ac_deck(tmp_path, run_measure):
+    stages, _ = deck_loops(AC_DECK)
+    assert all(vars(stages[side]) == vars(deck_loops()[0][side]) for side in "pn")
+    unity, margin = stages["p"].margin()
+
+    subprocess.run(["ngspice", "-b", str(AC_DECK)], cwd=tmp_path, capture_output=True, check=True,
+                   timeout=60)
+    result = run_measure("loopgain.py", "--tones", ",".join(f"{tone:g}" for tone in TONES), "--hold-ac")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["pm_hold_deg"] == pytest.approx(margin, abs=1)
+    assert result.figures["pm_hold_p_deg"] == pytest.approx(margin, abs=1)
+    assert result.figures["pm_hold_n_deg"] == pytest.approx(stages["n"].margin()[1], abs=1)
+    assert result.figures["ugf_hold_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert result.figures["pm_hold_v_deg"] - margin > 10
