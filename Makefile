@@ -11,7 +11,7 @@ CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table loop-transient clean
 
 all: netlists
 
@@ -147,6 +147,15 @@ sample-2pf-record: netlists layout
 	$(SAMPLE_2PF_COMMAND) --out build/sample-2pf
 	$(PYTHON) measure/sample_record.py --dir build/sample-2pf/spec/sample --doc doc/design.rst \
 		--command "$(SAMPLE_2PF_COMMAND)"
+
+# LOOP TRANSIENT
+# Outside CI. The loop bench before its hold margin moved to .ac, both margins
+# from one transient from power-up, at tt in both modes.
+LOOP_TRANSIENT_RUN ?= build/loop-transient
+LOOP_TRANSIENT_COMMAND := signoff sim $(CONFIG) loop_transient --corner tt --at rate=0,1
+
+loop-transient: netlists layout
+	$(LOOP_TRANSIENT_COMMAND) -j 2 --out $(LOOP_TRANSIENT_RUN)
 
 # REAL-NUMBER MODEL
 # Verilator's own makefiles carry no -march flag, and none is added here,
