@@ -4,8 +4,9 @@
 .include cells/cattail.spice
 
 * The operating point of the whole circuit with clk low converges only with a
-* shunt on every node, by dynamic gmin stepping. 1 Gohm draws about 3 nA from
-* a node at vdd.
+* shunt on every node, by dynamic gmin stepping. 1e11 fails even the transient
+* fallback. The shunts drain the boost capacitor by about 0.11 V/us in track,
+* so boost_vgs_v reads 10 to 40 mV below that of a clocked run.
 .option rshunt=1e9
 
 * Tones are multiples of 4.9 MHz, so each window of 1/4.9 MHz (204 ns) holds
