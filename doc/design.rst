@@ -1773,8 +1773,8 @@ stepping method and the transient fallback as well.
   shunt current, at 100 points from 4.9 to 490 MHz that fall on each tone.
   ``measure/loopgain.py --hold-ac`` reads them.
 - The track margin stays on the transient double injection, because an
-  operating point gives the boost capacitor no charge and Ms would see at
-  most vdd less the input. The two transients now run 360 ns at a maximum
+  operating point with clk high gives the boost capacitor no charge, and Ms
+  would see at most vdd less the input. The two transients now run 360 ns at a maximum
   step of 0.05 ns, with the track window from 150 to 354 ns. The hold
   segment and the second burst are gone.
 
@@ -1972,7 +1972,7 @@ The 1 Gohm shunts stay on in the transients. They leave the margins and
 settling alone, as the tables show, but they drain the boost capacitor by
 about 0.11 V/us in track. So ``boost_vgs_v`` of the loop bench reads 29 to
 41 mV low and ``boost_vgs_ratio`` of the step bench 0.004 to 0.005 low, with
-its minimum at the end of the run. Row boost_step is still met, with 0.8121
+the minimum late in the window. Row boost_step is still met, with 0.8121
 at fast_cold against its limit of 0.8.
 
 We traced this with two scratch decks at tt that were not kept.
@@ -1983,7 +1983,7 @@ We traced this with two scratch decks at tt that were not kept.
   therefore charges the boost capacitor fully.
 - The step deck of 45a5c8c with ``.option rshunt=1e9`` added read
   ``boost_vgs_v`` of 2.706 V against 2.766 V without it, again with the
-  minimum at the end of the window.
+  minimum late in the window.
 
 Sample, model and side
 ~~~~~~~~~~~~~~~~~~~~~~
