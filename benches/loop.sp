@@ -5,8 +5,8 @@
 
 * The operating point of the whole circuit with clk low converges only with a
 * shunt on every node, by dynamic gmin stepping. 1e11 fails even the transient
-* fallback. The shunts drain the boost capacitor by about 0.11 V/us in track,
-* so boost_vgs_v reads 10 to 40 mV below that of a clocked run.
+* fallback. The shunts would drain the boost capacitor by about 0.11 V/us in
+* track, so each transient lifts them at 10 ns, while clk is still low.
 .option rshunt=1e9
 
 * Tones are multiples of 4.9 MHz, so each window of 1/4.9 MHz (204 ns) holds
@@ -105,7 +105,12 @@ wrdata loop_ac_i.txt vx_p vy_p ixy_p iyg_p vx_n vy_n ixy_n iyg_n
 alterparam iac=0
 alterparam vamp=2m
 reset
+option rshunt=1e9
+stop when time > 10n
 tran 0.05n 360n 0 0.05n
+option rshunt=1e20
+delete all
+resume
 * Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
 let vgsp = v(xdut.xswp.boost) - (v(xp) + v(outp) - abs(v(xp) - v(outp))) / 2
 let vgsn = v(xdut.xswn.boost) - (v(xn) + v(outn) - abs(v(xn) - v(outn))) / 2
@@ -128,7 +133,12 @@ wrdata loop_v.txt vx_p vy_p ixy_p iyg_p vx_n vy_n ixy_n iyg_n
 alterparam vamp=0
 alterparam iamp=20u
 reset
+option rshunt=1e9
+stop when time > 10n
 tran 0.05n 360n 0 0.05n
+option rshunt=1e20
+delete all
+resume
 let vx_p = v(xp)
 let vy_p = v(yp)
 let ixy_p = -i(vacp)

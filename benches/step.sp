@@ -5,8 +5,8 @@
 
 * The operating point of the whole circuit with clk low converges only with a
 * shunt on every node, by dynamic gmin stepping. 1e11 fails even the transient
-* fallback. The shunts drain the boost capacitor by about 0.11 V/us in track,
-* so boost_vgs_v reads 10 to 40 mV below that of a clocked run.
+* fallback. The shunts would drain the boost capacitor by about 0.11 V/us in
+* track, so each transient lifts them at 10 ns, while clk is still low.
 .option rshunt=1e9
 
 * SUPPLY AND REFERENCE
@@ -49,7 +49,11 @@ cadcn outn 0 0.2p
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 + v(xdut.xcore.xswp.boost) v(xdut.xcore.xswn.boost)
+stop when time > 10n
 tran 0.02n 180n 0 0.05n
+option rshunt=1e20
+delete all
+resume
 
 * Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
 let vgsp = v(xdut.xcore.xswp.boost) - (v(xdut.bufp) + v(outp) - abs(v(xdut.bufp) - v(outp))) / 2

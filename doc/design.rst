@@ -1762,21 +1762,24 @@ of a hold phase, so one low phase of clk (25 ns, or 50 ns in the 2 pF mode)
 charges it and the power-up ramp and clock burst are gone. This point
 converges only with ``.option rshunt=1e9``, a 1 Gohm shunt on every node,
 and then through dynamic gmin stepping. At tt a shunt of 1e11 failed every
-stepping method and the transient fallback as well.
+stepping method and the transient fallback as well. Each transient stops at
+10 ns, while clk is still low, sets rshunt to 1e20 and resumes, because the
+shunts would otherwise drain the boost capacitor by about 0.11 V/us in
+track.
 
 - The step deck takes clk high after the first low phase, steps the input
   up at 100 ns and down at 140 ns, and ends at 180 ns in place of 1.4 us.
   ``measure/settling.py`` reads the final value from the last fifth of a
   segment, so a segment of 40 ns shows settling up to 32 ns, well past the
   20 ns row. No segment may be shorter than 30 ns.
-- The loop deck takes the hold margin from two .ac runs, series voltage and
-  shunt current, at 100 points from 4.9 to 490 MHz that fall on each tone.
-  ``measure/loopgain.py --hold-ac`` reads them.
+- The loop deck takes the hold margin from two .ac runs with clk low,
+  series voltage and shunt current, at 100 points from 4.9 to 490 MHz that
+  fall on each tone. ``measure/loopgain.py --hold-ac`` reads them.
 - The track margin stays on the transient double injection, because an
   operating point with clk high gives the boost capacitor no charge, and Ms
-  would see at most vdd less the input. The two transients now run 360 ns at a maximum
-  step of 0.05 ns, with the track window from 150 to 354 ns. The hold
-  segment and the second burst are gone.
+  would see at most vdd less the input. The two transients now run 360 ns
+  at a maximum step of 0.05 ns, with the track window from 150 to 354 ns.
+  The hold segment and the second burst are gone.
 
 The old loop deck is kept as bench ``loop_transient``, and
 ``make loop-transient`` runs it at tt in both modes into build/loop-transient.
@@ -1804,186 +1807,86 @@ same for ``step``, timed as a whole command, so their CPU includes the start
 of signoff itself. All runs use the merged extraction of the input stage and
 the schematics of the other cells.
 
-.. list-table:: Loop bench, phase margins in deg, boost VGS in V, CPU in s
+.. list-table:: Loop and step benches with the shunts lifted, margins in deg, boost VGS in V, settling in ns, CPU in s
    :header-rows: 1
 
-   * - corner
-     - ``pm_track_deg`` before
-     - after
-     - ``pm_hold_deg`` before
-     - after
-     - ``boost_vgs_v`` before
+   * - run
+     - figure
+     - before
      - after
      - CPU before
      - after
-   * - tt
-     - 74.235
-     - 74.315
-     - 78.386
-     - 78.386
-     - 2.782
-     - 2.746
+   * - loop tt
+     - ``pm_track_deg``, ``pm_hold_deg``, ``boost_vgs_v``
+     - 74.235, 78.386, 2.782
+     - 74.236, 78.386, 2.781
      - 235
-     - 45
-   * - tt, rate=1
-     - 92.090
-     - 92.194
-     - 94.501
-     - 94.510
-     - 2.781
-     - 2.749
+     - 35
+   * - loop fast_cold, rate=1
+     - ``pm_track_deg``, ``pm_hold_deg``, ``boost_vgs_v``
+     - 87.212, 87.495, 2.959
+     - 87.213, 87.469, 2.959
      - 166
-     - 46
-   * - slow_hot
-     - 79.500
-     - 79.619
-     - 86.374
-     - 86.365
-     - 2.579
-     - 2.548
-     - 222
-     - 43
-   * - slow_hot, rate=1
-     - 99.499
-     - 99.644
-     - 105.144
-     - 105.165
-     - 2.579
-     - 2.550
-     - 165
-     - 44
-   * - slow_cold
-     - 76.089
-     - 76.189
-     - 85.554
-     - 85.534
-     - 2.579
-     - 2.547
-     - 249
-     - 45
-   * - slow_cold, rate=1
-     - 95.747
-     - 95.870
-     - 105.005
-     - 105.003
-     - 2.579
-     - 2.550
-     - 169
-     - 47
-   * - fast_cold
-     - 70.320
-     - 70.378
-     - 73.155
-     - 73.074
-     - 2.959
-     - 2.919
-     - 258
-     - 45
-   * - fast_cold, rate=1
-     - 87.212
-     - 87.291
-     - 87.495
-     - 87.469
-     - 2.959
-     - 2.922
-     - 166
-     - 45
-
-Every margin is within 0.5 deg of its before figure. The track margin reads
-0.06 to 0.15 deg higher and the hold margin moves by at most 0.08 deg. The
-eight runs take 359 CPU-seconds in place of 1631.
-
-.. list-table:: Step bench, settling in ns, CPU in s
-   :header-rows: 1
-
-   * - corner
-     - ``settle_ns`` before
-     - after
-     - change
-     - ``boost_vgs_ratio`` before
-     - after
-     - CPU before
-     - after
-   * - tt
-     - 3.876
-     - 3.890
-     - +0.38%
-     - 0.8383
-     - 0.8333
+     - 35
+   * - step tt
+     - ``settle_ns``, ``boost_vgs_ratio``
+     - 3.876, 0.8383
+     - 3.876, 0.8382
      - 65
-     - 12
-   * - tt, rate=1
-     - 8.927
-     - 8.936
-     - +0.10%
-     - 0.8385
-     - 0.8342
-     - 71
-     - 12
-   * - slow_hot
-     - 5.757
-     - 5.765
-     - +0.13%
-     - 0.8545
-     - 0.8502
-     - 65
-     - 11
-   * - slow_hot, rate=1
-     - 11.987
-     - 12.002
-     - +0.12%
-     - 0.8551
-     - 0.8510
+     - 9
+   * - step slow_hot, rate=1
+     - ``settle_ns``, ``boost_vgs_ratio``
+     - 11.987, 0.8551
+     - 11.988, 0.8552
      - 64
-     - 11
-   * - slow_cold
-     - 4.618
-     - 4.623
-     - +0.09%
-     - 0.8544
-     - 0.8501
-     - 75
-     - 10
-   * - fast_cold
-     - 3.313
-     - 3.312
-     - -0.04%
-     - 0.8175
-     - 0.8121
-     - 67
-     - 14
-   * - fast_cold, rate=1
-     - 7.271
-     - 7.277
-     - +0.08%
-     - 0.8175
-     - 0.8130
-     - 60
      - 9
 
-Settling is tightest at slow_hot in both modes, and every figure is within
-2% of its before figure. The step bench was not run at slow_cold with rate
-high, whose before figures are 9.997 ns, 0.8550 and 69 s.
+Settling is tightest at slow_hot in both modes and the track margin at
+fast_cold. The hold margin from .ac lies within 0.03 deg of the transient's
+at these two runs.
 
-The shunt
-^^^^^^^^^
+A first form kept the shunts on through the transients. Its runs at every
+corner in both modes (loop) and at tt, slow_hot and fast_cold (step) kept
+every margin within 0.15 deg and every settling time within 0.4% of its
+before figure, but ``boost_vgs_v`` read 29 to 41 mV low and
+``boost_vgs_ratio`` 0.004 to 0.005 low, with the minimum late in the
+window. From the same operating point a copy with eight clock periods before
+clk went high read the same boost VGS just after the edge as the copy with
+one low phase, so one low phase charges the boost capacitor fully, and the
+loss came from the shunts alone. The hold margins from .ac of that form,
+which the lift does not touch, are set beside the transient's below.
 
-The 1 Gohm shunts stay on in the transients. They leave the margins and
-settling alone, as the tables show, but they drain the boost capacitor by
-about 0.11 V/us in track. So ``boost_vgs_v`` of the loop bench reads 29 to
-41 mV low and ``boost_vgs_ratio`` of the step bench 0.004 to 0.005 low, with
-the minimum late in the window. Row boost_step is still met, with 0.8121
-at fast_cold against its limit of 0.8.
+.. list-table:: Hold margin in deg, .ac with clk low against the whole transient of 45a5c8c
+   :header-rows: 1
 
-We traced this with two scratch decks at tt that were not kept.
+   * - corner
+     - rate=0 transient
+     - .ac
+     - rate=1 transient
+     - .ac
+   * - tt
+     - 78.386
+     - 78.386
+     - 94.501
+     - 94.510
+   * - slow_hot
+     - 86.374
+     - 86.365
+     - 105.144
+     - 105.165
+   * - slow_cold
+     - 85.554
+     - 85.534
+     - 105.005
+     - 105.003
+   * - fast_cold
+     - 73.155
+     - 73.074
+     - 87.495
+     - 87.469
 
-- From the same operating point, a copy with eight clock periods before clk
-  went high for good read the same boost VGS just after the edge (2.782 V)
-  and drooped at the same rate as the copy with one low phase. One low phase
-  therefore charges the boost capacitor fully.
-- The step deck of 45a5c8c with ``.option rshunt=1e9`` added read
-  ``boost_vgs_v`` of 2.706 V against 2.766 V without it, again with the
-  minimum late in the window.
+The eight loop runs took 359 CPU-seconds in place of 1631 in that form, and
+the step runs 9 to 14 s in place of 60 to 75 s.
 
 Sample, model and side
 ~~~~~~~~~~~~~~~~~~~~~~
