@@ -1756,7 +1756,137 @@ estimate, so no lever can be left out.
 Loop and step
 ~~~~~~~~~~~~~
 
-The loop and step benches were changed as follows.
+Both decks now start from the operating point with clk low. There the gate
+of Ms sits at vss and the boost capacitor is across the rails, as at the end
+of a hold phase, so one low phase of clk (25 ns, or 50 ns in the 2 pF mode)
+charges it and the power-up ramp and clock burst are gone. This point
+converges only with ``.option rshunt=1e9``, a 1 Gohm shunt on every node,
+and then through dynamic gmin stepping. At tt a shunt of 1e11 failed every
+stepping method and the transient fallback as well. Each transient stops at
+10 ns, while clk is still low, sets rshunt to 1e20 and resumes, because the
+shunts would otherwise drain the boost capacitor by about 0.11 V/us in
+track.
+
+- The step deck takes clk high after the first low phase, steps the input
+  up at 100 ns and down at 140 ns, and ends at 180 ns in place of 1.4 us.
+  ``measure/settling.py`` reads the final value from the last fifth of a
+  segment, so a segment of 40 ns shows settling up to 32 ns, well past the
+  20 ns row. No segment may be shorter than 30 ns.
+- The loop deck takes the hold margin from two .ac runs with clk low,
+  series voltage and shunt current, at 100 points from 4.9 to 490 MHz that
+  fall on each tone. ``measure/loopgain.py --hold-ac`` reads them.
+- The track margin stays on the transient double injection, because an
+  operating point with clk high gives the boost capacitor no charge, and Ms
+  would see at most vdd less the input. The two transients now run 360 ns
+  at a maximum step of 0.05 ns, with the track window from 150 to 354 ns.
+  The hold segment and the second burst are gone.
+
+The old loop deck is kept as bench ``loop_transient``, and
+``make loop-transient`` runs it at tt in both modes into build/loop-transient.
+Its deck and post command are those of the loop bench at 45a5c8c, so its
+figures at every corner are the before column below. At tt the target gave
+the same margins and boost VGS to the last printed digit.
+
+Every run below logs each operating point with the two lines that follow,
+four times in a loop run and once in a step run. No log holds
+"Transient op", so signoff printed no fallback note.
+
+.. code-block:: text
+
+   Note: Starting dynamic gmin stepping
+   Note: Dynamic gmin stepping completed
+
+Results
+^^^^^^^
+
+The before figures and CPU come from the whole sign-off of 45a5c8c
+(``signoff run signoff/cattail.toml``) on this machine, with the CPU of the
+ngspice processes of each run folder. The after runs are
+``signoff sim signoff/cattail.toml loop --corner C -j 1 --at rate=R`` and the
+same for ``step``, timed as a whole command, so their CPU includes the start
+of signoff itself. All runs use the merged extraction of the input stage and
+the schematics of the other cells.
+
+.. list-table:: Loop and step benches with the shunts lifted, margins in deg, boost VGS in V, settling in ns, CPU in s
+   :header-rows: 1
+
+   * - run
+     - figure
+     - before
+     - after
+     - CPU before
+     - after
+   * - loop tt
+     - ``pm_track_deg``, ``pm_hold_deg``, ``boost_vgs_v``
+     - 74.235, 78.386, 2.782
+     - 74.236, 78.386, 2.781
+     - 235
+     - 35
+   * - loop fast_cold, rate=1
+     - ``pm_track_deg``, ``pm_hold_deg``, ``boost_vgs_v``
+     - 87.212, 87.495, 2.959
+     - 87.213, 87.469, 2.959
+     - 166
+     - 35
+   * - step tt
+     - ``settle_ns``, ``boost_vgs_ratio``
+     - 3.876, 0.8383
+     - 3.876, 0.8382
+     - 65
+     - 9
+   * - step slow_hot, rate=1
+     - ``settle_ns``, ``boost_vgs_ratio``
+     - 11.987, 0.8551
+     - 11.988, 0.8552
+     - 64
+     - 9
+
+Settling is tightest at slow_hot in both modes and the track margin at
+fast_cold. The hold margin from .ac lies within 0.03 deg of the transient's
+at these two runs.
+
+A first form kept the shunts on through the transients. Its runs at every
+corner in both modes (loop) and at tt, slow_hot and fast_cold (step) kept
+every margin within 0.15 deg and every settling time within 0.4% of its
+before figure, but ``boost_vgs_v`` read 29 to 41 mV low and
+``boost_vgs_ratio`` 0.004 to 0.005 low, with the minimum late in the
+window. From the same operating point a copy with eight clock periods before
+clk went high read the same boost VGS just after the edge as the copy with
+one low phase, so one low phase charges the boost capacitor fully, and the
+loss came from the shunts alone. The hold margins from .ac of that form,
+which the lift does not touch, are set beside the transient's below.
+
+.. list-table:: Hold margin in deg, .ac with clk low against the whole transient of 45a5c8c
+   :header-rows: 1
+
+   * - corner
+     - rate=0 transient
+     - .ac
+     - rate=1 transient
+     - .ac
+   * - tt
+     - 78.386
+     - 78.386
+     - 94.501
+     - 94.510
+   * - slow_hot
+     - 86.374
+     - 86.365
+     - 105.144
+     - 105.165
+   * - slow_cold
+     - 85.554
+     - 85.534
+     - 105.005
+     - 105.003
+   * - fast_cold
+     - 73.155
+     - 73.074
+     - 87.495
+     - 87.469
+
+The eight loop runs took 359 CPU-seconds in place of 1631 in that form, and
+the step runs 9 to 14 s in place of 60 to 75 s.
 
 Sample, model and side
 ~~~~~~~~~~~~~~~~~~~~~~
