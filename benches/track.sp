@@ -3,19 +3,22 @@
 .include cells/buffer.spice
 .include cells/cattail.spice
 
-.param amp=0.25 fin=4.9e6 tsine=1.2u
+.param amp=0.25 fin=4.9e6 tsine=75n
+
+* The operating point with clk low fails without rshunt, and converges with it
+* by dynamic gmin stepping. The control section lifts rshunt again in hold.
+.option rshunt=1e9
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 pwl(0 0 100n {vdd})
-iref 0 iref pwl(0 0 100n 10u)
+vdd vdd 0 {vdd}
+iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 1p
 
 * CLOCK
-* A burst charges the boost capacitors, then clk stays high from the rising
-* edge at 850 ns. The handover at 860 ns falls inside a high phase.
-vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
-bclk clks 0 v = time > 860n ? {vdd} : v(clkp)
+* The run starts from the operating point in hold, with the boost capacitors
+* across the rails, and clk stays high from the end of that low phase.
+vclk clks 0 pwl(0 0 25n 0 25.3n {vdd})
 rclk clks clk 50
 
 * INPUTS
@@ -43,11 +46,19 @@ save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 + @n.xdut.xcore.xbufp.xfc.xmp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufp.xfc.xmp4.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbufn.xfc.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufn.xfc.xmp2.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbufn.xfc.xmp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xbufn.xfc.xmp4.nsg13_hv_pmos[ids]
-tran 0.1n 2.25u 0 0.1n
 
-* offset and pair current with both inputs at 1.65 V
+* 1 Gohm from the boost node drains the boost capacitor by about 0.1 V a
+* microsecond in track, so rshunt is lifted at 10 ns, while clk is still low.
+stop when time > 10n
+tran 0.1n 0.51u 0 0.1n
+option rshunt=1e20
+delete all
+resume
+
+* offset and pair current with both inputs at 1.65 V, once the hold nodes
+* have charged from the operating point
 let vdiff = v(outp) - v(outn) - v(inp) + v(inn)
-meas tran offset_v avg vdiff from=1.15u to=1.2u
+meas tran offset_v avg vdiff from=50n to=75n
 let offset_mv = 1000 * offset_v
 * The pair's drain current is what the folding sources give less what their
 * cascodes pass on. It is read in folded_cascode because the devices of the
@@ -56,27 +67,27 @@ let ipair_p = @n.xdut.xcore.xbufp.xfc.xmp1.nsg13_hv_pmos[ids] - @n.xdut.xcore.xb
 + + @n.xdut.xcore.xbufp.xfc.xmp2.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufp.xfc.xmp4.nsg13_hv_pmos[ids]
 let ipair_n = @n.xdut.xcore.xbufn.xfc.xmp1.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufn.xfc.xmp3.nsg13_hv_pmos[ids]
 + + @n.xdut.xcore.xbufn.xfc.xmp2.nsg13_hv_pmos[ids] - @n.xdut.xcore.xbufn.xfc.xmp4.nsg13_hv_pmos[ids]
-meas tran ipair_p_a avg ipair_p from=1.15u to=1.2u
-meas tran ipair_n_a avg ipair_n from=1.15u to=1.2u
+meas tran ipair_p_a avg ipair_p from=50n to=75n
+meas tran ipair_n_a avg ipair_n from=50n to=75n
 let pair_current_ua = 1e6 * (ipair_p_a + ipair_n_a) / 2
 
 * switch state and headroom over the signal window
 * Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
 let vgsp = v(xdut.xcore.xswp.boost) - (v(xdut.bufp) + v(outp) - abs(v(xdut.bufp) - v(outp))) / 2
 let vgsn = v(xdut.xcore.xswn.boost) - (v(xdut.bufn) + v(outn) - abs(v(xdut.bufn) - v(outn))) / 2
-meas tran vgsp_min min vgsp from=1.2u to=2.22u
-meas tran vgsn_min min vgsn from=1.2u to=2.22u
+meas tran vgsp_min min vgsp from=75n to=483n
+meas tran vgsn_min min vgsn from=75n to=483n
 * lower and higher of two: (a + b -+ |a - b|) / 2
 let boost_vgs_v = (vgsp_min + vgsn_min - abs(vgsp_min - vgsn_min)) / 2
-meas tran vdd_v avg v(vdd) from=1.2u to=2.22u
+meas tran vdd_v avg v(vdd) from=75n to=483n
 let boost_vgs_ratio = boost_vgs_v / vdd_v
 let errp = abs(v(outp) - v(xdut.bufp))
 let errn = abs(v(outn) - v(xdut.bufn))
-meas tran errp_max max errp from=1.2u to=2.22u
-meas tran errn_max max errn from=1.2u to=2.22u
+meas tran errp_max max errp from=75n to=483n
+meas tran errn_max max errn from=75n to=483n
 let track_error_mv = 500 * (errp_max + errn_max + abs(errp_max - errn_max))
-meas tran tailp_min min v(xdut.xcore.xbufp.xin.tail) from=1.2u to=2.22u
-meas tran tailn_min min v(xdut.xcore.xbufn.xin.tail) from=1.2u to=2.22u
+meas tran tailp_min min v(xdut.xcore.xbufp.xin.tail) from=75n to=483n
+meas tran tailn_min min v(xdut.xcore.xbufn.xin.tail) from=75n to=483n
 let tail_vds_min_v = (tailp_min + tailn_min - abs(tailp_min - tailn_min)) / 2
 print offset_mv pair_current_ua boost_vgs_v boost_vgs_ratio track_error_mv tail_vds_min_v
 

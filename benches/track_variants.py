@@ -17,16 +17,16 @@ from datafile import MeasureError  # noqa: E402
 from spice_run import simulate, write_run  # noqa: E402
 
 TRACK_DECK = ROOT / "benches" / "track.sp"
-TRACK_POST = ["--freq", "4.9e6", "--start", "1.4040816e-6", "--cycles", "4"]
-TRAN_LINE = "tran 0.1n 2.25u 0 0.1n"
-PARAM_LINE = ".param amp=0.25 fin=4.9e6 tsine=1.2u"
-WINDOW_END = "to=2.22u"
+TRACK_POST = ["--freq", "4.9e6", "--start", "279.08163e-9", "--cycles", "1"]
+TRAN_LINE = "tran 0.1n 0.51u 0 0.1n"
+PARAM_LINE = ".param amp=0.25 fin=4.9e6 tsine=75n"
+WINDOW_END = "to=483n"
 
-# track window: the sine starts at TSINE, settles one period, is read over four
+# track window: the sine starts at TSINE, settles one period, is read over one
 TRACK_FREQ = 4.9e6
-TSINE = 1.2e-6
+TSINE = 75e-9
 SETTLE_CYCLES = 1
-CYCLES = 4
+CYCLES = 1
 TRACK_STEP = 0.1e-9
 TRAN_MARGIN = 30e-9
 
@@ -63,7 +63,7 @@ def write_deck(folder, amp=None, tight=False, plain=False, freq=None):
     if amp is not None:
         deck = deck.replace(".param amp=0.25 ", f".param amp={amp} ")
     if tight:
-        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 2.25u 0 0.05n")
+        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 0.51u 0 0.05n")
     if freq is not None:
         _, end, step = window(freq)
         deck = deck.replace(PARAM_LINE, PARAM_LINE.replace("fin=4.9e6", f"fin={freq:.9g}"))

@@ -40,14 +40,14 @@ def signoff_env(tmp_path, monkeypatch):
 def test_window_at_track_frequency():
     start, end, step = track_variants.window(4.9e6)
     assert start == pytest.approx(float(track_variants.TRACK_POST[3]), rel=1e-7)
-    assert end == pytest.approx(2.22e-6, rel=1e-3)
+    assert end == pytest.approx(483e-9, rel=1e-3)
     assert step == pytest.approx(0.1e-9)
 
 
 @pytest.mark.parametrize("freq", [2e6, 40e6])
 def test_window_scales(freq):
     start, end, step = track_variants.window(freq)
-    assert end - start == pytest.approx(4 / freq)
+    assert end - start == pytest.approx(1 / freq)
     assert start - track_variants.TSINE == pytest.approx(1 / freq)
     assert step <= 0.1e-9
     assert step <= 1 / freq / spectrum.MIN_POINTS_PER_PERIOD
@@ -56,10 +56,10 @@ def test_window_scales(freq):
 def test_deck_at_40mhz(signoff_env):
     track_variants.write_deck(signoff_env, freq=40e6)
     deck = (signoff_env / "run.sp").read_text()
-    assert ".param amp=0.25 fin=40000000 tsine=1.2u" in deck
-    assert "tran 1.225e-11 1.355e-06 0 1.225e-11" in deck
-    assert "to=2.22u" not in deck
-    assert deck.count("to=1.325e-06") == track_variants.TRACK_DECK.read_text().count("to=2.22u")
+    assert ".param amp=0.25 fin=40000000 tsine=75n" in deck
+    assert "tran 1.225e-11 1.55e-07 0 1.225e-11" in deck
+    assert "to=483n" not in deck
+    assert deck.count("to=1.25e-07") == track_variants.TRACK_DECK.read_text().count("to=483n")
     assert deck.startswith("* cattail track bench")
 
 
@@ -72,7 +72,7 @@ def test_deck_at_track_frequency_keeps_window(signoff_env):
 
 def test_deck_without_its_lines_fails(signoff_env, monkeypatch):
     changed = signoff_env / "track.sp"
-    changed.write_text(track_variants.TRACK_DECK.read_text().replace("to=2.22u", "to=2.2u"))
+    changed.write_text(track_variants.TRACK_DECK.read_text().replace("to=483n", "to=480n"))
     monkeypatch.setattr(track_variants, "TRACK_DECK", changed)
     with pytest.raises(SystemExit):
         track_variants.write_deck(signoff_env, freq=10e6)
