@@ -6,8 +6,10 @@
 * pd rises in the middle of a track phase and falls at pd_fall. pd_start=1
 * holds pd high from the supply ramp. clock_stopped=1 stops clk during sleep,
 * high with clock_high=1 and low with clock_high=0, and starts it again 200 ns
-* before pd_fall.
+* before pd_fall. The run ends 610 ns after pd_fall, once the held samples from
+* 350 to 600 ns after it have given the settled value, or at stop if that is set.
 .param pd_start=0 pd_rise=1.0125u pd_fall=2.7u clock_stopped=0 clock_high=0
+.param stop={pd_fall + 610n}
 
 * SUPPLY AND REFERENCE
 * The reference keeps its 10 uA through sleep.
@@ -39,12 +41,14 @@ xdut inp inn clk pd rate iref outp outn ready vdd 0 cattail
 cadcp outp 0 0.2p
 cadcn outn 0 0.2p
 
+.tran 0.05n {stop} 0 0.1n
+
 .control
 set num_threads=1
 .include stress_nodes.inc
 save i(vdd)
-tran 0.05n 4.3u 0 0.1n
-meas tran vdd_v avg v(vdd) from=1u to=4.3u
+run
+meas tran vdd_v avg v(vdd) from=0.2u to=1u
 
 .include stress.inc
 

@@ -7,16 +7,15 @@ from settling import segment_mean
 
 
 def pd_edges(time, pd, threshold):
-    """Rise and fall of pd. A pd that is high from the supply ramp rises with it."""
+    """Rise and fall of pd, the fall None where pd stays high to the end. A pd that
+    is high from the supply ramp rises with it."""
     rises = crossings(time, pd, threshold, rising=True)
     falls = crossings(time, pd, threshold, rising=False)
     if rises.size == 0:
         raise MeasureError("pd never rises")
     rise = rises[0]
     falls = falls[falls > rise]
-    if falls.size == 0:
-        raise MeasureError(f"pd does not fall after it rises at {rise:.6g} s")
-    return rise, falls[0]
+    return rise, (falls[0] if falls.size else None)
 
 
 def held_samples(time, clock, output, threshold, start, before):
@@ -77,8 +76,10 @@ def main():
                         help="read each held sample this long before the rising clk edge, s")
     parser.add_argument("--band", type=datafile.number, default=1e-3,
                         help="wake band as a fraction of the settled held value")
+    parser.add_argument("--settled-after", type=datafile.number, default=350e-9,
+                        help="the settled value is read from this long after pd falls, s")
     parser.add_argument("--settled", type=datafile.number, default=250e-9,
-                        help="the held samples of this last part of the run give the settled value, s")
+                        help="over this long, s")
     parser.add_argument("--sleep-after", type=datafile.number, default=0.4e-6,
                         help="sleep current is read from this long after pd rises, s")
     parser.add_argument("--sleep-before", type=datafile.number, default=0.1e-6,
@@ -102,16 +103,34 @@ def main():
     rise, fall = pd_edges(time, data["pd"], threshold)
 
     # sleep current
-    sleep_start, sleep_stop = rise + args.sleep_after, fall - args.sleep_before
+    # A run that ends in sleep reads the sleep current up to its end and nothing
+    # else. The short row of the power-down fault runs so.
+    sleep_start = rise + args.sleep_after
+    sleep_stop = time[-1] if fall is None else fall - args.sleep_before
     if sleep_stop - sleep_start < 1e-6:
         raise MeasureError(f"sleep window {sleep_start:.6g} to {sleep_stop:.6g} s is under 1 us")
     sleep_current = segment_mean(time, data["supply"], sleep_start, sleep_stop)
     figures["sleep_current_ua"] = 1e6 * sleep_current
+    if fall is None:
+        asleep = time > rise + 20e-9
+        figures["ready_sleep_max_v"] = data["ready"][asleep].max()
+        for side in ("trackp", "trackn"):
+            sleeping = pulse_widths(time, data[side], threshold, rise + 20e-9, time[-1])[0]
+            if sleeping.size:
+                raise MeasureError(f"{side} pulses {sleeping.size} times while pd is high")
+        datafile.report(figures)
+        return
 
     # wake
+    # The settled value comes from a window that starts after the latest wake
+    # the deck allows for, so a later wake fails here in place of a short reading.
     output = data["outp"] - data["outn"]
     taken, values = held_samples(time, data["clk"], output, threshold, fall, args.before)
-    settled, woken = wake_time(taken, values, time[-1], args.settled, args.band)
+    settled_stop = fall + args.settled_after + args.settled
+    if time[-1] < settled_stop:
+        raise MeasureError(f"run ends at {time[-1]:.6g} s, before the settled window ends at {settled_stop:.6g} s")
+    kept = taken < settled_stop
+    settled, woken = wake_time(taken[kept], values[kept], settled_stop, args.settled, args.band)
     wake = woken - fall
     wake_energy = segment_mean(time, power, fall, woken) * wake
     figures["wake_ns"] = 1e9 * wake

@@ -6,18 +6,18 @@ from datafile import MeasureError
 
 VDD = 3.3
 PERIOD = 50e-9
-RISE, FALL, STOP = 1.0125e-6, 2.7e-6, 4.3e-6
+RISE, FALL, STOP = 1.0125e-6, 2.7e-6, 3.31e-6
 READY_RISE = 2.9375e-6
 FIRST_TRACK = 2.95e-6
-WOKEN = 3.075e-6
-GOOD_FROM = 3.09e-6
+WOKEN = 2.975e-6
+GOOD_FROM = 2.99e-6
 ACTIVE, SLEEP, WAKE = 3e-3, 0.5e-6, 4e-3
 SETTLED = 0.5
 
 
 def grid(edges):
     """A fine grid with a point just either side of every edge."""
-    time = np.linspace(0, STOP, 86001)
+    time = np.linspace(0, STOP, round(STOP / 0.05e-9) + 1)
     extra = np.concatenate([np.asarray(edges) - 1e-13, np.asarray(edges) + 1e-13])
     return np.unique(np.concatenate([time, extra]))
 
@@ -26,9 +26,9 @@ def clock(time):
     return np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
 
 
-def case(pd_start=False, fall=FALL, late_track=0.0, sleeping_track=False):
+def case(pd_start=False, fall=FALL, late_track=0.0, sleeping_track=False, good_from=GOOD_FROM):
     clock_edges = np.arange(0, STOP, PERIOD / 2)
-    time = grid([RISE, RISE + 3e-9, fall, READY_RISE, GOOD_FROM, FIRST_TRACK + late_track, *clock_edges, 2.9e-6])
+    time = grid([RISE, RISE + 3e-9, fall, READY_RISE, good_from, FIRST_TRACK + late_track, *clock_edges, 2.9e-6])
     clk = clock(time)
     asleep = (time > (0 if pd_start else RISE)) & (time < fall)
     pd = np.where(asleep, VDD, 0.0)
@@ -40,7 +40,7 @@ def case(pd_start=False, fall=FALL, late_track=0.0, sleeping_track=False):
     supply[(time > fall) & (time < WOKEN)] = WAKE
 
     # held value inside the band right after wake, out of it from 2.9 us
-    error = np.where((time > 2.9e-6) & (time < GOOD_FROM), 0.01, 0.0)
+    error = np.where((time > 2.9e-6) & (time < good_from), 0.01, 0.0)
     outp = 1.65 + (SETTLED + error) / 2
     outn = 1.65 - (SETTLED + error) / 2
 
@@ -57,6 +57,11 @@ def run(write_data, run_measure, columns):
     time = columns.pop("time")
     write_data("sleep.txt", time, **columns)
     return run_measure("sleep.py")
+
+
+def before(columns, stop):
+    kept = columns["time"] < stop
+    return {name: values[kept] for name, values in columns.items()}
 
 
 def test_known_answers(write_data, run_measure):
@@ -114,3 +119,28 @@ def test_settling_in_the_last_window_fails():
     values[:-2] += 0.01
     with pytest.raises(MeasureError):
         sleep.wake_time(taken, values, taken[-1], 250e-9, 1e-3)
+
+
+def test_run_ending_in_sleep(write_data, run_measure):
+    result = run(write_data, run_measure, before(case(pd_start=True), FALL - PERIOD))
+    assert result.returncode == 0, result.stderr
+    assert set(result.figures) == {"sleep_current_ua", "ready_sleep_max_v"}
+    assert result.figures["sleep_current_ua"] == pytest.approx(SLEEP * 1e6, rel=1e-6)
+
+
+def test_run_ending_in_sleep_with_a_track_pulse_fails(write_data, run_measure):
+    result = run(write_data, run_measure, before(case(pd_start=True, sleeping_track=True), FALL - PERIOD))
+    assert result.returncode != 0
+    assert "while pd is high" in result.stderr
+
+
+def test_wake_after_the_settled_window_starts_fails(write_data, run_measure):
+    result = run(write_data, run_measure, case(good_from=3.09e-6))
+    assert result.returncode != 0
+    assert "settle only inside the window" in result.stderr
+
+
+def test_run_ending_before_the_settled_window_fails(write_data, run_measure):
+    result = run(write_data, run_measure, before(case(), FALL + 500e-9))
+    assert result.returncode != 0
+    assert "before the settled window ends" in result.stderr
