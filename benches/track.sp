@@ -9,6 +9,11 @@
 * by dynamic gmin stepping. The control section lifts rshunt again in hold.
 .option rshunt=1e9
 
+* The hold nodes start at the input common mode. From vss the first track
+* edge drags the buffer output down by over a volt and leaves the boost
+* capacitor overcharged, and boost VGS then reads 23 mV high at tt.
+.ic v(outp)=1.65 v(outn)=1.65
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref 0 iref 10u
@@ -55,8 +60,7 @@ option rshunt=1e20
 delete all
 resume
 
-* offset and pair current with both inputs at 1.65 V, once the hold nodes
-* have charged from the operating point
+* offset and pair current with both inputs at 1.65 V
 let vdiff = v(outp) - v(outn) - v(inp) + v(inn)
 meas tran offset_v avg vdiff from=50n to=75n
 let offset_mv = 1000 * offset_v
