@@ -30,22 +30,27 @@ CYCLES = 1
 TRACK_STEP = 0.1e-9
 TRAN_MARGIN = 30e-9
 
+# The floor variants settle one period more. A tail of about 0.1 uV left by
+# the start from the operating point lifts HD3 at half amplitude (near
+# -138 dBc) by 2.3 dB after one period and by 0.7 dB after two.
+FLOOR_SETTLE_CYCLES = 2
+
 
 def fail(message):
     print(f"track_variants: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def window(freq):
+def window(freq, settle=SETTLE_CYCLES):
     """Window start, window end and maximum step of the track deck at freq."""
-    start = TSINE + SETTLE_CYCLES / freq
+    start = TSINE + settle / freq
     end = start + CYCLES / freq
     # as many points per period as the track bench has at 4.9 MHz
     step = TRACK_STEP * min(1.0, TRACK_FREQ / freq)
     return start, end, step
 
 
-def write_deck(folder, amp=None, tight=False, plain=False, freq=None):
+def write_deck(folder, amp=None, tight=False, plain=False, freq=None, settle=SETTLE_CYCLES):
     deck = TRACK_DECK.read_text()
     if TRAN_LINE not in deck or PARAM_LINE not in deck or WINDOW_END not in deck:
         fail(f"{TRACK_DECK} no longer has the lines this script rewrites")
@@ -62,13 +67,17 @@ def write_deck(folder, amp=None, tight=False, plain=False, freq=None):
     deck = deck.replace(".include cells/cattail.spice", f".include {ROOT / 'cells' / 'cattail.spice'}")
     if amp is not None:
         deck = deck.replace(".param amp=0.25 ", f".param amp={amp} ")
-    if tight:
-        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 0.51u 0 0.05n")
-    if freq is not None:
-        _, end, step = window(freq)
-        deck = deck.replace(PARAM_LINE, PARAM_LINE.replace("fin=4.9e6", f"fin={freq:.9g}"))
-        deck = deck.replace(TRAN_LINE, f"tran {step:.6g} {end + TRAN_MARGIN:.9g} 0 {step:.6g}")
+    if freq is not None or settle != SETTLE_CYCLES:
+        _, end, step = window(freq or TRACK_FREQ, settle)
+        if freq is not None:
+            deck = deck.replace(PARAM_LINE, PARAM_LINE.replace("fin=4.9e6", f"fin={freq:.9g}"))
+        if tight:
+            step /= 2
+        tran = f"tran {step:.6g} {end + TRAN_MARGIN:.9g} 0 {step:.6g}"
+        deck = deck.replace(TRAN_LINE, ("option reltol=1e-5\n" if tight else "") + tran)
         deck = deck.replace(WINDOW_END, f"to={end:.9g}")
+    elif tight:
+        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 0.51u 0 0.05n")
 
     write_run(folder, deck)
 
@@ -78,10 +87,11 @@ def run_variant(name, **changes):
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, **changes)
     post_options = TRACK_POST
-    if changes.get("freq") is not None:
-        start = window(changes["freq"])[0]
-        post_options = ["--freq", f"{changes['freq']:.9g}", "--start", f"{start:.9g}",
-                        "--cycles", str(CYCLES)]
+    freq, settle = changes.get("freq"), changes.get("settle", SETTLE_CYCLES)
+    if freq is not None or settle != SETTLE_CYCLES:
+        freq = freq or TRACK_FREQ
+        start = window(freq, settle)[0]
+        post_options = ["--freq", f"{freq:.9g}", "--start", f"{start:.9g}", "--cycles", str(CYCLES)]
 
     try:
         simulate(folder)
@@ -149,7 +159,9 @@ def main():
 
     jobs = max(1, args.jobs)
     if args.mode == "floor":
-        full, half, tight = run_variants([("full", {}), ("half", {"amp": 0.125}), ("tight", {"tight": True})], jobs)
+        settle = FLOOR_SETTLE_CYCLES
+        full, half, tight = run_variants([("full", {"settle": settle}), ("half", {"amp": 0.125, "settle": settle}),
+                                          ("tight", {"tight": True, "settle": settle})], jobs)
         print(f"hd3_dbc = {full:.3f}")
         print(f"hd3_half_dbc = {half:.3f}")
         print(f"hd3_tight_dbc = {tight:.3f}")

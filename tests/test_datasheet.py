@@ -70,6 +70,19 @@ def test_deck_at_track_frequency_keeps_window(signoff_env):
     assert "fin=4.9e6" in deck
 
 
+@pytest.mark.parametrize("tight, tran", [(False, "tran 1e-10 7.17244898e-07 0 1e-10"),
+                                         (True, "option reltol=1e-5\ntran 5e-11 7.17244898e-07 0 5e-11")])
+def test_floor_deck_settles_two_periods(signoff_env, tight, tran):
+    track_variants.write_deck(signoff_env, amp=0.125, tight=tight, settle=2)
+    deck = (signoff_env / "run.sp").read_text()
+    assert tran in deck
+    assert track_variants.TRAN_LINE not in deck
+    assert "fin=4.9e6" in deck
+    assert deck.count("to=6.87244898e-07") == track_variants.TRACK_DECK.read_text().count("to=483n")
+    start = track_variants.window(4.9e6, 2)[0]
+    assert start == pytest.approx(75e-9 + 2 / 4.9e6)
+
+
 def test_deck_without_its_lines_fails(signoff_env, monkeypatch):
     changed = signoff_env / "track.sp"
     changed.write_text(track_variants.TRACK_DECK.read_text().replace("to=483n", "to=480n"))
