@@ -1766,7 +1766,267 @@ The sample, model and side benches were changed as follows.
 Track, sleep and the power-down fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The track and sleep benches and the power-down fault were changed as follows.
+The track bench now starts from an operating point with clk low in place of
+the supply ramp and the clock burst. The supply and the reference are DC, the
+gate of Ms sits at vss and the boost capacitor is charged across the rails.
+clk rises at 25 ns and stays high. Offset and pair current are read from 50
+to 75 ns, the sine starts at 75 ns, and HD3 is read over one period after one
+period of settling, so the run ends at 0.51 us in place of 2.25 us. The floor
+and compare benches and the HD3 sweep rewrite the same deck and follow it.
+
+- With ``rshunt`` at 1 Gohm the operating point converges by dynamic gmin
+  stepping. It did so at all four corners, and ngspice fell back to its
+  transient operating point at none of them. The control section stops the
+  run at 10 ns, while clk is still low, sets ``rshunt`` to 1e20 and resumes.
+- The lift takes effect in the resumed run. In a copy of the tt deck run with
+  and without it, the boost node of the p side was 49.9 mV lower at 483 ns
+  without the lift (about 0.11 V a microsecond), and the lowest boost VGS
+  read 2.749 V against 2.794 V. With the lift, the boosted VGS at the same
+  input phase moves by less than 1 mV over the window.
+- The hold nodes start at 1.65 V (``.ic``). From vss, the first track edge
+  pulled the buffer output down to about 0.5 V and left the boost capacitor
+  overcharged, and the lowest boost VGS read 2.794 V at tt against 2.771 V
+  from the clocked start. With the hold nodes at the input common mode it
+  reads 2.771 V.
+- The floor variants settle two periods before their window, and their runs
+  end at 0.72 us. After one period the start still leaves a tail of about
+  0.1 uV on the buffer outputs. That tail lifted HD3 at half amplitude from
+  -138.2 dBc to -135.9 dBc. At full amplitude HD3 lies 15 dB higher, and the
+  tail moved the track and compare figures by 0.2 dB at most.
+
+The sleep bench now ends 610 ns after pd falls in place of 1.6 us after it,
+so a run is 3.31 us long in place of 4.3 us. The settled value is the mean of
+the held samples from 350 to 600 ns after pd falls. This window starts after
+the latest wake of the limit cases (300 ns), and ``measure/sleep.py`` fails a
+run whose samples settle only inside it. Power-up stays in the deck, so the
+stress rows still cover it.
+
+The planted power-down fault now fails row ``sleep_current_ramp``. That row
+runs the sleep deck at tt with pd high from the supply ramp and stops at
+1.5 us, so the sleep current is read over 1.05 us. The fault therefore
+reruns one short run in place of the sleep deck at four corners. Row
+``sleep_current`` keeps the whole deck at every corner.
+
+Every figure below is from ``signoff sim signoff/cattail.toml`` on the
+extracted input stage, with the other cells from their schematics. The
+before column is the whole sign-off of 45a5c8c (``.ci/run``) on the same
+machine. The tolerances are those of the table above.
+
+.. list-table:: Track figures, ``track --corner CORNER --samples 0``
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - before
+     - after
+   * - ``hd3_dbc``
+     - tt
+     - -123.12 dBc
+     - -122.93 dBc
+   * - ``hd3_dbc``
+     - slow_hot
+     - -95.07 dBc
+     - -95.06 dBc
+   * - ``pair_current_ua``
+     - tt
+     - 507.41 uA
+     - 507.42 uA
+   * - ``pair_current_ua``
+     - fast_cold
+     - 510.23 uA
+     - 510.24 uA
+   * - ``track_error_mv``
+     - tt
+     - 1.1916 mV
+     - 1.1917 mV
+   * - ``track_error_mv``
+     - slow_hot
+     - 1.9060 mV
+     - 1.9062 mV
+   * - ``boost_vgs_ratio``
+     - tt
+     - 0.83971
+     - 0.83961
+   * - ``boost_vgs_ratio``
+     - fast_cold
+     - 0.81879
+     - 0.81865
+   * - ``tail_vds_min_v``
+     - tt
+     - 0.54282 V
+     - 0.54282 V
+   * - ``tail_vds_min_v``
+     - slow_cold
+     - 0.48382 V
+     - 0.48382 V
+
+At the other corners HD3 moved by 0.2 dB or less and every other figure by
+0.1% or less. The nominal offset is below 1e-9 mV at every corner, before and
+after.
+
+.. list-table:: Mismatch, ``track --corner tt --samples 30 -j 3``
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - offset, mean minus and plus 3 sigma
+     - -6.193 to 7.412 mV
+     - -6.193 to 7.411 mV
+   * - worst HD3 (sample 22)
+     - -107.80 dBc
+     - -107.80 dBc
+
+On the same seeds, no sample's offset moved by more than 0.001 mV, and the
+largest change of HD3 was 0.20 dB (sample 25, at -125 dBc). One period of
+HD3 therefore meets the tolerance, and the window was not lengthened.
+
+.. list-table:: Floor and compare at tt
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - ``compare.hd3_comp_dbc``
+     - -123.12 dBc
+     - -122.93 dBc
+   * - ``compare.hd3_plain_dbc``
+     - -99.95 dBc
+     - -99.95 dBc
+   * - ``compare.hd3_gain_db``
+     - 23.17 dB
+     - 22.97 dB
+   * - ``floor.hd3_dbc``, one period of settling
+     - -123.12 dBc
+     - -122.93 dBc
+   * - ``floor.hd3_tight_dbc``, one period of settling
+     - -123.01 dBc
+     - -122.83 dBc
+   * - ``floor.hd3_tight_delta_db``, one period of settling
+     - 0.114 dB
+     - 0.093 dB
+   * - ``floor.hd3_half_dbc``, one period of settling
+     - -138.24 dBc
+     - -135.93 dBc
+   * - ``floor.hd3_half_dbc``, two periods of settling
+     - -138.24 dBc
+     - -137.57 dBc
+
+The floor rows with one period of settling come from ``floor --corner tt``,
+timed with ``--jobs 2`` in a copy of the configuration because ``--jobs 3``
+would run three simulations at once. The last row reads the half variant's
+deck of that run, extended to 0.92 us and run in ngspice alone, over 483 to
+687 ns. The floor bench has not been rerun as a whole with two periods, so
+its full and tight variants have no figure yet with that window.
+
+.. list-table:: Sleep figures, ``sleep --corner CORNER``
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - slow_hot before
+     - slow_hot after
+   * - ``sleep_current_ua``
+     - 0.011257
+     - 0.011257
+     - 0.014796
+     - 0.014796
+   * - ``wake_ns``
+     - 274.65
+     - 274.65
+     - 274.65
+     - 274.65
+   * - ``first_track_ratio``
+     - 0.999996
+     - 0.999996
+     - 1.000006
+     - 1.000008
+   * - ``average_power_mw``
+     - 1.2234
+     - 1.2234
+     - 1.0848
+     - 1.0848
+   * - ``stress_vgs_v``
+     - 2.9068
+     - 2.9068
+     - 2.7012
+     - 2.7012
+   * - ``stress_vgd_v``
+     - 2.8902
+     - 2.8902
+     - 2.6853
+     - 2.6853
+   * - ``stress_vds_v``
+     - 2.2547
+     - 2.2547
+     - 2.2400
+     - 2.2400
+   * - ``rail_stress_ratio``
+     - 1.1140
+     - 1.1140
+     - 1.2039
+     - 1.2039
+
+slow_hot draws the most sleep current, and it wakes as late as tt and
+slow_cold. The latest-waking limit case still reads on the shorter deck.
+``sleep --corner slow_cold --at pd_fall=2.725e-6 -j 1`` gave a wake of
+299.65 ns, ready rising 250.42 ns after pd falls, a first track ratio of
+1.000001 and every row met, against 299.7 ns, 250.4 ns and 1 in the
+power-down tables (section Power-down). Its sleep current of 0.0385 uA
+against 0.0391 uA there is at the resolution of the transient.
+
+The short row reads 0.0016 uA on the unchanged circuit (from the run of
+``sleep --corner tt``, which runs it as well). On a copy with the
+``iref_pull_missing`` fault applied and its netlists rebuilt with ``make
+netlists``, ``sleep --corner tt --at pd_start=1 --at stop=1.5e-6 -j 1``
+read 127.8 uA, so the fault misses the 1 uA row by two orders of magnitude.
+
+CPU time is user plus system time. Before, it is the sum over each run
+folder in the process record of the whole sign-off. After, it is measured
+around each command. A sleep command at a corner also runs the short row
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before
+     - after
+   * - track, tt
+     - 62 s
+     - 18 s
+   * - track, slow_hot
+     - 58 s
+     - 12 s
+   * - track, slow_cold
+     - 67 s
+     - 13 s
+   * - track, fast_cold
+     - 64 s
+     - 17 s
+   * - track, 30 samples at tt
+     - 2229 s
+     - 291 s, with the nominal run
+   * - floor, tt, one period of settling
+     - 292 s
+     - 49 s
+   * - compare, tt
+     - 135 s
+     - 27 s
+   * - sleep, tt
+     - 171 s
+     - 165 s, with the short row
+   * - sleep, slow_hot
+     - 166 s
+     - 159 s, with the short row
+   * - power-down fault
+     - 581 s, sleep at four corners
+     - 30 s, the short row at tt
+
+The short row alone took 30 s on the patched copy, so the whole sleep deck
+now takes about 135 s at tt against 171 s. The floor bench with two periods
+of settling has not been timed.
 
 Sources
 -------
