@@ -1911,13 +1911,21 @@ HD3 therefore meets the tolerance, and the window was not lengthened.
    * - ``floor.hd3_half_dbc``, two periods of settling
      - -138.24 dBc
      - -137.57 dBc
+   * - ``floor.hd3_dbc``, two periods of settling
+     - -123.12 dBc
+     - -123.09 dBc
+   * - ``floor.hd3_tight_dbc``, two periods of settling
+     - -123.01 dBc
+     - -122.96 dBc
+   * - ``floor.hd3_tight_delta_db``, two periods of settling
+     - 0.114 dB
+     - 0.134 dB
 
 The floor rows with one period of settling come from ``floor --corner tt``,
-timed with ``--jobs 2`` in a copy of the configuration because ``--jobs 3``
-would run three simulations at once. The last row reads the half variant's
-deck of that run, extended to 0.92 us and run in ngspice alone, over 483 to
-687 ns. The floor bench has not been rerun as a whole with two periods, so
-its full and tight variants have no figure yet with that window.
+timed with ``--jobs 2`` in a copy of the configuration. The floor bench as
+it stands, with two periods of settling, gave the last four rows with
+``signoff sim signoff/cattail.toml floor --corner tt``. HD3 at half amplitude
+lies below -100 dBc, so its 0.67 dB is within the tolerance of 1 dB.
 
 .. list-table:: Sleep figures, ``sleep --corner CORNER``
    :header-rows: 1
@@ -2011,6 +2019,9 @@ there.
    * - floor, tt, one period of settling
      - 292 s
      - 49 s
+   * - floor, tt, two periods of settling
+     - 292 s
+     - 62 s
    * - compare, tt
      - 135 s
      - 27 s
@@ -2025,8 +2036,7 @@ there.
      - 30 s, the short row at tt
 
 The short row alone took 30 s on the patched copy, so the whole sleep deck
-now takes about 135 s at tt against 171 s. The floor bench with two periods
-of settling has not been timed.
+now takes about 135 s at tt against 171 s.
 
 Sources
 -------
