@@ -445,9 +445,9 @@ Step response
    (``signoff sim signoff/cattail.toml sample step loop --corner tt``, bench
    step).
 
-The step bench holds clk high after a burst that charges the boost
-capacitors, and steps the differential input from -0.5 V to +0.5 V at 1.2 us
-and back at 1.3 us through 100 ohm. The lower plot shows the error of the up
+The step bench starts from the operating point with clk low, holds clk high
+after that low phase, and steps the differential input from -0.5 V to
++0.5 V at 100 ns and back at 140 ns through 100 ohm. The lower plot shows the error of the up
 step against its final value, with the 0.1% band of row ``settling``.
 
 Loop gain
@@ -460,8 +460,9 @@ Loop gain
 
 The loop bench breaks each buffer's loop at M2's gate and injects eleven tones
 from 4.9 to 490 MHz, first as a series voltage and then as a shunt current.
-The points are the combined loop gain of ``measure/loopgain.py`` at each tone,
-in the hold window and in the track window. The run has no mismatch, so both
+The track points are the combined loop gain of ``measure/loopgain.py`` at
+each tone of the track window. The hold points come from .ac with clk low at
+the same tones, where the switch is open as in a hold phase. The run has no mismatch, so both
 buffers give the same points, and the plot draws them once. Between tones the
 curve is not simulated. The phase margins on the plot are read as the loop
 bench reads them.

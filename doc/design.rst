@@ -227,8 +227,9 @@ Its figures are worked out by ``measure/sleep.py``:
   rises to 0.1 us before it falls (1.2 us).
 - ``wake_ns`` runs from pd falling to the falling clk edge of the first held
   sample after which every sample stays within 0.1% of the settled value.
-  The settled value is the mean of the samples taken in the last 250 ns of
-  the run, 1.3 us or more after pd falls. Each sample is read 2 ns before the
+  The settled value is the mean of the samples taken from 350 to 600 ns
+  after pd falls, after the latest wake of the limit cases, and a run whose
+  samples settle only inside that window fails. Each sample is read 2 ns before the
   next rising clk edge, as in the sample bench.
 - ``first_track_ratio`` is the first track phase after wake over a steady
   one, the shorter of the two sides, read on the track node of each cell.
@@ -249,11 +250,11 @@ and pd_fall moves the falling pd edge across one clock period in steps of
 12.5 ns. The corner run also covers pd rising at fast_cold in the middle of a
 track phase with clk running.
 
-One run of the sleep bench took 3.1 to 3.8 minutes at tt on the schematic,
-and 8 to 10 minutes at one corner on the extracted input stage, with one
-other run of ours and the work of others on the machine. Its 4.3 us are the
-1 us of power-up and tracking, 1.7 us of sleep and 1.6 us after wake-up, of
-which the last 250 ns give the settled value.
+A run of the sleep bench is 3.31 us long: 1 us of power-up and tracking,
+1.7 us of sleep and 610 ns after wake-up. It takes about 2.3 CPU-minutes at
+one corner on the extracted input stage (section Verification cost). The
+tables below were made with the earlier deck, which ran 1.6 us after
+wake-up and took the settled value from its last 250 ns.
 
 Every row holds at its corners and in every case (``average_power`` holds
 at tt alone and the cases away from tt read it too). The wake time depends
@@ -1538,15 +1539,19 @@ Departures from the architecture budgets
 Loop bench
 ----------
 
-The loop bench breaks each buffer's loop at M2's gate and injects eleven
-tones from 4.9 to 490 MHz, all multiples of 4.9 MHz, first as a series
-voltage and then, in a second transient, as a shunt current. Each reading
-takes one period of 4.9 MHz (204 ns), which holds whole cycles of every tone.
-The hold window opens at 1.0 us, 125 ns after the first clock burst ends,
-and the track window at 1.5 us, 100 ns after clk goes high for good. Each
-transient ends at 1.71 us.
+The loop bench breaks each buffer's loop at M2's gate. It starts from the
+operating point with clk low and takes the hold margin from two .ac runs
+there, series voltage and shunt current, at 100 points from 4.9 to 490 MHz.
+The track margin comes from two transients that inject eleven tones from 4.9
+to 490 MHz, all multiples of 4.9 MHz, first as a series voltage and then as
+a shunt current. clk rises after one low phase, and the track window opens
+at 150 ns and takes one period of 4.9 MHz (204 ns), which holds whole cycles
+of every tone. Each transient ends at 360 ns. Section Verification cost
+gives the reasons and the figures against the earlier forms below.
 
-The bench used to read five periods (1.02 us) in each phase, with hold
+Before that, the bench read both margins from transients. Its hold window
+opened at 1.0 us, 125 ns after the first clock burst, and its track window at
+1.5 us, and each transient ended at 1.71 us. It used to read five periods (1.02 us) in each phase, with hold
 from 0.875 to 2.05 us and track from 2.35 us, in two transients of 3.73 us.
 A single period read from different places of that run moved the phase
 margins by less than 0.003 deg and the gain at 4.9 MHz by 0.03 dB, so the
@@ -1554,7 +1559,7 @@ windows were cut to one period. The maximum step stays at 0.05 ns, because
 ``measure/loopgain.py`` asks for 32 points in a period of the highest tone
 (0.064 ns at 490 MHz).
 
-Both transients start with uic from every node at zero. The supply, iref
+Those transients started with uic from every node at zero. The supply, iref
 and the clock start at zero, so this is the operating point at t = 0 in all
 but the input nodes, which the first step sets. Before, ngspice's gmin and
 source stepping both failed on that point and it was found only through the
