@@ -11,7 +11,8 @@ CONFIG := signoff/cattail.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table clean
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-1pf-record \
+	sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table clean
 
 all: netlists
 
@@ -138,10 +139,17 @@ offset-record: netlists layout
 	$(PYTHON) measure/offset_record.py --dir build/offset-record/spec/offset --samples $(OFFSET_SAMPLES) \
 		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
 
-# 2 PF RECORD
-# The 2 pF sample at tt with 31 cycles in 128 samples, twice the record of its
-# sign-off row, written into the design notes
+# SAMPLE RECORDS
+# The sample deck at tt with 31 cycles in 128 samples in each mode, about twice
+# the record of the sign-off rows in the 1 pF mode and four times in the 2 pF
+# mode, written into the design notes
+SAMPLE_1PF_COMMAND := signoff sim $(CONFIG) sample --corner tt --at rate=0 --at samples=128 --at cycles=31
 SAMPLE_2PF_COMMAND := signoff sim $(CONFIG) sample --corner tt --at rate=1 --at samples=128 --at cycles=31
+
+sample-1pf-record: netlists layout
+	$(SAMPLE_1PF_COMMAND) --out build/sample-1pf
+	$(PYTHON) measure/sample_record.py --rate 0 --dir build/sample-1pf/spec/sample --doc doc/design.rst \
+		--command "$(SAMPLE_1PF_COMMAND)"
 
 sample-2pf-record: netlists layout
 	$(SAMPLE_2PF_COMMAND) --out build/sample-2pf

@@ -21,19 +21,19 @@ from datafile import MeasureError  # noqa: E402
 from spice_run import simulate, write_run  # noqa: E402
 
 COMMON_MODE = 1.65
-SAMPLES = 128
-CYCLES = 31
+SAMPLES = 62
+CYCLES = 15
 RATE = 20e6
 FREQ = CYCLES * RATE / SAMPLES
-RECORD_START = 1.0e-6
-SAMPLE_POST = ["--start", "1.0e-6", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
+RECORD_START = 0.5e-6
+SAMPLE_POST = ["--start", "0.5e-6", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
                "--before", "2e-9", "--after", "5e-9"]
 
-# side deck: step from 1.2 us (1 ns edge) to 1.3 us, then the sine
+# side deck: step from 150 ns (1 ns edge) to 250 ns, then the sine
 STEP_V = 0.05
-STEP_MIDDLE = 1.2005e-6
-STEP_END = 1.3e-6
-SINE_START = 1.3e-6
+STEP_MIDDLE = 150.5e-9
+STEP_END = 250e-9
+SINE_START = 250e-9
 SINE_SETTLE_CYCLES = 1
 SINE_CYCLES = 4
 
@@ -170,6 +170,10 @@ def switch_terms(folder, vdd):
 
 
 def transistor_sfdr(folder, vdd):
+    record = sampled.read_record(datafile.data_path("record.txt", folder))
+    if record != (SAMPLES, CYCLES):
+        raise MeasureError(f"the sample deck records {record[1]} cycles in {record[0]} samples, "
+                           f"the model {CYCLES} in {SAMPLES}")
     post = subprocess.run([sys.executable, str(ROOT / "measure" / "sampled.py"), "--dir", str(folder),
                            "--vdd", str(vdd), *SAMPLE_POST], capture_output=True, text=True)
     (folder / "post.log").write_text(post.stdout + post.stderr)

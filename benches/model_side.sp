@@ -2,26 +2,30 @@
 
 .include cells/buffer.spice
 
-.param amp=0.25 fin=4.84375e6 tsine=1.3u step=0.05
+.param amp=0.25 fin={15 * 20e6 / 62} tsine=250n step=0.05
+
+* The operating point with clk low fails on its own and converges by dynamic
+* gmin stepping with 1 Gohm from every node to ground.
+.option rshunt=1e9
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 pwl(0 0 100n {vdd})
-iref 0 iref pwl(0 0 100n 10u)
+vdd vdd 0 {vdd}
+iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 1p
 xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 
 * CLOCK
-* A burst charges the boost capacitor, then clk stays high from the rising
-* edge at 850 ns.
-vclkp clkp 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
-bclk clks 0 v = time > 860n ? {vdd} : v(clkp)
+* The run starts in hold from its operating point, with the gate of Ms at vss
+* and the boost capacitor across the rails. clk rises after one low phase and
+* stays high.
+vclk clks 0 pwl(0 0 25n 0 25.3n {vdd})
 rclk clks clk 50
 
 * INPUT
-* 50 mV step from 1.2 us to 1.3 us, then the sine of the sample bench
+* 50 mV step from 150 ns to 250 ns, then the sine of the sample bench
 vsine sine 0 sin(1.65 {amp} {fin} {tsine} 0 0)
-vstep source sine pwl(0 0 1.2u 0 1.201u {step} 1.3u {step} 1.301u 0)
+vstep source sine pwl(0 0 150n 0 151n {step} 250n {step} 251n 0)
 rin source in 100
 
 * BUFFER, SWITCH IN TRACK, HOLD AND ADC LOAD
@@ -34,7 +38,7 @@ cadc out 0 0.2p
 .control
 set num_threads=1
 save v(in) v(buf) v(out)
-tran 0.1n 2.34u 0 0.05n
+tran 0.1n 1.3u 0 0.05n
 
 let in = v(in)
 let buf = v(buf)

@@ -4,13 +4,17 @@
 .include cells/cattail.spice
 
 * RECORD
-* rate=1 selects the 2 pF mode at 10 MS/s, with 15 cycles in 64 samples in
-* place of 31 in 128. samples and cycles may be set on their own as well.
+* rate=1 selects the 2 pF mode at 10 MS/s, with 7 cycles in 30 samples in
+* place of 15 in 62. samples and cycles may be set on their own as well.
+* The record opens at the first rising clk edge after start, which must
+* equal the --start of the post line, and the run stops one period after its
+* last sample.
 .param rate=0
 .param period={50n * (1 + rate)}
-.param samples={128 - 64 * rate} cycles={31 - 16 * rate}
+.param samples={62 - 32 * rate} cycles={15 - 8 * rate}
 .param amp=0.25 fin={cycles / (samples * period)}
-.param stop={1.1u + samples * period}
+.param start=0.5u stop={start + samples * period}
+.param tmax=0.1n
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -42,14 +46,20 @@ xdut inp inn clk pd rate iref outp outn ready vdd 0 cattail
 cadcp outp 0 0.2p
 cadcn outn 0 0.2p
 
-.tran 0.05n {stop} 0 0.1n
+.tran 0.05n {stop} 0 {tmax}
 
 .control
 set num_threads=1
 .include stress_nodes.inc
 save v(inp) v(inn) v(samples) v(cycles)
 run
-meas tran vdd_v avg v(vdd) from=1u to=7.5u
+meas tran vdd_v find v(vdd) at=0.5u
+
+* RELEASE
+* Last instant with ready below half the supply. It must come before start,
+* or the record would see the power-up hold.
+let ready_rise_ns = 1e9 * vecmax(time * (v(ready) lt vdd_v / 2))
+print ready_rise_ns
 
 let record_samples = v(samples)[0]
 let record_cycles = v(cycles)[0]

@@ -14,6 +14,8 @@ spec = importlib.util.spec_from_file_location("model_bench", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
+import side  # noqa: E402
+
 
 def side_record(time, tau, buffer_terms):
     """Hold node settling with one time constant, then a buffer polynomial of the sine."""
@@ -28,7 +30,7 @@ def side_record(time, tau, buffer_terms):
 
 
 def test_side_run_gives_buffer_terms_and_time_constant(write_data, tmp_path):
-    time = np.arange(0, 2.34e-6, 0.02e-9)
+    time = np.arange(0, 1.3e-6, 0.02e-9)
     tau, terms = 0.4e-9, (-3e-4, -5e-4, -8e-4, 2e-3)
     source, buffer, out = side_record(time, tau, terms)
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
@@ -40,7 +42,7 @@ def test_side_run_gives_buffer_terms_and_time_constant(write_data, tmp_path):
 
 
 def test_unsettled_step_fails(write_data, tmp_path):
-    time = np.arange(0, 2.34e-6, 0.02e-9)
+    time = np.arange(0, 1.3e-6, 0.02e-9)
     source, buffer, out = side_record(time, 20e-9, (0, 0, 0, 0))
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
     with pytest.raises(MeasureError, match="did not settle"):
@@ -50,12 +52,19 @@ def test_unsettled_step_fails(write_data, tmp_path):
 def test_step_alone_gives_the_same_time_constant():
     """The side bench stops at the end of the step, before the sine."""
     tau = 0.4e-9
-    whole = np.arange(0, 2.34e-6, 0.02e-9)
+    whole = np.arange(0, 1.3e-6, 0.02e-9)
     short = whole[whole <= bench.STEP_END]
     whole_out = side_record(whole, tau, (0, 0, 0, 0))[2]
     short_out = side_record(short, tau, (0, 0, 0, 0))[2]
     assert bench.settling_constant(short, short_out) == bench.settling_constant(whole, whole_out)
     assert bench.settling_constant(short, short_out) == pytest.approx(tau, rel=2e-3)
+
+
+def test_side_run_stops_at_the_end_of_the_step():
+    deck = (SCRIPT.parent / "model_side.sp").read_text()
+    assert deck.count(side.WHOLE_RUN) == 1
+    stop = side.STEP_RUN.split()[2]
+    assert stop.endswith("n") and float(stop[:-1]) * 1e-9 == pytest.approx(bench.STEP_END)
 
 
 def test_output_network_from_its_impedance(tmp_path):
