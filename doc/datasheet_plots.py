@@ -31,7 +31,7 @@ DATASHEET = ROOT / "doc" / "datasheet.rst"
 SWEEP = ROOT / "doc" / "hd3_sweep.csv"
 CORNER = "tt"
 MAX_BYTES = 200 * 1024
-EXTRACTED_MARK = "* input_stage, extracted by Magic"
+EXTRACTED_MARK = "* input_stage, extracted by"
 NOISE_BEGIN = ".. noise table begin"
 NOISE_END = ".. noise table end"
 
@@ -106,7 +106,7 @@ def titled(axes, title, source):
 def plot_spectrum(run, command, out):
     folder = bench_folder(run, "sample")
     options = post_options("sample")
-    samples, cycles = int(options["samples"]), int(options["cycles"])
+    samples, cycles = sampled.read_record(datafile.data_path(options["record"], folder))
     data = datafile.read("sample.txt", ["clk", "outp", "outn"], folder)
     read, _, _, clock_period = sampled.sample_instants(
         data["time"], data["clk"], corner_vdd() / 2, float(options["start"]), samples,

@@ -8,7 +8,7 @@ from datafile import MeasureError
 
 # rate: mode and the make target of its record
 MODES = {0: ("1 pF", "sample-1pf-record"), 1: ("2 pF", "sample-2pf-record")}
-EXTRACTED_MARK = "* input_stage, extracted by Magic"
+EXTRACTED_MARK = "* input_stage, extracted by"
 
 # figure, label, unit, digits
 FIGURES = [

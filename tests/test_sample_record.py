@@ -90,3 +90,11 @@ def test_run_at_rate_high_fails_for_the_1pf_record(tmp_path, run_measure):
     result = run_measure("sample_record.py", "--rate", 0, directory=tmp_path / "sample")
     assert result.returncode != 0
     assert "rate=0" in result.stderr
+
+
+@pytest.mark.parametrize("line, expected", [("* input_stage, extracted by the project", "extracted input stage"),
+                                            ("* input_stage, extracted by Magic", "extracted input stage"),
+                                            ("* input_stage", "schematic")])
+def test_view_from_the_cells_header(tmp_path, line, expected):
+    (tmp_path / "cells.spice").write_text(f"* The cells of bench sample\n{line}\n")
+    assert sample_record.view(tmp_path) == expected
