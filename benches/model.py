@@ -29,11 +29,11 @@ RECORD_START = 0.5e-6
 SAMPLE_POST = ["--start", "0.5e-6", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
                "--before", "2e-9", "--after", "5e-9"]
 
-# side deck: step from 150 ns (1 ns edge) to 250 ns, then the sine
+# side deck: step from 625 ns (1 ns edge) to 725 ns, then the sine
 STEP_V = 0.05
-STEP_MIDDLE = 150.5e-9
-STEP_END = 250e-9
-SINE_START = 250e-9
+STEP_MIDDLE = 625.5e-9
+STEP_END = 725e-9
+SINE_START = 725e-9
 SINE_SETTLE_CYCLES = 1
 SINE_CYCLES = 4
 

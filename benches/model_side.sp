@@ -2,10 +2,10 @@
 
 .include cells/buffer.spice
 
-.param amp=0.25 fin={15 * 20e6 / 62} tsine=250n step=0.05
+.param amp=0.25 fin={15 * 20e6 / 62} tsine=725n step=0.05
 
-* The operating point with clk low fails on its own and converges by dynamic
-* gmin stepping with 1 Gohm from every node to ground.
+* 1 Gohm from every node to ground for the operating point with clk low,
+* which ngspice reaches by dynamic gmin stepping
 .option rshunt=1e9
 
 * SUPPLY AND REFERENCE
@@ -17,15 +17,19 @@ xbias vdd 0 iref vbn vbnr vbnc vbp vbpc vbpf 0 bias
 
 * CLOCK
 * The run starts in hold from its operating point, with the gate of Ms at vss
-* and the boost capacitor across the rails. clk rises after one low phase and
-* stays high.
-vclk clks 0 pwl(0 0 25n 0 25.3n {vdd})
+* and the boost capacitor across the rails. Six clock periods follow, then clk
+* stays high from the rising edge at 275 ns, and the step comes 350 ns later.
+* A single track phase straight from the operating point reads the settling
+* constant of a switch with ten times the length of Ms 10% low (3.30 against
+* 3.66 ns).
+vclkp clkp 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
+bclk clks 0 v = time > 285n ? {vdd} : v(clkp)
 rclk clks clk 50
 
 * INPUT
-* 50 mV step from 150 ns to 250 ns, then the sine of the sample bench
+* 50 mV step from 625 ns to 725 ns, then the sine of the sample bench
 vsine sine 0 sin(1.65 {amp} {fin} {tsine} 0 0)
-vstep source sine pwl(0 0 150n 0 151n {step} 250n {step} 251n 0)
+vstep source sine pwl(0 0 625n 0 626n {step} 725n {step} 726n 0)
 rin source in 100
 
 * BUFFER, SWITCH IN TRACK, HOLD AND ADC LOAD
@@ -38,7 +42,7 @@ cadc out 0 0.2p
 .control
 set num_threads=1
 save v(in) v(buf) v(out)
-tran 0.1n 1.3u 0 0.05n
+tran 0.1n 1.76u 0 0.05n
 
 let in = v(in)
 let buf = v(buf)

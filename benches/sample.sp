@@ -14,7 +14,7 @@
 .param samples={62 - 32 * rate} cycles={15 - 8 * rate}
 .param amp=0.25 fin={cycles / (samples * period)}
 .param start=0.5u stop={start + samples * period}
-.param tmax=0.1n
+.param tmax=0.2n
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 0 100n {vdd})

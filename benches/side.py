@@ -7,9 +7,9 @@ import model
 import datafile
 from datafile import MeasureError
 
-# The step has settled by 250 ns, so the run stops before the sine.
-WHOLE_RUN = "tran 0.1n 1.3u 0 0.05n"
-STEP_RUN = "tran 0.1n 250n 0 0.05n"
+# The step has settled by 725 ns, so the run stops before the sine.
+WHOLE_RUN = "tran 0.1n 1.76u 0 0.05n"
+STEP_RUN = "tran 0.1n 725n 0 0.05n"
 
 
 def fail(message):

@@ -30,7 +30,7 @@ def side_record(time, tau, buffer_terms):
 
 
 def test_side_run_gives_buffer_terms_and_time_constant(write_data, tmp_path):
-    time = np.arange(0, 1.3e-6, 0.02e-9)
+    time = np.arange(0, 1.76e-6, 0.02e-9)
     tau, terms = 0.4e-9, (-3e-4, -5e-4, -8e-4, 2e-3)
     source, buffer, out = side_record(time, tau, terms)
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
@@ -42,7 +42,7 @@ def test_side_run_gives_buffer_terms_and_time_constant(write_data, tmp_path):
 
 
 def test_unsettled_step_fails(write_data, tmp_path):
-    time = np.arange(0, 1.3e-6, 0.02e-9)
+    time = np.arange(0, 1.76e-6, 0.02e-9)
     source, buffer, out = side_record(time, 20e-9, (0, 0, 0, 0))
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
     with pytest.raises(MeasureError, match="did not settle"):
@@ -52,7 +52,7 @@ def test_unsettled_step_fails(write_data, tmp_path):
 def test_step_alone_gives_the_same_time_constant():
     """The side bench stops at the end of the step, before the sine."""
     tau = 0.4e-9
-    whole = np.arange(0, 1.3e-6, 0.02e-9)
+    whole = np.arange(0, 1.76e-6, 0.02e-9)
     short = whole[whole <= bench.STEP_END]
     whole_out = side_record(whole, tau, (0, 0, 0, 0))[2]
     short_out = side_record(short, tau, (0, 0, 0, 0))[2]
