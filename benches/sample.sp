@@ -14,7 +14,11 @@
 .param samples={62 - 32 * rate} cycles={15 - 8 * rate}
 .param amp=0.25 fin={cycles / (samples * period)}
 .param start=0.5u stop={start + samples * period}
-.param tmax=0.2n
+
+* MAXIMUM STEP
+* 0.2 ns with rate low and 0.5 ns with rate high. 0.5 ns with rate low moved
+* the SFDR at tt by 0.51 dB.
+.param tmax={2e-10 + 3e-10 * rate}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 0 100n {vdd})
