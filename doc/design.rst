@@ -1761,7 +1761,321 @@ The loop and step benches were changed as follows.
 Sample, model and side
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The sample, model and side benches were changed as follows.
+We cut the sample bench by its record, its start-up and its time step,
+and the model and side benches follow it. Every figure below is from the
+extracted input stage, with the rest of the circuit from schematic. The
+before column is the whole sign-off of 45a5c8c (``.ci/run``) on the same
+machine.
+
+- With rate low the record holds 15 cycles in 62 samples (4.839 MHz, 1.2%
+  below 4.9 MHz) in place of 31 in 128. With rate high it holds 7 cycles in
+  30 samples (2.333 MHz) in place of 15 in 64.
+- The record opens at the first rising clk edge after 0.5 us in place of
+  1 us, and the run stops one period after its last sample (3.6 us and
+  3.5 us in place of 7.5 us). The supply still ramps from zero, so the
+  stress rows keep the power-up.
+- The maximum step is the deck parameter ``tmax``, 0.2 ns with rate low and
+  0.5 ns with rate high, in place of 0.1 ns.
+- The switch deck and the sample run of the model bench take the same
+  record. The switch deck keeps its 0.1 ns step.
+- The side deck starts from an operating point with clk low, in which the
+  gate of Ms is at vss and the boost capacitor is across the rails. clk runs
+  for six periods and stays high from 275 ns, and the 50 mV step comes
+  350 ns later. The whole deck runs to 1.76 us in place of 2.34 us, and the
+  side bench stops at the end of the step, at 725 ns in place of 1.3 us.
+
+Release before the record
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The sample deck prints ``ready_rise_ns``, the last instant at which ready is
+below half the supply. It must come before 0.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rate low (ns)
+     - rate high (ns)
+   * - tt
+     - 248.9
+     - 250.8
+   * - fast_cold
+     - 230.1
+     - 250.7
+   * - slow_cold
+     - 275.9
+     - 
+
+slow_cold is the slowest corner for release (section Power-down gives 231 ns
+at slow_cold against 191 to 226 ns elsewhere after pd falls), so the record
+opens at least 224 ns after release. In the before runs at tt and fast_cold,
+the held samples from 0.35 us on stay as close to the steady state fitted to
+the record (within 13 uV) as the samples inside the record do (within
+22 uV).
+
+Sample figures
+^^^^^^^^^^^^^^
+
+SFDR against the maximum step, with the new records:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode and corner
+     - before (dB)
+     - 0.1 ns
+     - 0.2 ns
+     - 0.5 ns
+   * - 1 pF, tt
+     - 82.45
+     - 82.27
+     - 82.52
+     - 81.94
+   * - 1 pF, fast_cold
+     - 82.61
+     - 83.14
+     - 82.73
+     - 82.91
+   * - 2 pF, tt
+     - 74.92
+     - 74.68
+     - 74.80
+     - 74.85
+   * - 2 pF, fast_cold
+     - 70.36
+     - 70.24
+     - 70.36
+     - 70.33
+
+The 1 pF SFDR is set by an HD3 near -82 dBc. The simulator leaves an error
+of about 5 uV rms on each held sample, which we read as the residual of a
+fit of nine harmonics to the record, and this gives that HD3 a spread of
+about 0.2 dB (one sigma) with either record length. A change of 0.5 dB
+between two runs is therefore about two sigma, and two runs land at the
+edge of it (0.52 dB at fast_cold with 0.1 ns, 0.51 dB at tt with 0.5 ns).
+We keep 0.2 ns with rate low, where both corners stay within 0.12 dB. A
+record of 23 cycles in 96 samples at fast_cold and 0.1 ns gave 82.95 dB,
+no closer, so the shorter record stays. The 2 pF HD3 is near -70 to
+-75 dBc and moves by at most 0.24 dB at any step.
+
+The other figures at the kept settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1 pF, tt
+     - 1 pF, fast_cold
+     - 2 pF, tt
+     - 2 pF, fast_cold
+   * - gain
+     - 1.00179 to 1.00179
+     - 1.00509 to 1.00509
+     - 1.00170 to 1.00170
+     - 1.00421 to 1.00421
+   * - hold change (uV)
+     - 0.77 to 0.74
+     - 0.73 to 0.73
+     - 88.3 to 86.5
+     - 37.5 to 34.1
+   * - aperture (ns)
+     - 0.0546 to 0.0546
+     - 0.0287 to 0.0288
+     - -0.6076 to -0.6076
+     - -0.4985 to -0.4985
+   * - largest rated VGS (V)
+     - 2.8975 to 2.8973
+     - 3.0757 to 3.0757
+     - 2.8992 to 2.8994
+     - 3.0766 to 3.0760
+   * - largest rated VGD (V)
+     - 2.8856 to 2.8855
+     - 3.0630 to 3.0630
+     - 2.8865 to 2.8867
+     - 3.0630 to 3.0626
+   * - largest rated VDS (V)
+     - 2.2547 to 2.2547
+     - 2.2296 to 2.2296
+     - 2.2560 to 2.2552
+     - 2.2437 to 2.2423
+   * - rail stress over the supply
+     - 1.1084 to 1.1084
+     - 1.1029 to 1.1029
+     - 1.1081 to 1.1080
+     - 1.1029 to 1.1029
+
+The peak boosted VGS equals the largest rated VGS in every run. The plate
+excursion stays at 38 and 43 uV with rate low, and no peak voltage of any
+single device moves by more than 1.6 mV. At slow_cold with rate low and
+0.1 ns, SFDR went from 89.14 to 89.51 dB and every other figure moved as
+little.
+
+Model, side and switch
+^^^^^^^^^^^^^^^^^^^^^^
+
+The model bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - model SFDR (dB)
+     - 79.72
+     - 79.65
+   * - transistor SFDR (dB)
+     - 82.45
+     - 82.52
+   * - SFDR error (row ``model_sfdr``, dB)
+     - 2.73
+     - 2.88
+   * - buffer offset (mV)
+     - -0.291
+     - -0.322
+   * - buffer gain error
+     - -5.22e-4
+     - -5.34e-4
+   * - buffer quadratic (1/V)
+     - -8.40e-4
+     - -8.39e-4
+   * - buffer cubic (1/V2)
+     - -1.55e-4
+     - -1.57e-4
+   * - switch offset (mV)
+     - -66.76
+     - -66.65
+   * - switch gain error
+     - 2.272e-3
+     - 2.274e-3
+   * - switch quadratic (1/V)
+     - 1.781e-3
+     - -1.814e-3
+   * - switch cubic (1/V2)
+     - 6.80e-3
+     - 6.85e-3
+   * - tau (ns)
+     - 0.3862
+     - 0.3918
+
+The switch quadratic changes sign because the HD2 of each side lies within
+2 degrees of quadrature with the fundamental (-88.1 degrees before, -90.5
+after), where the sign taken from its in-phase part is arbitrary. Its
+magnitude moves by 1.9%. The switch offset subtracts that term, and the mean
+of the held samples is the same to 1 uV, so the 0.11 mV step of the offset
+comes from the sign alone. The model's held difference cancels the
+quadratic, and its SFDR moved by 0.07 dB. The margin of row ``model_sfdr``
+is now 0.12 dB, less than the spread of the transistor SFDR above.
+
+The side bench at tt reads 0.3918 ns against 0.3862 ns (1.4%). With the
+planted switch fault it reads 3.738 ns against 3.663 ns and still fails row
+``settling_constant``. A deck that went into track straight from the
+operating point read 0.3847 ns, but only 3.300 ns with the fault, so the six
+clock periods and the 350 ns of track before the step are kept.
+
+No row reads the switch bench itself. The model bench runs its deck with the
+fitted buffer network in place of the 100 ohm sources to get the switch
+terms above. On its own at tt, the switch bench gave an SFDR of 91.76 dB
+against 91.61 dB, with gain (0.99953) and aperture (0.5934 ns) unchanged.
+
+CPU time
+^^^^^^^^
+
+The after runs are timed as user plus system time of ``signoff sim``,
+ngspice included. The before runs are read from the CPU record of the
+whole sign-off, except the switch bench, which the sign-off leaves out and
+which was timed the same way on 45a5c8c. The model bench runs two
+simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before (s)
+     - after (s)
+   * - sample, 1 pF, tt
+     - 398
+     - 155
+   * - sample, 1 pF, fast_cold
+     - 412
+     - 157
+   * - sample, 2 pF, tt
+     - 305
+     - 75
+   * - sample, 2 pF, fast_cold
+     - 286
+     - 76
+   * - model, tt
+     - 695
+     - 282
+   * - side, tt
+     - 36
+     - 19
+   * - side with the planted switch fault, tt
+     - 29
+     - 19
+   * - switch, tt (no row)
+     - 227
+     - 107
+
+The eight sample runs of the sign-off took 47.6 CPU-minutes before. The
+slow corners were not run at the kept settings, and slow_cold at 0.1 ns
+took 229 s with rate low. If they cost 20% more than tt, the eight runs come
+to about 17 CPU-minutes.
+
+The runs were made with the commands below, at each corner, each mode and
+each step compared, and the fault run in a copy of the tree with
+``tests/faults/switch_length_typo.patch`` applied and ``make netlists``:
+
+.. code-block:: text
+
+   signoff sim signoff/cattail.toml sample --corner tt --at rate=0 --at tmax=0.2n
+   signoff sim signoff/cattail.toml sample --corner fast_cold --at rate=1 --at tmax=0.5n
+   signoff sim signoff/cattail.toml sample --corner fast_cold --at samples=96 --at cycles=23
+   signoff sim signoff/cattail.toml model --corner tt
+   signoff sim signoff/cattail.toml side --corner tt
+   signoff sim signoff/cattail.toml switch --corner tt
+
+Record of 31 cycles in 128 samples with rate low
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make sample-1pf-record`` runs the sample deck at tt with rate low and the
+record of the rows before, from 0.5 us and at 0.2 ns, and writes this table.
+It took 312 CPU-seconds.
+
+.. 1 pF record begin
+
+Run by ``make sample-1pf-record`` as
+``signoff sim signoff/cattail.toml sample --corner tt --at rate=0 --at samples=128 --at cycles=31``,
+with 31 cycles in 128 samples, on the extracted input stage at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - SFDR
+     - 82.27 dB
+   * - HD3
+     - -82.27 dBc
+   * - gain
+     - 1.00180
+   * - hold change
+     - 0.0007 mV
+   * - aperture
+     - 0.055 ns
+   * - peak boosted VGS
+     - 2.897 V
+   * - largest rated VGS
+     - 2.897 V
+   * - largest rated VGD
+     - 2.886 V
+   * - largest rated VDS
+     - 2.255 V
+   * - rail stress over the supply
+     - 1.108
+
+.. 1 pF record end
 
 Track, sleep and the power-down fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
