@@ -109,9 +109,13 @@ in hold until its bias line vbn is near its final value, and meanwhile keeps
 the buffer output between about 0.8 and 1.6 V and presets the hold node to
 it. Release came about 265 ns after the start of a 100 ns supply ramp at tt.
 The boost capacitor charges only while clk is low, so the switch needs one
-low clock phase after release before its first track phase. Every bench
-therefore runs clk at 20 MS/s from the start and reads its figures after
-1 us.
+low clock phase after release before its first track phase. The benches that
+read power-up stress (sample, power and sleep) ramp the supply and run clk at
+20 MS/s from the start; the sample bench records its held samples from 0.5 us,
+and ready has risen by 276 ns at slow_cold, its slowest corner. The benches
+that hold clk (track, step, side and loop) start instead from an operating
+point with clk low, where the boost capacitor sits across the rails, so one
+low phase charges it before the first track phase.
 
 Power-down
 ----------
@@ -138,7 +142,7 @@ The 2 pF mode
 With rate high, a second 1 pF cap_cmim joins each hold node and each dummy
 load through a static transmission gate (cell hold_extra), so the buffer
 sees the same load in track and hold in both modes. The mode is meant for
-10 MS/s, where kT/C noise is 3 dB lower. Its rows (``sfdr_2pf`` at 15 of 64
+10 MS/s, where kT/C noise is 3 dB lower. Its rows (``sfdr_2pf`` at 7 of 30
 cycles, ``settling_2pf``, ``phase_margin_track_2pf`` and
 ``phase_margin_hold_2pf``) are in the results table at every corner. With
 rate low, the extra plates are held at vss (row ``plate_excursion``).
@@ -407,11 +411,12 @@ Held output
    Held differential output at tt, extracted core (``signoff sim
    signoff/cattail.toml sample step loop --corner tt``, bench sample).
 
-The sample bench drives 1 Vpp differential at 31/128 of 20 MHz (4.84 MHz) and
-reads 128 held samples 2 ns before each rising clk edge. The spectrum is that
-of those samples, as ``measure/sampled.py`` reads them, relative to the
-fundamental. Its SFDR and HD3 are printed on the plot. The third harmonic
-(93 bins) folds to bin 35, at 5.47 MHz.
+The sample bench drives 1 Vpp differential at 15/62 of 20 MHz (4.84 MHz) and
+reads 62 held samples 2 ns before each rising clk edge, from 0.5 us on. The
+spectrum is that of those samples, as ``measure/sampled.py`` reads them,
+relative to the fundamental. Its SFDR and HD3 are printed on the plot. The
+third harmonic (45 bins) folds to bin 17, at 5.48 MHz. ``make
+sample-1pf-record`` runs the longer record of 31/128 at tt.
 
 Buffer HD3 against input frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -424,15 +429,15 @@ Buffer HD3 against input frequency
 
 The sweep runs the track deck on the design and on the copy whose buffers use
 ``input_stage_plain`` at 2, 5, 10, 20 and 40 MHz, 0.5 Vpp per side. As in the
-track bench, the sine settles for one period and is read over the next four,
+track bench, the sine settles for one period and is read over the next one,
 and the maximum step keeps the 2040 points per period that the track bench
 has at 4.9 MHz (0.1 ns at 4.9 MHz and below). Each point is the worse of the
 two buffers. ``make hd3-sweep`` writes the figures to ``doc/hd3_sweep.csv``
 with the command that made them. It takes ten track runs, two at a time, and
 runs outside CI.
 
-From 2 to 10 MHz the compensation lowers HD3 by 12 to 22 dB, most near 5 MHz,
-the frequency of the rows. At 20 and 40 MHz the compensated buffer is 4 and
+From 2 to 10 MHz the compensation lowers HD3 by 12 to 23 dB, most near 5 MHz,
+the frequency of the rows. At 20 and 40 MHz the compensated buffer is 5 and
 3 dB worse than the plain copy. Both frequencies lie above the 10 MHz Nyquist
 frequency of the 20 MS/s clock.
 

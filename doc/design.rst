@@ -160,8 +160,11 @@ its final value:
 
 Release came about 265 ns after the start of the supply ramp at tt, in the
 cut copy of the sample deck described in the failures notes, which also gave
-the output window above. Every bench opens its window at 1 us or later, so no
-window sees the hold itself. In operation the added devices are off. Mclamp,
+the output window above. The sample, power and sleep benches, which ramp the
+supply, open their windows at 0.5 us or later, after ready has risen at every
+corner (276 ns at slow_cold). The clock-held benches start from an operating
+point with clk low and never pass through the hold. So no window sees the hold
+itself. In operation the added devices are off. Mclamp,
 Mlift and Mpreset add junction capacitance to the buffer output and the hold
 node (Mpreset is 1 um wide to keep hold leakage low). With them and the
 Mstart cascode, SFDR at tt went from 78.1 to 81.6 dB, the held gain from
@@ -795,8 +798,11 @@ also the record length, from the rate parameter. The sample deck writes the
 sample count and the cycles into ``record.txt``, where ``sampled.py`` reads
 them. The loop and step decks move their clock handovers by 50 ns at
 10 MS/s, so each still falls where the pulse already has the level that
-follows. The 2 pF sample run keeps 7.5 us of simulated time, the same as the
-1 pF one, with 15 cycles in 64 samples (2.34375 MHz).
+follows. The 2 pF sample run records 7 cycles in 30 samples (2.3333 MHz)
+from 0.5 us, with a maximum step of 0.5 ns (section Verification cost). The
+table below is of the earlier deck, which kept 7.5 us of simulated time with
+15 cycles in 64 samples (2.34375 MHz); the results table in the README holds
+the figures of the present deck.
 
 On the extracted input stage, from ``signoff sim signoff/cattail.toml sample
 --corner tt,slow_hot,slow_cold,fast_cold -j 2`` and ``signoff sim
@@ -889,8 +895,8 @@ Record of 31 cycles in 128 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sample-2pf-record`` runs the 2 pF sample deck at tt with 31 cycles in
-128 samples (2.421875 MHz), twice the record of the row, and writes this
-table. It takes about twice as long as the row's run.
+128 samples (2.421875 MHz), about four times the record of the row, and
+writes this table. It takes about four times as long as the row's run.
 
 .. 2 pF record begin
 
@@ -1045,7 +1051,9 @@ Run times
 ~~~~~~~~~
 
 Wall-clock times at tt on the extracted input stage, two runs of our own at
-a time on a machine shared with other work:
+a time on a machine shared with other work, of the decks as they stood before
+the changes of section Verification cost (the README's section Verification
+gives the CPU time of each bench as it is now):
 
 .. list-table::
    :header-rows: 1

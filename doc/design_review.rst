@@ -264,6 +264,81 @@ time that the new benches add to CI.
        share one deck.
      - The CI time recorded in the README with its commit.
 
+Review of the verification-cost plan
+------------------------------------
+
+The plan to cut the cost of the sign-off was read against the benches, the
+configuration, the locked limits and the switch and top-level netlists, by
+hand and without simulation. Each fix keeps every row, corner and mismatch
+sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - Both phase margins from .ac with the clock held. At an operating point
+       the boost capacitor holds no charge, so the gate of Ms sits at vdd at
+       most and Ms sees 1.65 V of VGS at tt and 1.35 V at the slow corners,
+       against about 2.8 V in the transient. The hold load's zero falls into
+       the crossover, and the track margin would be that of a partly unloaded
+       buffer. With clk high the release latch is also bistable at DC.
+     - high
+     - The track margin stays on the transient double injection at every
+       corner in both modes, at a step of 0.05 ns. Only the hold margin moves
+       to .ac, with clk low.
+     - The loop bench's rows at every corner in both modes, and the .ac hold
+       margin set beside the whole transient (``make loop-transient``) at
+       every corner in both modes in the design notes, section Verification
+       cost.
+   * - V2
+     - Clocked time costs about 2.1 CPU-minutes a microsecond at 20 MS/s,
+       against 0.6 for the 0.1 ns cap on the step, so a coarser step saves
+       little, and the first list of levers still left about 370
+       CPU-minutes.
+     - high
+     - Clock-held decks (track, step, loop, side) start from an operating
+       point with clk low, with the gate of Ms at vss and the boost
+       capacitor across the rails, in place of the power-up ramp and clock
+       burst. Power-up stays in sample, power and sleep, whose stress rows
+       read it. The sleep deck ends once wake can be read. Each lever has an
+       estimate beside it.
+     - The before and after runs of each bench in the design notes, section
+       Verification cost, and the CPU table of the whole CI in the README.
+   * - V3
+     - A fault runs its row at every corner that the row names, and a new
+       row also runs in the main sign-off, so a short power-down row at every
+       corner would save almost nothing.
+     - medium
+     - Row ``sleep_current_ramp`` runs at tt only, with pd raised with the
+       supply, and the planted fault aims at it. ``sleep_current`` keeps the
+       whole deck at every corner.
+     - The planted fault ``iref_pull_missing`` in every CI run.
+   * - V4
+     - The same commit took 44 and 73 minutes on two eight-core machines, so
+       a budget met on the faster one can fail on the slower.
+     - medium
+     - The budget is stated against 45a5c8c's cost on the same machine, and
+       CI prints its CPU-minutes beside its wall time.
+     - The README's CPU table, with both commits run on one machine.
+   * - V5
+     - settling.py takes the final value from the last fifth of a segment,
+       so a segment of length L reads settling up to 0.8 L. A window cut to
+       today's figure fails a design that meets its row, and a side window
+       cut to the clean constant lets the planted switch fault (3.66 ns) stop
+       unsettled, which counts as no catch.
+     - medium
+     - Windows are sized by the limit: step segments of 40 ns, and the side
+       deck's step window long enough for a 2.9 ns constant and its
+       final-value window.
+     - Rows ``settling`` and ``settling_2pf`` at every corner, and the
+       planted fault ``switch_length_typo`` in every CI run.
+
 Devices on the full rail
 ------------------------
 

@@ -403,3 +403,66 @@ or one beside the deck, and fails with the name of a file it cannot find.
 ``signoff sim signoff/cattail.toml model --corner tt --samples 0`` then gave
 an SFDR error of 2.73 dB (row ``model_sfdr``, at most 3 dB).
 
+
+Operating point with clk low did not converge
+---------------------------------------------
+
+When the clock-held decks were first started from an operating point with
+clk low in place of the power-up ramp (design notes, section Verification
+cost), ngspice found no operating point at tt: with ``.option rshunt=1e11``
+every stepping method failed, and its transient fallback failed too.
+
+Cause, as we read it and not traced in the solver: with the switches open,
+the boost capacitor, the hold capacitors and the plates behind the open
+switches have no DC path of their own, and the release latch has more than
+one solution at DC.
+
+Fix: ``.option rshunt=1e9``, 1 Gohm from every node to ground. The point then
+converges by dynamic gmin stepping at all four corners, and no log of the
+loop, step, track or side runs holds "Transient op".
+
+Node shunts drained the boost capacitor
+---------------------------------------
+
+With the 1 Gohm shunts left in for the whole transient, the boost node of the
+p side of the track deck at tt was 49.9 mV lower at 483 ns than without them
+(about 0.11 V a microsecond), and the lowest boost VGS read 2.749 V against
+2.794 V.
+
+Cause: each shunt is a DC path that the real circuit does not have, and the
+boost capacitor holds its charge only through the whole of track.
+
+Fix: the control section of each deck stops at 10 ns, while clk is still
+low, sets ``rshunt`` to 1e20 and resumes. The boosted VGS at one input phase
+then moves by less than 1 mV over the window.
+
+Track deck from empty hold nodes
+--------------------------------
+
+The first track deck from the operating point left the hold nodes at vss.
+The first track edge pulled the buffer output down to about 0.5 V and left
+the boost capacitor overcharged, and the lowest boost VGS read 2.794 V at tt
+against 2.771 V from the clocked start of 45a5c8c.
+
+Cause: the empty hold capacitors charge from the buffer through Ms at the
+first track edge, and the boost capacitor, whose lower plate follows the
+input side of Ms, took that disturbance with it.
+
+Fix: ``.ic`` puts the hold nodes at the input common mode, 1.65 V, and the
+lowest boost VGS reads 2.771 V.
+
+Side deck too short for the planted switch fault
+------------------------------------------------
+
+A side deck that went into its long track straight from the operating point
+read a settling constant of 0.3847 ns at tt against 0.3862 ns before, but
+only 3.300 ns with the planted fault ``switch_length_typo`` against the
+3.663 ns of the earlier deck.
+
+Cause: not traced. The clean figure moved by 0.4% and the faulted one by
+10%, so with the slow switch of the fault the state at the step depends more
+on how the deck starts.
+
+Fix: the deck clocks six periods and tracks for 350 ns before the step. It
+reads 0.3918 ns clean and 3.738 ns with the fault, which still fails row
+``settling_constant`` (at most 2.9 ns).

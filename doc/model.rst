@@ -181,7 +181,7 @@ them, and at most two simulations run at once.
      - ``benches/switch.sp``
      - both switches with their hold capacitors and ADC loads, each source
        behind the network fitted to the buffer output
-     - switch terms from the 128 held samples of each side, averaged over
+     - switch terms from the 62 held samples of each side, averaged over
        the two sides
    * - sample
      - ``benches/sample.sp``
@@ -337,9 +337,12 @@ Settling constant and the planted fault
 Row ``settling_constant`` holds ``tau`` to at most 2.9 ns at tt, the time
 constant that settles within the 20 ns of the settling limit (20 ns over
 ln 1000). The row reads the side bench (``benches/side.py``), which runs the
-side deck only to the end of its step (1.3 us) and takes ``tau`` with the
-same function as the model bench. It gives 0.38573 ns at tt on the merged
-extraction of the input stage, as does the model bench, in 40 s.
+side deck only to the end of its step (725 ns, after six clock periods and
+the long track) and takes ``tau`` with the same function as the model bench.
+It gave 0.38573 ns at tt on the merged extraction of the input stage when it
+ran to 1.3 us from a power-up, as did the model bench, in 40 s; from the
+operating point with clk low it gives 0.3918 ns (section Verification cost of
+the design notes).
 
 The planted fault ``tests/faults/switch_length_typo.patch`` types the length
 of Ms as 6u in place of 0.6u. With it, ``signoff sim signoff/cattail.toml
