@@ -293,9 +293,10 @@ sample.
        corner in both modes, at a step of 0.05 ns. Only the hold margin moves
        to .ac, with clk low.
      - The loop bench's rows at every corner in both modes, and the .ac hold
-       margin set beside the whole transient (``make loop-transient``) at
+       margin set beside the whole transient of 45a5c8c's loop bench at
        every corner in both modes in the design notes, section Verification
-       cost.
+       cost (that bench stays as ``loop_transient``, which ``make
+       loop-transient`` runs at tt).
    * - V2
      - Clocked time costs about 2.1 CPU-minutes a microsecond at 20 MS/s,
        against 0.6 for the 0.1 ns cap on the step, so a coarser step saves
