@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Figures of two sign-off runs side by side, as an RST list table.
+
+Reads the values.csv of each run (columns row, where, value) and prints one
+line for each row and place that either run holds, with the change. The
+mismatch rows are summed up by their lowest and highest sample. The design
+notes (section Verification cost) hold this script's output for the run of
+45a5c8c against the present one.
+"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+
+def fail(message):
+    print(f"run_compare: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def load(path):
+    if not path.is_file():
+        fail(f"{path} not found")
+    figures = {}
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                fail(f"{path}: unreadable line {record}")
+            where = record["where"]
+            # a mismatch sample is named by its seed; keep the spread only
+            if "sample" in where:
+                place = "samples (lowest, highest)"
+                low, high = figures.get((record["row"], place), (value, value))
+                figures[(record["row"], place)] = (min(low, value), max(high, value))
+            else:
+                figures[(record["row"], where)] = value
+    if not figures:
+        fail(f"{path} holds no figures")
+    return figures
+
+
+def text(value):
+    if value is None:
+        return "not run"
+    if isinstance(value, tuple):
+        return f"{value[0]:.5g}, {value[1]:.5g}"
+    return f"{value:.5g}"
+
+
+def change(before, after):
+    if before is None or after is None:
+        return ""
+    if isinstance(before, tuple):
+        return f"{after[0] - before[0]:+.3g}, {after[1] - before[1]:+.3g}"
+    delta = after - before
+    if before != 0:
+        return f"{delta:+.3g} ({100 * delta / abs(before):+.2f}%)"
+    return f"{delta:+.3g}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("before", type=Path, help="values.csv of the earlier run")
+    parser.add_argument("after", type=Path, help="values.csv of the later run")
+    parser.add_argument("--title", default="Figures before and after")
+    args = parser.parse_args()
+    before, after = load(args.before), load(args.after)
+    print(f".. list-table:: {args.title}")
+    print("   :header-rows: 1")
+    print()
+    for cell in ("row", "where", "before", "after", "change"):
+        print(f"   {'*' if cell == 'row' else ' '} - {cell}")
+    for key in sorted(set(before) | set(after)):
+        row, where = key
+        old, new = before.get(key), after.get(key)
+        print(f"   * - ``{row}``")
+        print(f"     - {where}")
+        print(f"     - {text(old)}")
+        print(f"     - {text(new)}")
+        print(f"     - {change(old, new)}")
+
+
+if __name__ == "__main__":
+    main()
