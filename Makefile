@@ -20,7 +20,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum sample-1pf-record \
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum \
 	sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table loop-transient clean
 
 all: netlists
@@ -157,16 +157,9 @@ offset-record: venv netlists layout
 		--doc doc/design.rst --command "$(OFFSET_COMMAND)"
 
 # SAMPLE RECORDS
-# The sample deck at tt with 31 cycles in 128 samples in each mode, about twice
-# the record of the sign-off rows in the 1 pF mode and four times in the 2 pF
-# mode, written into the design notes
-SAMPLE_1PF_COMMAND := signoff sim $(CONFIG) sample --corner tt --at rate=0 --at samples=128 --at cycles=31
+# The 2 pF sample deck at tt with 31 cycles in 128 samples, about four times
+# the record of its sign-off row, written into the design notes
 SAMPLE_2PF_COMMAND := signoff sim $(CONFIG) sample --corner tt --at rate=1 --at samples=128 --at cycles=31
-
-sample-1pf-record: venv netlists layout
-	$(SAMPLE_1PF_COMMAND) --out build/sample-1pf
-	$(PYTHON) measure/sample_record.py --rate 0 --dir build/sample-1pf/spec/sample --doc doc/design.rst \
-		--command "$(SAMPLE_1PF_COMMAND)"
 
 sample-2pf-record: venv netlists layout
 	$(SAMPLE_2PF_COMMAND) --out build/sample-2pf
@@ -213,7 +206,7 @@ spectrum: venv $(MODEL)
 # README RESULTS
 # The schematic figures beside those of the whole sign-off run on the drawn core
 schematic-figures: venv netlists layout
-	signoff sim $(CONFIG) track sample step loop power floor compare model --schematic --out build/signoff/schematic
+	signoff sim $(CONFIG) track sample step loop power floor compare model side sleep rate_change --schematic --out build/signoff/schematic
 
 # SCHEMATIC_RUN= leaves the schematic columns out
 SCHEMATIC_RUN ?= build/signoff/schematic

@@ -21,12 +21,12 @@ from datafile import MeasureError  # noqa: E402
 from spice_run import simulate, write_run  # noqa: E402
 
 COMMON_MODE = 1.65
-SAMPLES = 62
-CYCLES = 15
+SAMPLES = 128
+CYCLES = 31
 RATE = 20e6
 FREQ = CYCLES * RATE / SAMPLES
-RECORD_START = 0.5e-6
-SAMPLE_POST = ["--start", "0.5e-6", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
+RECORD_START = 1.0e-6
+SAMPLE_POST = ["--start", "1.0e-6", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
                "--before", "2e-9", "--after", "5e-9"]
 
 # side deck: step from 625 ns (1 ns edge) to 725 ns, then the sine
@@ -89,11 +89,25 @@ def buffer_terms_and_tau(folder):
     grid = start + np.arange(count) * SINE_CYCLES / FREQ / count
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise MeasureError("side.txt does not cover the sine window")
-    terms = polynomial.polynomial_terms(np.interp(grid, time, data["in"]),
-                                        np.interp(grid, time, data["buf"]), SINE_CYCLES, COMMON_MODE)
+    source = np.interp(grid, time, data["in"])
+    check_sine(source)
+    terms = polynomial.polynomial_terms(source, np.interp(grid, time, data["buf"]), SINE_CYCLES, COMMON_MODE)
 
     terms["tau"] = settling_constant(time, data["out"])
     return terms
+
+
+def check_sine(source):
+    """The side deck's input must hold SINE_CYCLES whole periods of FREQ over the window."""
+    phase = 2 * np.pi * SINE_CYCLES * np.arange(len(source)) / len(source)
+    basis = np.column_stack([np.ones(len(source)), np.cos(phase), np.sin(phase)])
+    fitted = basis @ np.linalg.lstsq(basis, source, rcond=None)[0]
+    swing = np.sqrt(np.mean((fitted - fitted.mean()) ** 2))
+    residual = np.sqrt(np.mean((source - fitted) ** 2))
+    if swing == 0 or residual > 1e-3 * swing:
+        raise MeasureError(f"the input of the side deck is no sine of {FREQ:.6g} Hz over the window "
+                           f"(residual {residual:.3g} V rms against {swing:.3g} V); its fin must be the "
+                           "frequency of the sample record")
 
 
 def settling_constant(time, out):

@@ -2,7 +2,9 @@
 
 .include cells/buffer.spice
 
-.param amp=0.25 fin={15 * 20e6 / 62} tsine=725n step=0.05
+* fin is the input frequency of the 1 pF sample record, 31 cycles in 128
+* samples at 20 MS/s, which benches/model.py takes as FREQ
+.param amp=0.25 fin={31 * 20e6 / 128} tsine=725n step=0.05
 
 * 1 Gohm from every node to ground for the operating point with clk low,
 * which ngspice reaches by dynamic gmin stepping

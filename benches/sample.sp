@@ -4,21 +4,21 @@
 .include cells/cattail.spice
 
 * RECORD
-* rate=1 selects the 2 pF mode at 10 MS/s, with 7 cycles in 30 samples in
-* place of 15 in 62. samples and cycles may be set on their own as well.
-* The record opens at the first rising clk edge after start, which must
-* equal the --start of the post line, and the run stops one period after its
-* last sample.
+* rate=0: 31 cycles in 128 samples from 1 us at a step of at most 0.1 ns, to
+* 7.5 us. The held HD3 of -96 dBc at slow_hot moved by 0.6 to 0.9 dB with a
+* shorter record or a 0.2 ns step, more than the figure may move.
+* rate=1: the 2 pF mode at 10 MS/s, 7 cycles in 30 samples from 0.5 us at
+* 0.5 ns, to one period after the last sample.
+* The record opens at the first rising clk edge after start, which the deck
+* writes into record.txt for the post script. samples and cycles may be set
+* on their own as well.
 .param rate=0
 .param period={50n * (1 + rate)}
-.param samples={62 - 32 * rate} cycles={15 - 8 * rate}
+.param samples={128 - 98 * rate} cycles={31 - 24 * rate}
 .param amp=0.25 fin={cycles / (samples * period)}
-.param start=0.5u stop={start + samples * period}
-
-* MAXIMUM STEP
-* 0.2 ns with rate low and 0.5 ns with rate high. 0.5 ns with rate low moved
-* the SFDR at tt by 0.51 dB.
-.param tmax={2e-10 + 3e-10 * rate}
+.param start={1u - 0.5u * rate}
+.param stop={start + samples * period + 0.1u * (1 - rate)}
+.param tmax={1e-10 + 4e-10 * rate}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -41,9 +41,11 @@ rinn sinn inn 100
 vpd pd 0 0
 vrate rate 0 pwl(0 0 100n {rate * vdd})
 
-* record length, written out for the post script
+* record length, written out for the post script. The start goes through
+* .csparam, so that it adds no node to the circuit.
 vsamples samples 0 {samples}
 vcycles cycles 0 {cycles}
+.csparam record_start={start}
 
 * DUT AND ADC LOAD
 xdut inp inn clk pd rate iref outp outn ready vdd 0 cattail
@@ -69,6 +71,7 @@ let record_samples = v(samples)[0]
 let record_cycles = v(cycles)[0]
 echo "samples $&record_samples" > record.txt
 echo "cycles $&record_cycles" >> record.txt
+echo "start $&record_start" >> record.txt
 
 .include stress.inc
 

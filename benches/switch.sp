@@ -1,7 +1,8 @@
 * cattail switch bench: both switches and hold capacitors driven through 100 ohm
 
-* 15 cycles in 62 samples from 0.5 us, the record of the sample bench
-.param amp=0.25 samples=62 cycles=15 fin={cycles * 20e6 / samples}
+* 31 cycles in 128 samples from 1 us, the record of the sample bench in the
+* 1 pF mode
+.param amp=0.25 samples=128 cycles=31 fin={cycles * 20e6 / samples}
 
 * SUPPLY AND REFERENCE
 * The bias cell is here only because the switch waits for vbn before it
@@ -35,7 +36,7 @@ cadcn outn 0 0.2p
 .control
 set num_threads=1
 save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 0.05n 3.6u 0 0.1n
+tran 0.05n 7.5u 0 0.1n
 
 let clk = v(clk)
 let outp = v(outp)

@@ -111,8 +111,9 @@ it. Release came about 265 ns after the start of a 100 ns supply ramp at tt.
 The boost capacitor charges only while clk is low, so the switch needs one
 low clock phase after release before its first track phase. The benches that
 read power-up stress (sample, power and sleep) ramp the supply and run clk at
-20 MS/s from the start; the sample bench records its held samples from 0.5 us,
-and ready has risen by 276 ns at slow_cold, its slowest corner. The benches
+20 MS/s from the start; the sample bench records its held samples from 1 us
+in the 1 pF mode and from 0.5 us in the 2 pF mode, and ready has risen by
+276 ns at slow_cold, its slowest corner. The benches
 that hold clk (track, step, side and loop) start instead from an operating
 point with clk low, where the boost capacitor sits across the rails, so one
 low phase charges it before the first track phase.
@@ -411,12 +412,11 @@ Held output
    Held differential output at tt, extracted core (``signoff sim
    signoff/cattail.toml sample step loop --corner tt``, bench sample).
 
-The sample bench drives 1 Vpp differential at 15/62 of 20 MHz (4.84 MHz) and
-reads 62 held samples 2 ns before each rising clk edge, from 0.5 us on. The
+The sample bench drives 1 Vpp differential at 31/128 of 20 MHz (4.84 MHz) and
+reads 128 held samples 2 ns before each rising clk edge, from 1 us on. The
 spectrum is that of those samples, as ``measure/sampled.py`` reads them,
 relative to the fundamental. Its SFDR and HD3 are printed on the plot. The
-third harmonic (45 bins) folds to bin 17, at 5.48 MHz. ``make
-sample-1pf-record`` runs the longer record of 31/128 at tt.
+third harmonic (93 bins) folds to bin 35, at 5.47 MHz.
 
 Buffer HD3 against input frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -541,6 +541,7 @@ estimate reads about 5 dB optimistic against it.
 .. noise table begin
 
 Written by ``make datasheet`` from ``signoff sim signoff/cattail.toml noise``,
+with the 2 pF column from ``signoff sim signoff/cattail.toml noise --corner tt --at rate=1``,
 on the extracted core.
 
 .. list-table:: Noise estimate, not a simulation of sampled noise
@@ -551,46 +552,55 @@ on the extracted core.
      - slow_hot
      - slow_cold
      - fast_cold
+     - tt, 2 pF
    * - hold node capacitance (pF)
      - 1.203
      - 1.303
      - 1.302
      - 1.103
-   * - buffer, input-referred, 10 kHz to 10 MHz (uV rms)
+     - 2.205
+   * - buffer, input-referred, 10 kHz to Nyquist (uV rms)
      - 18.3
      - 21.6
      - 17.5
      - 16.7
+     - 14.1
    * - kT/C of the hold node (uV rms)
      - 58.7
      - 61.6
      - 53.8
      - 58.5
+     - 43.4
    * - differential total (uV rms)
      - 87.0
      - 92.3
      - 80.0
      - 86.0
+     - 64.5
    * - SNR at 1 Vpp differential (dB)
      - 72.2
      - 71.7
      - 72.9
      - 72.3
+     - 74.8
    * - hold node in track, 10 kHz to 10 GHz, per side (uV rms)
-     - 113.3
-     - 115.7
-     - 102.6
-     - 115.4
+     - 111.7
+     - 114.0
+     - 101.2
+     - 113.6
+     - 85.5
    * - the same, differential (uV rms)
-     - 160.3
-     - 163.6
-     - 145.2
-     - 163.2
+     - 157.9
+     - 161.3
+     - 143.1
+     - 160.7
+     - 121.0
    * - SNR with it (dB)
-     - 66.9
-     - 66.7
-     - 67.7
-     - 66.7
+     - 67.0
+     - 66.8
+     - 67.9
+     - 66.8
+     - 69.3
 
 .. list-table:: Device noise check at 1 MHz
    :header-rows: 1

@@ -107,10 +107,16 @@ def titled(axes, title, source):
 def plot_spectrum(run, command, out):
     folder = bench_folder(run, "sample")
     options = post_options("sample")
-    samples, cycles = sampled.read_record(datafile.data_path(options["record"], folder))
+    record = datafile.data_path(options["record"], folder)
+    samples, cycles = sampled.read_record(record)
+    start = sampled.record_start(record)
+    if start is None:
+        if "start" not in options:
+            fail(f"{record} gives no start, and the sample bench's post line no --start")
+        start = float(options["start"])
     data = datafile.read("sample.txt", ["clk", "outp", "outn"], folder)
     read, _, _, clock_period = sampled.sample_instants(
-        data["time"], data["clk"], corner_vdd() / 2, float(options["start"]), samples,
+        data["time"], data["clk"], corner_vdd() / 2, start, samples,
         float(options["before"]), float(options["after"]))
     held = np.interp(read, data["time"], data["outp"] - data["outn"])
     result = spectrum.Spectrum(held, cycles)

@@ -1910,17 +1910,29 @@ extracted input stage, with the rest of the circuit from schematic. The
 before column is the whole sign-off of 45a5c8c (``.ci/run``) on the same
 machine.
 
-- With rate low the record holds 15 cycles in 62 samples (4.839 MHz, 1.2%
-  below 4.9 MHz) in place of 31 in 128. With rate high it holds 7 cycles in
-  30 samples (2.333 MHz) in place of 15 in 64.
-- The record opens at the first rising clk edge after 0.5 us in place of
-  1 us, and the run stops one period after its last sample (3.6 us and
-  3.5 us in place of 7.5 us). The supply still ramps from zero, so the
-  stress rows keep the power-up.
-- The maximum step is the deck parameter ``tmax``, 0.2 ns with rate low and
-  0.5 ns with rate high, in place of 0.1 ns.
-- The switch deck and the sample run of the model bench take the same
-  record. The switch deck keeps its 0.1 ns step.
+The cut was first made in both modes and checked, as planned, at tt and
+fast_cold, where the SFDR rows are tightest. The whole sign-off that followed
+showed the 1 pF SFDR at slow_hot 0.87 dB below its before figure, more than
+the 0.5 dB that it may move, so the 1 pF mode went back to its earlier record
+(subsection The 1 pF record below). As the benches stand:
+
+- With rate high the record holds 7 cycles in 30 samples (2.333 MHz) in
+  place of 15 in 64. It opens at the first rising clk edge after 0.5 us in
+  place of 1 us, and the run stops one period after its last sample (3.5 us
+  in place of 7.5 us). The maximum step is 0.5 ns in place of 0.1 ns.
+- With rate low the record is that of 45a5c8c: 31 cycles in 128 samples
+  (4.844 MHz) from 1 us, at a step of at most 0.1 ns, to 7.5 us.
+- The deck writes the start of its record into ``record.txt`` beside the
+  sample count and the cycles, and ``measure/sampled.py`` reads it there, so
+  one post line serves both modes. The supply still ramps from zero in both,
+  so the stress rows keep the power-up.
+- The switch deck and the sample run of the model bench take the 1 pF
+  record, as before. The side deck's sine runs at its frequency.
+
+The tables that follow up to the subsection The 1 pF record were made with
+the first cut, which held 15 cycles in 62 samples (4.839 MHz) from 0.5 us at
+a step of 0.2 ns with rate low, and the switch and model benches on that
+record.
 - The side deck starts from an operating point with clk low, in which the
   gate of Ms is at vss and the boost capacitor is across the rails. clk runs
   for six periods and stays high from 275 ns, and the 50 mV step comes
@@ -2179,46 +2191,77 @@ each step compared, and the fault run in a copy of the tree with
    signoff sim signoff/cattail.toml side --corner tt
    signoff sim signoff/cattail.toml switch --corner tt
 
-Record of 31 cycles in 128 samples with rate low
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+The 1 pF record
+^^^^^^^^^^^^^^^
 
-``make sample-1pf-record`` runs the sample deck at tt with rate low and the
-record of the rows before, from 0.5 us and at 0.2 ns, and writes this table.
-It took 312 CPU-seconds.
+The whole sign-off of 8aafdf1 (``.ci/run`` on a clean clone, this machine)
+compared with that of 45a5c8c row by row (``doc/run_compare.py``) moved every
+figure by less than its tolerance but one: the 1 pF SFDR at slow_hot, an HD3
+of -96 dBc, read 95.37 dB against 96.25 dB. It is not the row's tightest
+corner (82.4 dB at tt against 62 dB), but a figure that moves further than its
+tolerance is not taken. We ran the sample bench at slow_hot and the other
+corners in three more forms:
 
-.. 1 pF record begin
-
-Run by ``make sample-1pf-record`` as
-``signoff sim signoff/cattail.toml sample --corner tt --at rate=0 --at samples=128 --at cycles=31``,
-with 31 cycles in 128 samples, on the extracted input stage at tt.
-
-.. list-table::
+.. list-table:: 1 pF SFDR in dB
    :header-rows: 1
 
-   * - figure
-     - value
-   * - SFDR
-     - 82.27 dB
-   * - HD3
-     - -82.27 dBc
-   * - gain
-     - 1.00180
-   * - hold change
-     - 0.0007 mV
-   * - aperture
-     - 0.055 ns
-   * - peak boosted VGS
-     - 2.897 V
-   * - largest rated VGS
-     - 2.897 V
-   * - largest rated VGD
-     - 2.886 V
-   * - largest rated VDS
-     - 2.255 V
-   * - rail stress over the supply
-     - 1.108
+   * - record, start, step
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 31 in 128, 1 us, 0.1 ns (45a5c8c)
+     - 82.445
+     - 96.246
+     - 89.140
+     - 82.610
+   * - 15 in 62, 0.5 us, 0.2 ns (8aafdf1)
+     - 82.524
+     - 95.374
+     - 88.968
+     - 82.732
+   * - 15 in 62, 0.5 us, 0.1 ns
+     - 82.27
+     - 96.196
+     - 89.51
+     - 83.14
+   * - 31 in 128, 0.5 us, 0.2 ns
+     - 82.275
+     - 96.887
+     - 89.108
+     - 82.566
+   * - 31 in 128, 1 us, 0.1 ns, as now
+     - 82.445
+     - 96.246
+     - 89.140
+     - 82.610
 
-.. 1 pF record end
+The tt, slow_cold and fast_cold figures of the 0.1 ns short record are those
+of the tables above. Each form moves at least one corner by more than
+0.5 dB: 0.87 and 0.64 dB at slow_hot, and 0.53 dB at fast_cold. The fit of
+nine harmonics to the held samples leaves 4.2 uV rms at slow_hot and 4.9 uV
+at tt in the 45a5c8c records, and 4.3 uV at slow_hot in that of 8aafdf1. If
+that residue were white, it would put an error of about 0.5 uV (128 samples)
+or 0.8 uV (62 samples) on each quadrature part of a harmonic, against the
+7.9 uV of an HD3 of -96 dBc: 0.6 to 0.9 dB, as much as we saw. We read it so:
+at slow_hot any change of the deck moves that figure by about this much. The 1 pF mode therefore keeps the record, start and step
+of 45a5c8c, and gives the same figures to the last digit at all four corners
+(``signoff sim signoff/cattail.toml sample --corner
+tt,slow_hot,slow_cold,fast_cold --at rate=0``). The 2 pF mode keeps its cut:
+its SFDR moved by 0.21 dB at most at any corner in the whole run.
+
+The model bench follows: its sample and switch runs take the 1 pF record
+again, and its side deck the sine of that record. ``signoff sim
+signoff/cattail.toml model --corner tt`` then gave a model SFDR of 79.72 dB
+against 82.445 dB of the transistors, an error of 2.726 dB against 2.729 dB
+before (row ``model_sfdr``, at most 3 dB). The buffer terms are those of the
+side deck from its operating point (offset -0.322 mV, cubic -1.57e-4), the
+switch terms those of 45a5c8c to the last printed digit, and ``tau`` the
+0.39175 ns of the side bench.
+
+``make sample-1pf-record``, which ran 31 cycles in 128 samples at tt from
+0.5 us and 0.2 ns beside the short record, is gone with it, since the row's
+own run is that record again.
 
 Track, sleep and the power-down fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -466,3 +466,43 @@ on how the deck starts.
 Fix: the deck clocks six periods and tracks for 350 ns before the step. It
 reads 0.3918 ns clean and 3.738 ns with the fault, which still fails row
 ``settling_constant`` (at most 2.9 ns).
+
+1 pF SFDR at slow_hot moved with the shorter sample record
+----------------------------------------------------------
+
+The shorter sample record (15 cycles in 62 samples from 0.5 us at a step of
+0.2 ns) was checked at tt and fast_cold, where the SFDR rows are tightest,
+and moved them by 0.08 and 0.12 dB. The whole sign-off of 8aafdf1 then read
+95.37 dB at slow_hot against 96.25 dB on 45a5c8c, a move of 0.87 dB where
+0.5 dB is allowed.
+
+Cause: at slow_hot the SFDR is an HD3 of -96 dBc, 7.9 uV, and the held
+samples carry about 4.3 uV rms that no harmonic of the record explains (the
+residue of the simulator), so the figure moves by most of a dB with any change
+of the deck.
+
+Attempts (1 pF SFDR at slow_hot against 96.25 dB, design notes, section
+Verification cost, subsection The 1 pF record):
+
+1. 15 in 62 from 0.5 us at 0.2 ns: 95.37 dB.
+2. 15 in 62 from 0.5 us at 0.1 ns: 96.20 dB, but fast_cold moved by 0.53 dB.
+3. 31 in 128 from 0.5 us at 0.2 ns: 96.89 dB, a move of 0.64 dB.
+
+Fix: the 1 pF mode keeps the record, start and step of 45a5c8c and gives the
+same figures at every corner; the 2 pF mode keeps its shorter record.
+
+Model bench read its buffer terms off the wrong sine
+----------------------------------------------------
+
+When the 1 pF record went back to 31 cycles in 128 samples, the model bench
+at tt gave a model SFDR of 63.4 dB and an error of 19.0 dB (row
+``model_sfdr``, at most 3 dB), with a buffer cubic term 300 times too large.
+
+Cause: the side deck set its sine to 15 cycles in 62 samples in its own
+``.param`` line, while ``benches/model.py`` read four periods at the
+frequency of 31 in 128. The window then held 3.996 periods, and the fit of
+the buffer polynomial took the leak for distortion.
+
+Fix: the side deck's sine is at 31 in 128 again, and ``benches/model.py``
+fails where the input over its window is not a sine of its frequency to
+0.1% rms (``tests/test_model_bench.py``).

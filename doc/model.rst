@@ -181,7 +181,7 @@ them, and at most two simulations run at once.
      - ``benches/switch.sp``
      - both switches with their hold capacitors and ADC loads, each source
        behind the network fitted to the buffer output
-     - switch terms from the 62 held samples of each side, averaged over
+     - switch terms from the 128 held samples of each side, averaged over
        the two sides
    * - sample
      - ``benches/sample.sp``

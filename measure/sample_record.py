@@ -6,8 +6,8 @@ import datafile
 import sampled
 from datafile import MeasureError
 
-# rate: mode and the make target of its record
-MODES = {0: ("1 pF", "sample-1pf-record"), 1: ("2 pF", "sample-2pf-record")}
+BEGIN = ".. 2 pF record begin"
+END = ".. 2 pF record end"
 EXTRACTED_MARK = "* input_stage, extracted by"
 
 # figure, label, unit, digits
@@ -23,14 +23,6 @@ FIGURES = [
     ("stress_vds_v", "largest rated VDS", "V", 3),
     ("rail_stress_ratio", "rail stress over the supply", "", 3),
 ]
-
-
-def markers(rate):
-    mode = MODES[rate][0]
-    return f".. {mode} record begin", f".. {mode} record end"
-
-
-BEGIN, END = markers(1)
 
 
 def run_folder(folder):
@@ -68,21 +60,18 @@ def view(folder):
     return "extracted input stage" if EXTRACTED_MARK in cells.read_text() else "schematic"
 
 
-def record(figures, samples, cycles, where, command, rate=1):
-    begin, end = markers(rate)
-    lines = [begin, "", f"Run by ``make {MODES[rate][1]}`` as", f"``{command}``,",
+def record(figures, samples, cycles, where, command):
+    lines = [BEGIN, "", "Run by ``make sample-2pf-record`` as", f"``{command}``,",
              f"with {cycles} cycles in {samples} samples, on the {where} at tt.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - value"]
     for key, label, unit, digits in FIGURES:
         lines += [f"   * - {label}", f"     - {figures[key]:.{digits}f}" + f" {unit}" * bool(unit)]
-    return "\n".join(lines + ["", end])
+    return "\n".join(lines + ["", END])
 
 
 def main():
-    parser = datafile.ArgumentParser("figures of a sample run at tt, written into the design notes")
-    parser.add_argument("--rate", type=int, choices=sorted(MODES), default=1,
-                        help="mode of the run: 0 for 1 pF, 1 for 2 pF")
-    parser.add_argument("--doc", help="design notes whose record of that mode is rewritten")
+    parser = datafile.ArgumentParser("figures of a 2 pF sample run, written into the design notes")
+    parser.add_argument("--doc", help="design notes whose 2 pF record is rewritten")
     parser.add_argument("--command", default="", help="command named in the record")
     args = parser.parse_args()
     if not args.dir:
@@ -91,14 +80,13 @@ def main():
         raise MeasureError("--doc needs --command, the run that the record names")
 
     folder = run_folder(args.dir)
-    if ("rate_1" in folder.name) != (args.rate == 1):
-        raise MeasureError(f"{folder} is not a run with rate={args.rate}")
+    if "rate_1" not in folder.name:
+        raise MeasureError(f"{folder} is not a run with rate=1")
     samples, cycles = sampled.read_record(datafile.data_path("record.txt", folder))
     figures = printed(folder)
     datafile.report(figures)
     if args.doc:
-        datafile.rewrite_block(args.doc, *markers(args.rate),
-                               record(figures, samples, cycles, view(folder), args.command, args.rate))
+        datafile.rewrite_block(args.doc, BEGIN, END, record(figures, samples, cycles, view(folder), args.command))
 
 
 if __name__ == "__main__":

@@ -44,19 +44,25 @@ def sample_instants(time, clock, threshold, start, samples, before, after):
     return read, fall, settled, periods.mean()
 
 
-def read_record(path):
-    """Sample count and signal periods from the 'samples N' and 'cycles M' lines of a deck."""
+def parse_record(path):
+    """Lines 'samples N' and 'cycles M', and optionally 'start S' in seconds, of a deck's record file."""
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] not in ("samples", "cycles") or fields[0] in found:
-            raise MeasureError(f"{path.name} line {number}: expected 'samples N' or 'cycles M' once each")
+        if len(fields) != 2 or fields[0] not in ("samples", "cycles", "start") or fields[0] in found:
+            raise MeasureError(f"{path.name} line {number}: expected 'samples N', 'cycles M' "
+                               "and optionally 'start S' once each")
         try:
             value = float(fields[1])
         except ValueError:
             raise MeasureError(f"{path.name} line {number}: not a number: {fields[1]}")
+        if fields[0] == "start":
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"{path.name} line {number}: start must be a positive time in s")
+            found["start"] = value
+            continue
         if value != round(value) or value < 1:
             raise MeasureError(f"{path.name} line {number}: {fields[0]} must be a positive whole number")
         found[fields[0]] = int(value)
@@ -66,14 +72,26 @@ def read_record(path):
     if math.gcd(found["samples"], found["cycles"]) != 1:
         raise MeasureError(f"{path.name}: {found['cycles']} cycles in {found['samples']} samples "
                            "repeat the same sample instants")
+    return found
+
+
+def read_record(path):
+    """Sample count and signal periods of a deck's record file."""
+    found = parse_record(path)
     return found["samples"], found["cycles"]
+
+
+def record_start(path):
+    """Start of the record in s, from its 'start' line, or None where the file has none."""
+    return parse_record(path).get("start")
 
 
 def main():
     parser = datafile.ArgumentParser("SFDR, gain and aperture of the held differential samples")
     parser.add_argument("--vdd", type=datafile.number, required=True, help="supply, V")
-    parser.add_argument("--start", type=datafile.number, required=True,
-                        help="first rising clk edge after this time, s")
+    parser.add_argument("--start", type=datafile.number,
+                        help="first rising clk edge after this time, s; a 'start' line of the record may "
+                             "give it in place of this option")
     parser.add_argument("--samples", type=int)
     parser.add_argument("--cycles", type=int, help="signal periods in the record")
     parser.add_argument("--record", help="file of the deck giving samples and cycles in place of the options")
@@ -85,10 +103,17 @@ def main():
     if args.record:
         if args.samples is not None or args.cycles is not None:
             parser.error("give --record or --samples and --cycles, not both")
-        args.samples, args.cycles = read_record(datafile.data_path(args.record, args.dir))
+        record = parse_record(datafile.data_path(args.record, args.dir))
+        args.samples, args.cycles = record["samples"], record["cycles"]
+        if "start" in record:
+            if args.start is not None and not math.isclose(args.start, record["start"], rel_tol=1e-9):
+                parser.error(f"--start {args.start:g} differs from the start {record['start']:g} of the record")
+            args.start = record["start"]
     else:
         args.samples = 128 if args.samples is None else args.samples
         args.cycles = 31 if args.cycles is None else args.cycles
+    if args.start is None:
+        parser.error("give --start, or a record whose file has a 'start' line")
 
     data = datafile.read("sample.txt", ["clk", "outp", "outn", "inp", "inn"], args.dir)
     time = data["time"]

@@ -88,3 +88,14 @@ def test_drive_lines_replace_both_sources():
     assert rlc["rinp sinp inp 100"] == "rinp sinp minp 323.2\nlinp minp inp 1.08e-07\ncinp inp 0 3.1e-13"
     rc = dict(bench.drive_lines("rc", network))
     assert rc["rinn sinn inn 100"] == "rinn sinn inn 323.2\ncinn inn 0 3.35e-13"
+
+
+def test_side_sine_off_the_record_frequency_fails(write_data, tmp_path):
+    """A side deck whose sine is not at the sample record's frequency gives wrong buffer terms."""
+    time = np.arange(0, 1.76e-6, 0.02e-9)
+    source, buffer, out = side_record(time, 0.4e-9, (0, 0, 0, 0))
+    wrong = np.where(time >= bench.SINE_START,
+                     0.25 * np.sin(2 * np.pi * 15 * 20e6 / 62 * (time - bench.SINE_START)), 0)
+    write_data("side.txt", time, **{"in": 1.65 + wrong, "buf": 1.65 + wrong, "out": out})
+    with pytest.raises(MeasureError, match="no sine of"):
+        bench.buffer_terms_and_tau(tmp_path)

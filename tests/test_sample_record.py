@@ -70,28 +70,6 @@ def test_missing_figure_fails(tmp_path, run_measure):
     assert "stress_vds_v" in result.stderr
 
 
-def test_record_of_rate_low_written(tmp_path, run_measure):
-    write_run(tmp_path / "sample", name="tt_cycles_31.0_rate_0.0_samples_128.0")
-    begin, end = sample_record.markers(0)
-    doc = tmp_path / "design.rst"
-    doc.write_text(f"{begin}\nstale table\n{end}\n\n{sample_record.BEGIN}\n2 pF table\n{sample_record.END}\n")
-    result = run_measure("sample_record.py", "--rate", 0, "--doc", doc, "--command", "signoff sim x",
-                         directory=tmp_path / "sample")
-
-    assert result.returncode == 0, result.stderr
-    text = doc.read_text()
-    assert "stale table" not in text and "2 pF table" in text
-    assert "Run by ``make sample-1pf-record`` as" in text
-    assert "with 31 cycles in 128 samples, on the extracted input stage at tt" in text
-
-
-def test_run_at_rate_high_fails_for_the_1pf_record(tmp_path, run_measure):
-    write_run(tmp_path / "sample")
-    result = run_measure("sample_record.py", "--rate", 0, directory=tmp_path / "sample")
-    assert result.returncode != 0
-    assert "rate=0" in result.stderr
-
-
 @pytest.mark.parametrize("line, expected", [("* input_stage, extracted by the project", "extracted input stage"),
                                             ("* input_stage, extracted by Magic", "extracted input stage"),
                                             ("* input_stage", "schematic")])

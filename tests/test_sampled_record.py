@@ -89,3 +89,38 @@ def test_missing_record(write_data, run_measure):
     result = run_measure("sampled.py", "--vdd", VDD, "--start", 1e-6, "--record", "record.txt")
     assert result.returncode != 0
     assert "record.txt not found" in result.stderr
+
+
+def test_start_from_the_record(write_data, run_measure, tmp_path):
+    time = time_grid()
+    output = held_cubic(time)
+    write_data("sample.txt", time, clk=clock_wave(time), outp=1.65 + output, outn=1.65 - output,
+               inp=1.65 + signal(time), inn=1.65 - signal(time))
+    shutil.copy(CASES / "record_with_start.txt", tmp_path / "record.txt")
+    result = run_measure("sampled.py", "--vdd", VDD, "--record", "record.txt")
+    assert result.returncode == 0, result.stderr
+    with_option = run_measure("sampled.py", "--vdd", VDD, "--start", 1e-6, "--record", "record.txt")
+    assert with_option.returncode == 0, with_option.stderr
+    assert result.figures == with_option.figures
+
+
+def test_start_of_the_record_against_the_option(record_run):
+    result = record_run("record_with_start.txt", "--start", 2e-6)
+    assert result.returncode != 0
+    assert "differs from the start" in result.stderr
+
+
+def test_bad_start_in_the_record(record_run):
+    result = record_run("record_bad_start.txt")
+    assert result.returncode != 0
+    assert "start must be a positive time" in result.stderr
+
+
+def test_no_start_anywhere(write_data, run_measure, tmp_path):
+    time = time_grid()
+    write_data("sample.txt", time, clk=clock_wave(time), outp=1.65 + signal(time),
+               outn=1.65 - signal(time), inp=1.65 + signal(time), inn=1.65 - signal(time))
+    shutil.copy(CASES / "record_rate_high.txt", tmp_path / "record.txt")
+    result = run_measure("sampled.py", "--vdd", VDD, "--record", "record.txt")
+    assert result.returncode != 0
+    assert "give --start" in result.stderr
