@@ -207,21 +207,16 @@ Results
 -------
 
 The table gives every row of the sign-off configuration at each corner it is
-judged at. The figures come from one whole ``signoff run
-signoff/cattail.toml`` on the extracted core, made by ``.ci/run`` on a clean
-clone of commit 5735488: the input stage cores of both
-buffers are simulated from their Magic extraction, and the folded cascode,
-the bias cell, the switches and the hold capacitors from their schematics
-with estimated wire loads. The mismatch rows give the range over 30
-fixed-seed samples at tt. ``make results-table`` writes the table from that
-run, with the README table beside it. Rows marked stretch are printed and gate
-nothing.
-
-The table is that of the circuit before power-down and the 2 pF mode, and
-lacks their rows. The figures of the present circuit are in sections
-Power-down, The 2 pF mode and Timing above, and in the design notes with
-their runs. The table will be written again from the first whole run of the
-present circuit.
+judged at, the rows of power-down and of the 2 pF mode included. The figures
+come from one whole ``signoff run signoff/cattail.toml`` on the extracted
+core, made by ``.ci/run`` on a clean clone of commit 6c17706: the input stage
+cores of both buffers are simulated from their merged Magic extraction, and
+the folded cascode, the bias cell, the release cell, the switches, the
+hold_extra cells and the hold capacitors from their schematics with
+estimated wire loads. The mismatch rows give the range over 30 fixed-seed
+samples at tt. Rows at rate=1 are of the 2 pF mode. ``make results-table``
+writes the table from that run, with the README table beside it. Rows
+marked stretch are printed and gate nothing.
 
 .. results start: written by doc/results_table.py
 
@@ -236,55 +231,55 @@ present circuit.
      - fast_cold
    * - ``hd3_buffer``
      - at most -66 dBc
-     - -122.8 dBc
-     - -95.03 dBc
-     - -97.55 dBc
-     - -120.4 dBc
+     - -122.9 dBc
+     - -95.06 dBc
+     - -97.59 dBc
+     - -119.8 dBc
    * - ``sfdr``
      - at least 62 dB
-     - 82.05 dB
-     - 95.69 dB
-     - 89.55 dB
-     - 82.69 dB
+     - 82.45 dB
+     - 96.25 dB
+     - 89.14 dB
+     - 82.61 dB
    * - ``settling``
      - at most 20 ns
-     - 2.967 ns
-     - 5.637 ns
-     - 4.519 ns
-     - 3.284 ns
+     - 3.876 ns
+     - 5.758 ns
+     - 4.619 ns
+     - 3.314 ns
    * - ``phase_margin_track``
      - at least 60 deg
-     - 73.62 deg
-     - 78.86 deg
-     - 75.48 deg
-     - 69.64 deg
+     - 74.24 deg
+     - 79.5 deg
+     - 76.09 deg
+     - 70.32 deg
    * - ``phase_margin_hold``
      - at least 60 deg
-     - 77.84 deg
-     - 85.79 deg
-     - 84.94 deg
-     - 72.66 deg
+     - 78.39 deg
+     - 86.36 deg
+     - 85.53 deg
+     - 73.07 deg
    * - ``offset``
      - -15 to 15 mV
-     - -7.543 to 6.54 mV (3 sigma of 30 samples)
+     - -6.193 to 7.411 mV (3 sigma of 30 samples)
      - not judged
      - not judged
      - not judged
    * - ``hd3_mismatch``
      - at most -62 dBc
-     - -125.8 to -108.2 dBc (30 samples)
+     - -127.1 to -107.8 dBc (30 samples)
      - not judged
      - not judged
      - not judged
    * - ``power``
      - at most 18 mW
-     - 12.2 mW
+     - 12.23 mW
      - not judged
      - not judged
      - not judged
    * - ``compensation``
      - at least 6 dB
-     - 22.68 dB
+     - 22.97 dB
      - not judged
      - not judged
      - not judged
@@ -302,64 +297,64 @@ present circuit.
      - 1.005
    * - ``model_sfdr``
      - at most 3 dB
-     - 2.355 dB
+     - 2.726 dB
      - not judged
      - not judged
      - not judged
    * - ``hd3_stretch (stretch)``
      - at most -78 dBc
-     - -122.8 dBc
+     - -122.9 dBc
      - not judged
      - not judged
      - not judged
    * - ``boost_track``
      - at least 0.8 V/V
-     - 0.8395 V/V
-     - 0.8562 V/V
-     - 0.8562 V/V
-     - 0.8185 V/V
+     - 0.8396 V/V
+     - 0.8563 V/V
+     - 0.8563 V/V
+     - 0.8186 V/V
    * - ``boost_step``
      - at least 0.8 V/V
-     - 0.8381 V/V
-     - 0.8542 V/V
-     - 0.8543 V/V
-     - 0.8172 V/V
+     - 0.8382 V/V
+     - 0.8545 V/V
+     - 0.8544 V/V
+     - 0.8174 V/V
    * - ``boost_max``
      - at most 3.3 V
-     - 2.897 V
+     - 2.898 V
      - 2.693 V
      - 2.69 V
-     - 3.075 V
+     - 3.076 V
    * - ``stress_vgs``
      - at most 3.3 V
-     - 2.897 V
+     - 2.898 V
      - 2.693 V
      - 2.69 V
-     - 3.075 V
+     - 3.076 V
    * - ``stress_vgd``
      - at most 3.3 V
-     - 2.885 V
+     - 2.886 V
      - 2.682 V
-     - 2.679 V
-     - 3.062 V
+     - 2.68 V
+     - 3.063 V
    * - ``stress_vds``
      - at most 3.3 V
-     - 2.254 V
+     - 2.255 V
      - 2.237 V
-     - 2.258 V
-     - 2.239 V
+     - 2.256 V
+     - 2.23 V
    * - ``rail_stress``
      - at most 1.25 V/V
      - 1.108 V/V
      - 1.203 V/V
      - 1.202 V/V
-     - 1.097 V/V
+     - 1.103 V/V
    * - ``track_error``
      - at most 10 mV
-     - 1.159 mV
-     - 1.856 mV
-     - 1.323 mV
-     - 0.8301 mV
+     - 1.192 mV
+     - 1.906 mV
+     - 1.358 mV
+     - 0.852 mV
    * - ``pair_current``
      - 450 to 550 uA
      - 507.4 uA
@@ -368,25 +363,115 @@ present circuit.
      - 510.2 uA
    * - ``hd3_tight``
      - at most 1 dB
-     - 0.099 dB
+     - 0.134 dB
      - not judged
      - not judged
      - not judged
    * - ``hold_change``
      - at most 5 mV
-     - 0.0003174 mV
-     - 0.0009991 mV
-     - 0.0004189 mV
-     - 0.0002785 mV
+     - 0.0007715 mV
+     - 0.003341 mV
+     - 0.001327 mV
+     - 0.0007253 mV
    * - ``aperture``
      - -1 to 3 ns
-     - 0.07023 ns
-     - 0.1241 ns
-     - 0.09643 ns
-     - 0.04232 ns
+     - 0.05457 ns
+     - 0.104 ns
+     - 0.08027 ns
+     - 0.02869 ns
    * - ``settling_constant``
      - at most 2.9 ns
-     - 0.3857 ns
+     - 0.3918 ns
+     - not judged
+     - not judged
+     - not judged
+   * - ``sleep_current``
+     - at most 1 uA
+     - 0.01126 uA
+     - 0.0148 uA
+     - 0.00741 uA
+     - 0.01349 uA
+   * - ``sleep_current_ramp``
+     - at most 1 uA
+     - 0.001598 uA
+     - not judged
+     - not judged
+     - not judged
+   * - ``wake``
+     - at most 1000 ns
+     - 274.7 ns
+     - 274.7 ns
+     - 274.7 ns
+     - 224.7 ns
+   * - ``first_track``
+     - at least 0.95 V/V
+     - 1 V/V
+     - 1 V/V
+     - 1 V/V
+     - 1 V/V
+   * - ``average_power``
+     - at most 1.3 mW
+     - 1.223 mW
+     - not judged
+     - not judged
+     - not judged
+   * - ``sleep_stress_vgs``
+     - at most 3.3 V
+     - 2.907 V
+     - 2.701 V
+     - 2.699 V
+     - 3.097 V
+   * - ``sleep_stress_vgd``
+     - at most 3.3 V
+     - 2.89 V
+     - 2.685 V
+     - 2.684 V
+     - 3.077 V
+   * - ``sleep_stress_vds``
+     - at most 3.3 V
+     - 2.255 V
+     - 2.24 V
+     - 2.256 V
+     - 2.23 V
+   * - ``sleep_rail_stress``
+     - at most 1.25 V/V
+     - 1.114 V/V
+     - 1.204 V/V
+     - 1.202 V/V
+     - 1.103 V/V
+   * - ``plate_excursion``
+     - at most 0.1 V
+     - 3.802e-05 V
+     - 2.572e-05 V
+     - 3.289e-05 V
+     - 4.265e-05 V
+   * - ``sfdr_2pf``
+     - at least 62 dB
+     - 74.85 dB
+     - 84.74 dB
+     - 81.81 dB
+     - 70.33 dB
+   * - ``settling_2pf``
+     - at most 20 ns
+     - 8.929 ns
+     - 11.99 ns
+     - 9.999 ns
+     - 7.272 ns
+   * - ``phase_margin_track_2pf``
+     - at least 60 deg
+     - 92.09 deg
+     - 99.5 deg
+     - 95.75 deg
+     - 87.21 deg
+   * - ``phase_margin_hold_2pf``
+     - at least 60 deg
+     - 94.51 deg
+     - 105.2 deg
+     - 105 deg
+     - 87.47 deg
+   * - ``rate_change``
+     - at most 0.1 %
+     - 0.0007382 %
      - not judged
      - not judged
      - not judged

@@ -2538,6 +2538,51 @@ there.
 The short row alone took 30 s on the patched copy, so the whole sleep deck
 now takes about 135 s at tt against 171 s.
 
+The whole run
+~~~~~~~~~~~~~
+
+The before and after of the whole sign-off come from two runs of ``.ci/run``
+on clean clones with an empty HOME, one after the other on the same idle
+eight-core machine: 45a5c8c, and 6c17706 with every change above. The
+45a5c8c run was wrapped in a shell that ran the same CPU watcher
+(``.ci/cpu_watch.py``) and read bash's ``times`` after it, since its own
+``.ci/run`` prints neither. The README (section Verification) gives the
+CPU-minutes of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+     - CPU-minutes
+     - verdict
+   * - 45a5c8c
+     - 2262 s
+     - 236.4
+     - SIGNOFF PASS on all three configurations
+   * - 6c17706
+     - 995 s
+     - 101.5
+     - SIGNOFF PASS on all three configurations
+
+The after run costs 43% of the before run. The estimate at the head of this
+section came to about 230 CPU-minutes from a before column of about 500 on
+another machine. On this machine the before run took 236 CPU-minutes, and
+every lever but the 1 pF sample record and its model and switch runs is in.
+The sample bench (42.4, both modes) and the model bench (15.1) now take 57
+of the 101.5 CPU-minutes.
+
+The table below, written by ``doc/run_compare.py`` from the values.csv of
+the two runs, sets every figure of every row side by side. The largest moves
+are 0.21 dB of SFDR (2 pF, slow_hot), 0.20 dB of HD3 (buffer at tt, at
+-123 dBc; one mismatch sample at -125 dBc), 0.20 dB of compensation, 1.4% of
+the settling constant (0.3918 against 0.3862 ns, the side deck from its
+operating point), and 0.0003 mV of offset. The 1 pF sample, stress, sleep and
+wake figures are unchanged, because their decks are. Row
+``sleep_current_ramp`` is new, so it has no before figure.
+
+.. include:: verification_figures.rst
+
 Sources
 -------
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Figures of two sign-off runs side by side, as an RST list table.
+"""Figures of two sign-off runs side by side, as an RST csv table.
 
 Reads the values.csv of each run (columns row, where, value) and prints one
 line for each row and place that either run holds, with the change. The
-mismatch rows are summed up by their lowest and highest sample. The design
-notes (section Verification cost) hold this script's output for the run of
-45a5c8c against the present one.
+mismatch rows are summed up by their lowest and highest figure. Its output
+for the whole sign-off of 45a5c8c against that of 6c17706 is
+doc/verification_figures.rst, which the design notes (section Verification
+cost) include.
 """
 
 import argparse
@@ -30,9 +31,10 @@ def load(path):
             except (KeyError, TypeError, ValueError):
                 fail(f"{path}: unreadable line {record}")
             where = record["where"]
-            # a mismatch sample is named by its seed; keep the spread only
+            # a mismatch row gives one figure a sample, or the two ends of its
+            # 3-sigma spread under one name; keep the lowest and highest
             if "sample" in where:
-                place = "samples (lowest, highest)"
+                place = ("3-sigma ends" if "3sigma" in where else "samples") + " (lowest, highest)"
                 low, high = figures.get((record["row"], place), (value, value))
                 figures[(record["row"], place)] = (min(low, value), max(high, value))
             else:
@@ -66,21 +68,20 @@ def main():
     parser.add_argument("before", type=Path, help="values.csv of the earlier run")
     parser.add_argument("after", type=Path, help="values.csv of the later run")
     parser.add_argument("--title", default="Figures before and after")
+    parser.add_argument("--source", help="the two runs, named in a comment above the table")
     args = parser.parse_args()
     before, after = load(args.before), load(args.after)
-    print(f".. list-table:: {args.title}")
-    print("   :header-rows: 1")
+    if args.source:
+        print(f".. Written by doc/run_compare.py, not by hand, from {args.source}.")
+        print()
+    print(f".. csv-table:: {args.title}")
+    print('   :header: "row", "where", "before", "after", "change"')
     print()
-    for cell in ("row", "where", "before", "after", "change"):
-        print(f"   {'*' if cell == 'row' else ' '} - {cell}")
     for key in sorted(set(before) | set(after)):
         row, where = key
         old, new = before.get(key), after.get(key)
-        print(f"   * - ``{row}``")
-        print(f"     - {where}")
-        print(f"     - {text(old)}")
-        print(f"     - {text(new)}")
-        print(f"     - {change(old, new)}")
+        cells = [f"``{row}``", where, text(old), text(new), change(old, new)]
+        print("   " + ", ".join('"' + cell.replace('"', '""') + '"' for cell in cells))
 
 
 if __name__ == "__main__":

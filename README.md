@@ -35,54 +35,72 @@ simulation). It gives the same figures as signoff's own extraction with one
 instance a finger, and the benches run about three times faster. The rest of
 the circuit is simulated from its schematic with estimated wire loads.
 
-The table below is that of the circuit before the modes: the extracted
-columns come from one whole `signoff run signoff/cattail.toml` on commit
-5735488, the schematic columns from `signoff sim signoff/cattail.toml track
-sample step loop power floor compare model --schematic` on 9c09121, over the
-four corners of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V,
-85 C), slow_cold (ss, 3.0 V, 0 C) and fast_cold (ff, 3.6 V, 0 C). It has not
-been written again for the present circuit, whose rows of the modes it
-lacks, because no whole run of the present circuit had finished when it was
-last written. The paragraphs below give the present circuit's figures with
-the runs that made them. `make results-table` writes the table from the last
-whole run. The worst column names its corner, and the mismatch rows come
-from 30 fixed-seed samples at tt.
+The table below is that of the present circuit, with the rows of power-down
+and of the 2 pF mode (rows at rate=1 in the worst column). The extracted
+columns come from the whole `signoff run signoff/cattail.toml` of `.ci/run`
+on a clean clone of commit 6c17706, the schematic columns from `make
+schematic-figures` (`signoff sim signoff/cattail.toml track sample step loop
+power floor compare model side sleep rate_change --schematic`) on the same
+commit, over the four corners of the locked limits: tt (3.3 V, 27 C),
+slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and fast_cold (ff,
+3.6 V, 0 C). `make results-table` writes the table from the last whole run.
+The worst column names its corner, and the mismatch rows come from 30
+fixed-seed samples at tt. Row rate_change reads 0 on the schematic: in that
+run the second held sample after each change equals the mean of the four
+settled samples in ngspice's double arithmetic.
 
 <!-- results start: written by doc/results_table.py -->
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst |
 |---|---|---|---|---|---|
-| hd3_buffer | at most -66 dBc | -122.6 dBc | -95.12 dBc (slow_hot) | -122.8 dBc | -95.03 dBc (slow_hot) |
-| sfdr | at least 62 dB | 81.71 dB | 81.71 dB (tt) | 82.05 dB | 82.05 dB (tt) |
-| settling | at most 20 ns | 2.819 ns | 5.48 ns (slow_hot) | 2.967 ns | 5.637 ns (slow_hot) |
-| phase_margin_track | at least 60 deg | 75.88 deg | 71.74 deg (fast_cold) | 73.62 deg | 69.64 deg (fast_cold) |
-| phase_margin_hold | at least 60 deg | 79.95 deg | 74.64 deg (fast_cold) | 77.84 deg | 72.66 deg (fast_cold) |
-| offset | -15 to 15 mV | -8.302 to 9.642 mV | 30 samples at tt | -7.543 to 6.54 mV | 30 samples at tt |
-| hd3_mismatch | at most -62 dBc | -109.8 dBc | 30 samples at tt | -108.2 dBc | 30 samples at tt |
-| power | at most 18 mW | 12.2 mW | tt only | 12.2 mW | tt only |
-| compensation | at least 6 dB | 22.42 dB | tt only | 22.68 dB | tt only |
+| hd3_buffer | at most -66 dBc | -122.3 dBc | -95.16 dBc (slow_hot) | -122.9 dBc | -95.06 dBc (slow_hot) |
+| sfdr | at least 62 dB | 82.21 dB | 82.21 dB (tt) | 82.45 dB | 82.45 dB (tt) |
+| settling | at most 20 ns | 3.441 ns | 5.623 ns (slow_hot) | 3.876 ns | 5.758 ns (slow_hot) |
+| phase_margin_track | at least 60 deg | 76.46 deg | 72.39 deg (fast_cold) | 74.24 deg | 70.32 deg (fast_cold) |
+| phase_margin_hold | at least 60 deg | 80.46 deg | 75.02 deg (fast_cold) | 78.39 deg | 73.07 deg (fast_cold) |
+| offset | -15 to 15 mV | -7.321 to 8.157 mV | 30 samples at tt | -6.193 to 7.411 mV | 30 samples at tt |
+| hd3_mismatch | at most -62 dBc | -108.7 dBc | 30 samples at tt | -107.8 dBc | 30 samples at tt |
+| power | at most 18 mW | 12.23 mW | tt only | 12.23 mW | tt only |
+| compensation | at least 6 dB | 22.36 dB | tt only | 22.97 dB | tt only |
 | function_tt | 0.99 to 1.01 | 1.002 | tt only | 1.002 | tt only |
-| function | 0.98 to 1.02 | 1.002 | 1.006 (fast_cold) | 1.002 | 1.005 (fast_cold) |
-| model_sfdr | at most 3 dB | 1.828 dB | tt only | 2.355 dB | tt only |
-| hd3_stretch (stretch) | at most -78 dBc | -122.6 dBc | tt only | -122.8 dBc | tt only |
-| boost_track | at least 0.8 V/V | 0.8395 V/V | 0.8186 V/V (fast_cold) | 0.8395 V/V | 0.8185 V/V (fast_cold) |
-| boost_step | at least 0.8 V/V | 0.8382 V/V | 0.8172 V/V (fast_cold) | 0.8381 V/V | 0.8172 V/V (fast_cold) |
-| boost_max | at most 3.3 V | 2.897 V | 3.075 V (fast_cold) | 2.897 V | 3.075 V (fast_cold) |
-| stress_vgs | at most 3.3 V | 2.897 V | 3.075 V (fast_cold) | 2.897 V | 3.075 V (fast_cold) |
-| stress_vgd | at most 3.3 V | 2.885 V | 3.062 V (fast_cold) | 2.885 V | 3.062 V (fast_cold) |
-| stress_vds | at most 3.3 V | 2.249 V | 2.254 V (fast_cold) | 2.254 V | 2.258 V (slow_cold) |
+| function | 0.98 to 1.02 | 1.002 | 1.005 (fast_cold) | 1.002 | 1.005 (fast_cold) |
+| model_sfdr | at most 3 dB | 2.825 dB | tt only | 2.726 dB | tt only |
+| hd3_stretch (stretch) | at most -78 dBc | -122.3 dBc | tt only | -122.9 dBc | tt only |
+| boost_track | at least 0.8 V/V | 0.8396 V/V | 0.8187 V/V (fast_cold) | 0.8396 V/V | 0.8186 V/V (fast_cold) |
+| boost_step | at least 0.8 V/V | 0.8383 V/V | 0.8174 V/V (fast_cold) | 0.8382 V/V | 0.8174 V/V (fast_cold) |
+| boost_max | at most 3.3 V | 2.898 V | 3.076 V (fast_cold) | 2.898 V | 3.076 V (fast_cold) |
+| stress_vgs | at most 3.3 V | 2.898 V | 3.076 V (fast_cold) | 2.898 V | 3.076 V (fast_cold) |
+| stress_vgd | at most 3.3 V | 2.886 V | 3.063 V (fast_cold) | 2.886 V | 3.063 V (fast_cold) |
+| stress_vds | at most 3.3 V | 2.347 V | 2.347 V (tt) | 2.255 V | 2.256 V (slow_cold) |
 | rail_stress | at most 1.25 V/V | 1.108 V/V | 1.203 V/V (slow_hot) | 1.108 V/V | 1.203 V/V (slow_hot) |
-| track_error | at most 10 mV | 1.159 mV | 1.856 mV (slow_hot) | 1.159 mV | 1.856 mV (slow_hot) |
+| track_error | at most 10 mV | 1.192 mV | 1.906 mV (slow_hot) | 1.192 mV | 1.906 mV (slow_hot) |
 | pair_current | 450 to 550 uA | 507.4 uA | 510.2 uA (fast_cold) | 507.4 uA | 510.2 uA (fast_cold) |
-| hd3_tight | at most 1 dB | 0.123 dB | tt only | 0.099 dB | tt only |
-| hold_change | at most 5 mV | 0.000326 mV | 0.001019 mV (slow_hot) | 0.0003174 mV | 0.0009991 mV (slow_hot) |
-| aperture | -1 to 3 ns | 0.07737 ns | 0.04835 ns (fast_cold) | 0.07023 ns | 0.04232 ns (fast_cold) |
-| settling_constant | at most 2.9 ns | 0.3845 ns | tt only | 0.3857 ns | tt only |
+| hd3_tight | at most 1 dB | 0.127 dB | tt only | 0.134 dB | tt only |
+| hold_change | at most 5 mV | 0.0008006 mV | 0.003375 mV (slow_hot) | 0.0007715 mV | 0.003341 mV (slow_hot) |
+| aperture | -1 to 3 ns | 0.06162 ns | 0.03478 ns (fast_cold) | 0.05457 ns | 0.02869 ns (fast_cold) |
+| settling_constant | at most 2.9 ns | 0.3883 ns | tt only | 0.3918 ns | tt only |
+| sleep_current | at most 1 uA | 0.01094 uA | 0.01347 uA (slow_hot) | 0.01126 uA | 0.0148 uA (slow_hot) |
+| sleep_current_ramp | at most 1 uA | 0.003698 uA | tt only | 0.001598 uA | tt only |
+| wake | at most 1000 ns | 274.7 ns | 274.7 ns (tt) | 274.7 ns | 274.7 ns (tt) |
+| first_track | at least 0.95 V/V | 1 V/V | 1 V/V (fast_cold) | 1 V/V | 1 V/V (tt) |
+| average_power | at most 1.3 mW | 1.223 mW | tt only | 1.223 mW | tt only |
+| sleep_stress_vgs | at most 3.3 V | 2.907 V | 3.1 V (fast_cold) | 2.907 V | 3.097 V (fast_cold) |
+| sleep_stress_vgd | at most 3.3 V | 2.89 V | 3.079 V (fast_cold) | 2.89 V | 3.077 V (fast_cold) |
+| sleep_stress_vds | at most 3.3 V | 2.351 V | 2.351 V (tt) | 2.255 V | 2.256 V (slow_cold) |
+| sleep_rail_stress | at most 1.25 V/V | 1.114 V/V | 1.204 V/V (slow_hot) | 1.114 V/V | 1.204 V/V (slow_hot) |
+| plate_excursion | at most 0.1 V | 3.486e-05 V | 4.203e-05 V (fast_cold) | 3.802e-05 V | 4.265e-05 V (fast_cold) |
+| sfdr_2pf | at least 62 dB | 74.47 dB | 70.12 dB (fast_cold rate=1) | 74.85 dB | 70.33 dB (fast_cold rate=1) |
+| settling_2pf | at most 20 ns | 8.937 ns | 12.02 ns (slow_hot rate=1) | 8.929 ns | 11.99 ns (slow_hot rate=1) |
+| phase_margin_track_2pf | at least 60 deg | 93.58 deg | 88.6 deg (fast_cold rate=1) | 92.09 deg | 87.21 deg (fast_cold rate=1) |
+| phase_margin_hold_2pf | at least 60 deg | 95.94 deg | 88.76 deg (fast_cold rate=1) | 94.51 deg | 87.47 deg (fast_cold rate=1) |
+| rate_change | at most 0.1 % | 0 % | tt only | 0.0007382 % | tt only |
 <!-- results end -->
 
-The mismatch rows on the extracted core read better than on the schematic
-for a reason of the model, not of the layout. The extraction gives every
-finger its own instance, and the kit draws the length of each instance on
-its own, so the pair's length term shrinks. The design notes (section
+The merged extraction draws the mismatch of each merged device once, as the
+schematic does (layout notes, section Extraction for simulation). The offset
+and HD3 mismatch rows still differ between the two columns by about as much
+as two sets of 30 samples may, since 30 samples give sigma only to about 25%
+(design notes, section Mismatch figures). We have not traced which random
+draw each device takes in the two netlists. The design notes (section
 Offset) give the schematic figures we design by, with a 200-sample record.
 
 | cell | area | wiring capacitance | DRC errors | LVS |
@@ -124,21 +142,20 @@ model_sfdr, error 2.73 dB, in `signoff sim signoff/cattail.toml model
 --corner tt --samples 0`); before the modes it gave an error of 2.35 dB. The
 model notes under doc give its equations, parameters and the attempts that
 led there. Row settling_constant reads the model's settling constant from a
-short bench of its own (`side`, 0.386 ns at tt), and a planted fault, the
-sampling switch typed ten times too long, moves it to 3.66 ns, past its
+short bench of its own (`side`, 0.392 ns at tt), and a planted fault, the
+sampling switch typed ten times too long, moves it to 3.74 ns, past its
 2.9 ns.
 
 The rate pin selects a second mode for low-frequency probes, with 2 pF
 hold capacitors at 10 MS/s. A hold_extra cell on each side adds 1 pF to the
 hold node and to the dummy load through a static transmission gate, and
 clears the idle plates to vss in the 1 pF mode. On the extracted input stage
-the 2 pF mode gives at worst 70.43 dB of SFDR (fast_cold), 11.98 ns of
+the 2 pF mode gives at worst 70.33 dB of SFDR (fast_cold), 11.99 ns of
 settling (slow_hot) and 87.2 and 87.5 deg of phase margin in track and hold
-(fast_cold), and the noise estimate 69.3 dB of SNR at tt. With the cell in
-place the 1 pF mode gives 81.61 dB of SFDR at tt on the extracted input
-stage, against 82.05 dB in the table above, and 3.43 ns of settling on the
-schematic, against 2.82 ns. The design notes (section 2 pF mode) give every
-figure with its command, and the mode contract.
+(fast_cold), and the noise estimate 69.3 dB of SNR at tt (`make datasheet`).
+The 1 pF figures of the table are those with the cell in place. The design
+notes (section 2 pF mode) give every figure with its command, and the mode
+contract.
 
 The datasheet (`doc/datasheet.rst`) gives ports, operating conditions, the
 power-up condition, the devices on the rails, every row at every corner, the
@@ -218,10 +235,17 @@ estimate per side at tt):
     make spectrum
     make spectrum NOISE_RMS_V=113.3e-6
 
-The 2 pF mode's sample run at tt with 31 cycles in 128 samples, twice the
-record of its sign-off row, written into the design notes (section 2 pF mode):
+The 2 pF mode's sample run at tt with 31 cycles in 128 samples, about four
+times the record of its sign-off row (7 in 30), written into the design notes
+(section 2 pF mode):
 
     make sample-2pf-record
+
+The loop bench as it was before its hold margin moved to an AC run: both
+margins from one transient from power-up, at tt in both modes (the design
+notes, section Verification cost, compare it with the sign-off row):
+
+    make loop-transient
 
 The crossings, outside CI (track, step, sample and loop at each crossing of
 `crossings/crossings.toml`; two at a time they took about 146 minutes on the
@@ -238,35 +262,73 @@ work), and their tables:
     make crossings-modes-table
 
 The project needs `signoff`, the project's sign-off command, on PATH, with
-ngspice, xschem, Magic, netgen, KLayout, Verilator, make and Python 3 with
-numpy, matplotlib and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The
-plot and the layout rule script need the klayout Python module, which
-`$PYTHON_EXE` names. The tests run that script with the Python of pytest, so
-it must import klayout too (python3 on this machine does). The last line of
-`signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
-in `signoff/pending`.
+ngspice, xschem, Magic, netgen, KLayout, Verilator, make, Python 3 with its
+venv module and the klayout module, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Both `make main` and `make test` do their own set-up: a virtual
+environment under build/venv that sees the system's packages (so the klayout
+module stays visible) and holds numpy, matplotlib and pytest from
+`requirements.txt`, the netlists from the xschem sources, the core layout from
+its Magic script and its merged extraction. Every Python step, the post
+scripts that signoff starts included, runs in that environment, so a Debian
+python3 that refuses pip installs (PEP 668) is no obstacle. The last line of
+`signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in `signoff/pending`.
 
-`.ci/run` installs make and patch from Debian where they are missing and the
-Python packages from PyPI, checks for the EDA tools and Verilator, builds the
-netlists from the xschem sources, the core layout from its Magic script and
-its merged extraction, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs make, patch and the venv module from Debian where they are
+missing, checks for the EDA tools, runs `make test`, prints
+`signoff/pending`, and ends with the CPU-minutes of each bench and its own
+wall time and CPU time.
 
-CI is over the 40 minutes that it aims at with the modes in. A clean-clone
-run of commit 2775e52 with an empty HOME, on the eight cores of this
-machine, which two other simulations shared for its first 30 minutes, took
-2178 s for the spec items of cattail alone. Its model bench failed there
-(its sample deck could not find the stress includes, mended in b0b8f4d), so
-that run was stopped before the faults and the two core configurations, and
-it has no verdict. The model bench at tt alone takes about 10 minutes on
-the idle machine. From the bench times in the design notes (section Bench
-run times) and that run, the whole CI comes to about 50 minutes: the build
-and pytest about 2, the spec items about 38, the three planted faults about
-8 (the sleep fault reruns the sleep bench at every corner) and the two core
-configurations about 2. A second clean-clone run, of commit b0b8f4d with the machine idle, passed
-pytest (162 tests) and all 39 spec items of cattail in 1778 s. Its faults and
-the core configurations were still running when these notes were written, so
-its verdict and total time are not recorded here. The previous circuit, before the merged extraction
-and the modes, took 3997 s on commit 17c93e4 with the machine idle.
+## Verification
+
+CI runs `.ci/run`, which calls `make test`: the build, pytest, and `signoff
+run` on cattail, input_stage and input_stage_plain, with the planted faults
+of each. It ends with the CPU-minutes of each bench, sampled from /proc by
+`.ci/cpu_watch.py`, and with its wall time and its CPU time (user plus
+system of every child, from bash's `times`).
+
+The last whole run, of commit 6c17706 on a clean clone with an empty HOME
+and `PATH=/usr/local/bin:/usr/bin:/bin` (so the first python3 is Debian's
+3.13), on an idle machine with eight cores (AMD EPYC), took 995 s of wall
+time and 101.5 CPU-minutes, and ended SIGNOFF PASS on all three
+configurations with `signoff/pending` empty. Commit 45a5c8c, the circuit
+before the cheaper benches, run the same way on the same machine just before
+it, took 2262 s and 236.4 CPU-minutes, also SIGNOFF PASS. Its `.ci/run`
+prints no CPU time, so that run was wrapped in a shell that ran the same
+watcher and read `times`. The figures of every row of the two runs agree
+within the tolerances of the design notes (section Verification cost, which
+sets them all side by side).
+
+CPU-minutes of each bench in those two runs, with its ngspice runs where
+they are more than one:
+
+| bench | 45a5c8c | 6c17706 |
+|---|---|---|
+| sample, 1 pF and 2 pF at four corners (8 runs) | 61.8 | 42.4 |
+| track, four corners and 30 mismatch samples (34 runs) | 53.7 | 8.6 |
+| loop, both modes at four corners (8 runs) | 34.4 | 7.8 |
+| model | 15.3 | 15.1 |
+| sleep, four corners (4 runs; 5 with row sleep_current_ramp) | 14.8 | 11.2 |
+| step, both modes at four corners (8 runs) | 13.0 | 1.5 |
+| floor (3 runs) | 6.3 | 1.5 |
+| rate_change | 3.2 | 3.1 |
+| compare (2 runs) | 2.8 | 0.5 |
+| power | 2.7 | 2.8 |
+| side | 0.8 | 0.4 |
+| fault iref_pull_missing (4 sleep runs; now 1 short run) | 15.5 | 0.9 |
+| fault vbn_diode_typo (4 runs) | 6.4 | 1.1 |
+| fault switch_length_typo | 0.8 | 0.5 |
+| input_stage and input_stage_plain (DRC, stage benches) | 0.7 | 0.9 |
+| pytest | 0.3 | 0.3 |
+| build and other | 1.0 | 0.9 |
+| sampled in all | 233.8 | 99.6 |
+| CPU time of the whole run (`times`) | 236.4 | 101.5 |
+| wall time on eight cores | 2262 s | 995 s |
+
+The 1 pF sample record stays as it was, because the shorter one moved the
+SFDR at slow_hot by 0.87 dB (design notes, section Verification cost). On two
+cores the whole run would take about half its CPU-minutes, some 51 minutes
+for 6c17706 against about two hours for 45a5c8c.
 
 ## Layout of the repository
 
