@@ -10,37 +10,26 @@ cost) include.
 """
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
-
-def fail(message):
-    print(f"run_compare: {message}", file=sys.stderr)
-    sys.exit(1)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results_table  # noqa: E402
 
 
 def load(path):
-    if not path.is_file():
-        fail(f"{path} not found")
+    """Figures of a values.csv keyed by row and place, a mismatch row by its lowest and highest figure."""
     figures = {}
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                fail(f"{path}: unreadable line {record}")
-            where = record["where"]
+    for row, records in results_table.load_values(path).items():
+        for where, value in records:
             # a mismatch row gives one figure a sample, or the two ends of its
             # 3-sigma spread under one name; keep the lowest and highest
             if "sample" in where:
                 place = ("3-sigma ends" if "3sigma" in where else "samples") + " (lowest, highest)"
-                low, high = figures.get((record["row"], place), (value, value))
-                figures[(record["row"], place)] = (min(low, value), max(high, value))
+                low, high = figures.get((row, place), (value, value))
+                figures[(row, place)] = (min(low, value), max(high, value))
             else:
-                figures[(record["row"], where)] = value
-    if not figures:
-        fail(f"{path} holds no figures")
+                figures[(row, where)] = value
     return figures
 
 

@@ -49,6 +49,25 @@ def _column_index(header, name):
     raise MeasureError(f"column '{name}' missing (file has: {' '.join(header)})")
 
 
+def _numeric_rows(path, lines, width):
+    """The finite numbers of each data line below the header, width to a line."""
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasureError(f"{path.name} line {number}: {len(fields)} fields, header has {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number: {line.strip()[:60]}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name} line {number}: value is not finite")
+        rows.append(values)
+    return rows
+
+
 def read_columns(path, names):
     """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) by name."""
     path = Path(path)
@@ -62,21 +81,7 @@ def read_columns(path, names):
         raise MeasureError(f"{path.name}: first column is '{header[0]}', not 'time'")
     indices = [_column_index(header, name) for name in names]
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasureError(
-                f"{path.name} line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: not a number: {line.strip()[:60]}")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path.name} line {number}: value is not finite")
-        rows.append(values)
+    rows = _numeric_rows(path, lines, len(header))
     if len(rows) < 2:
         raise MeasureError(f"{path.name}: {len(rows)} data rows, too few points")
 
@@ -113,21 +118,7 @@ def read_phasors(name, names, directory=None):
             raise MeasureError(f"{path.name}: '{column}' is not a complex column (real and imaginary)")
         indices.append(places[0])
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasureError(
-                f"{path.name} line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: not a number: {line.strip()[:60]}")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path.name} line {number}: value is not finite")
-        rows.append(values)
+    rows = _numeric_rows(path, lines, len(header))
     if not rows:
         raise MeasureError(f"{path.name}: no data rows")
 
