@@ -325,10 +325,19 @@ they are more than one:
 | CPU time of the whole run (`times`) | 236.4 | 101.5 |
 | wall time on eight cores | 2262 s | 995 s |
 
-The 1 pF sample record stays as it was, because the shorter one moved the
-SFDR at slow_hot by 0.87 dB (design notes, section Verification cost). On two
-cores the whole run would take about half its CPU-minutes, some 51 minutes
-for 6c17706 against about two hours for 45a5c8c.
+Of the wall time, the 40 spec items of cattail took 843 s against 1707 s,
+its three planted faults 55 s against 476 s, and pytest 53 s against 38 s
+(it holds more tests now); the two core configurations took under 30 s in
+both. The 1 pF sample record stays as it was, because the shorter one moved
+the SFDR at slow_hot by 0.87 dB (design notes, section Verification cost).
+
+On two cores: the same `.ci/run` of commit 12e0298 (the tables above, on the
+circuit and benches of 6c17706), on a clean clone with an empty HOME, pinned
+to two cores of this machine with `taskset -c 0,1`, took 3110 s of wall time
+(52 minutes) and 98.7 CPU-minutes, and ended SIGNOFF PASS on all three
+configurations. signoff ran two ngspice runs at a time there. Another run,
+of commit 94b9d19, pinned to the other six cores at the same time, took
+1226 s and 101.1 CPU-minutes, also SIGNOFF PASS.
 
 ## Layout of the repository
 
