@@ -107,13 +107,15 @@ def titled(axes, title, source):
 def plot_spectrum(run, command, out):
     folder = bench_folder(run, "sample")
     options = post_options("sample")
-    record = datafile.data_path(options["record"], folder)
-    samples, cycles = sampled.read_record(record)
-    start = sampled.record_start(record)
-    if start is None:
-        if "start" not in options:
-            fail(f"{record} gives no start, and the sample bench's post line no --start")
+    path = datafile.data_path(options["record"], folder)
+    record = sampled.parse_record(path)
+    samples, cycles = record["samples"], record["cycles"]
+    if "start" in record:
+        start = record["start"]
+    elif "start" in options:
         start = float(options["start"])
+    else:
+        fail(f"{path} gives no start, and the sample bench's post line no --start")
     data = datafile.read("sample.txt", ["clk", "outp", "outn"], folder)
     read, _, _, clock_period = sampled.sample_instants(
         data["time"], data["clk"], corner_vdd() / 2, start, samples,

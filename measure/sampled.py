@@ -81,11 +81,6 @@ def read_record(path):
     return found["samples"], found["cycles"]
 
 
-def record_start(path):
-    """Start of the record in s, from its 'start' line, or None where the file has none."""
-    return parse_record(path).get("start")
-
-
 def main():
     parser = datafile.ArgumentParser("SFDR, gain and aperture of the held differential samples")
     parser.add_argument("--vdd", type=datafile.number, required=True, help="supply, V")

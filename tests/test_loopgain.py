@@ -59,19 +59,23 @@ def test_combination_convention():
     assert np.allclose(loopgain.combine(voltage_gain, current_gain), expected, rtol=1e-12)
 
 
+def injected(model, frequency, vy, iyg):
+    """Phasors of the voltage run (vy injected) and the current run (iyg injected) of one side."""
+    transconductance, output, gate = model.parts(frequency)
+    voltage = {"vx": -(transconductance * output + output / gate) * vy, "vy": vy,
+               "ixy": vy / gate, "iyg": vy / gate}
+    current = {"vx": iyg * gate, "vy": iyg * gate,
+               "ixy": -(transconductance * gate + gate / output) * iyg, "iyg": iyg}
+    return voltage, current
+
+
 def injection_runs(stages):
     """Both runs of every side as waveforms built from the phasors at each tone."""
     time = nonuniform_grid(2.6e-6, 0.1e-9, 0.25e-9)
     voltage_run, current_run = {}, {}
     for side, model in stages.items():
-        transconductance, output, gate = model.parts(TONES)
         phase = np.exp(1j * np.arange(len(TONES)))
-        vy = 1e-3 * phase
-        iyg = 1e-6 * phase
-        voltage = {"vx": -(transconductance * output + output / gate) * vy, "vy": vy,
-                   "ixy": vy / gate, "iyg": vy / gate}
-        current = {"vx": iyg * gate, "vy": iyg * gate,
-                   "ixy": -(transconductance * gate + gate / output) * iyg, "iyg": iyg}
+        voltage, current = injected(model, TONES, 1e-3 * phase, 1e-6 * phase)
         for run, phasors in ((voltage_run, voltage), (current_run, current)):
             for name, values in phasors.items():
                 run[f"{name}_{side}"] = np.real(
@@ -83,13 +87,8 @@ def injection_phasors(stages, frequency):
     """Both AC runs of every side at each frequency, 1 V and 1 A injected."""
     voltage_run, current_run = {}, {}
     for side, model in stages.items():
-        transconductance, output, gate = model.parts(frequency)
-        vy = np.ones(len(frequency), complex)
-        iyg = np.ones(len(frequency), complex)
-        voltage = {"vx": -(transconductance * output + output / gate) * vy, "vy": vy,
-                   "ixy": vy / gate, "iyg": vy / gate}
-        current = {"vx": iyg * gate, "vy": iyg * gate,
-                   "ixy": -(transconductance * gate + gate / output) * iyg, "iyg": iyg}
+        ones = np.ones(len(frequency), complex)
+        voltage, current = injected(model, frequency, ones, ones)
         for run, phasors in ((voltage_run, voltage), (current_run, current)):
             for name, values in phasors.items():
                 run[f"{name}_{side}"] = values
