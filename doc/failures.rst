@@ -410,7 +410,9 @@ Operating point with clk low did not converge
 When the clock-held decks were first started from an operating point with
 clk low in place of the power-up ramp (design notes, section Verification
 cost), ngspice found no operating point at tt: with ``.option rshunt=1e11``
-every stepping method failed, and its transient fallback failed too.
+every stepping method failed, and its transient fallback failed too. These
+were runs of the loop and step decks on the extracted input stage (design
+notes, section Verification cost, subsection Loop and step).
 
 Cause, as we read it and not traced in the solver: with the switches open,
 the boost capacitor, the hold capacitors and the plates behind the open
@@ -427,7 +429,8 @@ Node shunts drained the boost capacitor
 With the 1 Gohm shunts left in for the whole transient, the boost node of the
 p side of the track deck at tt was 49.9 mV lower at 483 ns than without them
 (about 0.11 V a microsecond), and the lowest boost VGS read 2.749 V against
-2.794 V.
+2.794 V, in two copies of the deck on the extracted input stage (design notes,
+subsection Track, sleep and the power-down fault).
 
 Cause: each shunt is a DC path that the real circuit does not have, and the
 boost capacitor holds its charge only through the whole of track.
@@ -442,7 +445,8 @@ Track deck from empty hold nodes
 The first track deck from the operating point left the hold nodes at vss.
 The first track edge pulled the buffer output down to about 0.5 V and left
 the boost capacitor overcharged, and the lowest boost VGS read 2.794 V at tt
-against 2.771 V from the clocked start of 45a5c8c.
+against 2.771 V from the clocked start of 45a5c8c (track bench at tt on the
+extracted input stage, same subsection).
 
 Cause: the empty hold capacitors charge from the buffer through Ms at the
 first track edge, and the boost capacitor, whose lower plate follows the
@@ -457,7 +461,9 @@ Side deck too short for the planted switch fault
 A side deck that went into its long track straight from the operating point
 read a settling constant of 0.3847 ns at tt against 0.3862 ns before, but
 only 3.300 ns with the planted fault ``switch_length_typo`` against the
-3.663 ns of the earlier deck.
+3.663 ns of the earlier deck (``signoff sim signoff/cattail.toml side
+--corner tt`` on the extracted input stage, the fault in a patched copy;
+design notes, subsection Sample, model and side).
 
 Cause: not traced. The clean figure moved by 0.4% and the faulted one by
 10%, so with the slow switch of the fault the state at the step depends more
@@ -472,7 +478,7 @@ reads 0.3918 ns clean and 3.738 ns with the fault, which still fails row
 
 The shorter sample record (15 cycles in 62 samples from 0.5 us at a step of
 0.2 ns) was checked at tt and fast_cold, where the SFDR rows are tightest,
-and moved them by 0.08 and 0.12 dB. The whole sign-off of 8aafdf1 then read
+and moved them by 0.08 and 0.12 dB. The whole sign-off of 8aafdf1 (extracted input stage) then read
 95.37 dB at slow_hot against 96.25 dB on 45a5c8c, a move of 0.87 dB where
 0.5 dB is allowed.
 
@@ -496,7 +502,9 @@ Model bench read its buffer terms off the wrong sine
 
 When the 1 pF record went back to 31 cycles in 128 samples, the model bench
 at tt gave a model SFDR of 63.4 dB and an error of 19.0 dB (row
-``model_sfdr``, at most 3 dB), with a buffer cubic term 300 times too large.
+``model_sfdr``, at most 3 dB), with a buffer cubic term 300 times too large
+(``signoff sim signoff/cattail.toml model --corner tt``, extracted input
+stage).
 
 Cause: the side deck set its sine to 15 cycles in 62 samples in its own
 ``.param`` line, while ``benches/model.py`` read four periods at the
