@@ -3,7 +3,7 @@
 .include cells/buffer.spice
 .include cells/cattail.spice
 
-.param amp=0.25 fin=4.9e6 tsine=75n
+.param amp=0.25 fin=4.9e6 tsine=100n
 
 * The operating point with clk low fails without rshunt, and converges with it
 * by dynamic gmin stepping. The control section lifts rshunt again in hold.
@@ -22,8 +22,9 @@ cref iref 0 1p
 
 * CLOCK
 * The run starts from the operating point in hold, with the boost capacitors
-* across the rails, and clk stays high from the end of that low phase.
-vclk clks 0 pwl(0 0 25n 0 25.3n {vdd})
+* across the rails. One track and one hold phase follow with both inputs at
+* 1.65 V, and clk stays high from 100 ns.
+vclk clks 0 pwl(0 0 25n 0 25.3n {vdd} 75n {vdd} 75.3n 0 100n 0 100.3n {vdd})
 rclk clks clk 50
 
 * INPUTS
@@ -55,7 +56,7 @@ save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.bufp) v(xdut.bufn)
 * 1 Gohm from the boost node drains the boost capacitor by about 0.1 V a
 * microsecond in track, so rshunt is lifted at 10 ns, while clk is still low.
 stop when time > 10n
-tran 0.1n 0.51u 0 0.1n
+tran 0.1n 0.535u 0 0.1n
 option rshunt=1e20
 delete all
 resume
@@ -64,6 +65,10 @@ resume
 let vdiff = v(outp) - v(outn) - v(inp) + v(inn)
 meas tran offset_v avg vdiff from=50n to=75n
 let offset_mv = 1000 * offset_v
+
+* held offset, the last held sample before clk stays high
+meas tran held_offset_v find vdiff at=98n
+let held_offset_mv = 1000 * held_offset_v
 * The pair's drain current is what the folding sources give less what their
 * cascodes pass on. It is read in folded_cascode because the devices of the
 * drawn input_stage are renumbered in its extraction.
@@ -79,21 +84,21 @@ let pair_current_ua = 1e6 * (ipair_p_a + ipair_n_a) / 2
 * Ms conducts from the lower of buffer output and hold node: (a + b - |a - b|) / 2
 let vgsp = v(xdut.xcore.xswp.boost) - (v(xdut.bufp) + v(outp) - abs(v(xdut.bufp) - v(outp))) / 2
 let vgsn = v(xdut.xcore.xswn.boost) - (v(xdut.bufn) + v(outn) - abs(v(xdut.bufn) - v(outn))) / 2
-meas tran vgsp_min min vgsp from=75n to=483n
-meas tran vgsn_min min vgsn from=75n to=483n
+meas tran vgsp_min min vgsp from=150n to=508n
+meas tran vgsn_min min vgsn from=150n to=508n
 * lower and higher of two: (a + b -+ |a - b|) / 2
 let boost_vgs_v = (vgsp_min + vgsn_min - abs(vgsp_min - vgsn_min)) / 2
-meas tran vdd_v avg v(vdd) from=75n to=483n
+meas tran vdd_v avg v(vdd) from=150n to=508n
 let boost_vgs_ratio = boost_vgs_v / vdd_v
 let errp = abs(v(outp) - v(xdut.bufp))
 let errn = abs(v(outn) - v(xdut.bufn))
-meas tran errp_max max errp from=75n to=483n
-meas tran errn_max max errn from=75n to=483n
+meas tran errp_max max errp from=150n to=508n
+meas tran errn_max max errn from=150n to=508n
 let track_error_mv = 500 * (errp_max + errn_max + abs(errp_max - errn_max))
-meas tran tailp_min min v(xdut.xcore.xbufp.xin.tail) from=75n to=483n
-meas tran tailn_min min v(xdut.xcore.xbufn.xin.tail) from=75n to=483n
+meas tran tailp_min min v(xdut.xcore.xbufp.xin.tail) from=150n to=508n
+meas tran tailn_min min v(xdut.xcore.xbufn.xin.tail) from=150n to=508n
 let tail_vds_min_v = (tailp_min + tailn_min - abs(tailp_min - tailn_min)) / 2
-print offset_mv pair_current_ua boost_vgs_v boost_vgs_ratio track_error_mv tail_vds_min_v
+print offset_mv held_offset_mv pair_current_ua boost_vgs_v boost_vgs_ratio track_error_mv tail_vds_min_v
 
 * buffer outputs for the spectrum
 let outp = v(xdut.bufp)

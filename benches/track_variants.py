@@ -17,14 +17,14 @@ from datafile import MeasureError  # noqa: E402
 from spice_run import simulate, write_run  # noqa: E402
 
 TRACK_DECK = ROOT / "benches" / "track.sp"
-TRACK_POST = ["--freq", "4.9e6", "--start", "279.08163e-9", "--cycles", "1"]
-TRAN_LINE = "tran 0.1n 0.51u 0 0.1n"
-PARAM_LINE = ".param amp=0.25 fin=4.9e6 tsine=75n"
-WINDOW_END = "to=483n"
+TRACK_POST = ["--freq", "4.9e6", "--start", "304.08163e-9", "--cycles", "1"]
+TRAN_LINE = "tran 0.1n 0.535u 0 0.1n"
+PARAM_LINE = ".param amp=0.25 fin=4.9e6 tsine=100n"
+WINDOW_END = "to=508n"
 
 # track window: the sine starts at TSINE, settles one period, is read over one
 TRACK_FREQ = 4.9e6
-TSINE = 75e-9
+TSINE = 100e-9
 SETTLE_CYCLES = 1
 CYCLES = 1
 TRACK_STEP = 0.1e-9
@@ -77,7 +77,7 @@ def write_deck(folder, amp=None, tight=False, plain=False, freq=None, settle=SET
         deck = deck.replace(TRAN_LINE, ("option reltol=1e-5\n" if tight else "") + tran)
         deck = deck.replace(WINDOW_END, f"to={end:.9g}")
     elif tight:
-        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 0.51u 0 0.05n")
+        deck = deck.replace(TRAN_LINE, "option reltol=1e-5\ntran 0.05n 0.535u 0 0.05n")
 
     write_run(folder, deck)
 

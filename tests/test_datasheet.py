@@ -40,7 +40,7 @@ def signoff_env(tmp_path, monkeypatch):
 def test_window_at_track_frequency():
     start, end, step = track_variants.window(4.9e6)
     assert start == pytest.approx(float(track_variants.TRACK_POST[3]), rel=1e-7)
-    assert end == pytest.approx(483e-9, rel=1e-3)
+    assert end == pytest.approx(508e-9, rel=1e-3)
     assert step == pytest.approx(0.1e-9)
 
 
@@ -56,10 +56,10 @@ def test_window_scales(freq):
 def test_deck_at_40mhz(signoff_env):
     track_variants.write_deck(signoff_env, freq=40e6)
     deck = (signoff_env / "run.sp").read_text()
-    assert ".param amp=0.25 fin=40000000 tsine=75n" in deck
-    assert "tran 1.225e-11 1.55e-07 0 1.225e-11" in deck
-    assert "to=483n" not in deck
-    assert deck.count("to=1.25e-07") == track_variants.TRACK_DECK.read_text().count("to=483n")
+    assert ".param amp=0.25 fin=40000000 tsine=100n" in deck
+    assert "tran 1.225e-11 1.8e-07 0 1.225e-11" in deck
+    assert "to=508n" not in deck
+    assert deck.count("to=1.5e-07") == track_variants.TRACK_DECK.read_text().count("to=508n")
     assert deck.startswith("* cattail track bench")
 
 
@@ -70,22 +70,22 @@ def test_deck_at_track_frequency_keeps_window(signoff_env):
     assert "fin=4.9e6" in deck
 
 
-@pytest.mark.parametrize("tight, tran", [(False, "tran 1e-10 7.17244898e-07 0 1e-10"),
-                                         (True, "option reltol=1e-5\ntran 5e-11 7.17244898e-07 0 5e-11")])
+@pytest.mark.parametrize("tight, tran", [(False, "tran 1e-10 7.42244898e-07 0 1e-10"),
+                                         (True, "option reltol=1e-5\ntran 5e-11 7.42244898e-07 0 5e-11")])
 def test_floor_deck_settles_two_periods(signoff_env, tight, tran):
     track_variants.write_deck(signoff_env, amp=0.125, tight=tight, settle=2)
     deck = (signoff_env / "run.sp").read_text()
     assert tran in deck
     assert track_variants.TRAN_LINE not in deck
     assert "fin=4.9e6" in deck
-    assert deck.count("to=6.87244898e-07") == track_variants.TRACK_DECK.read_text().count("to=483n")
+    assert deck.count("to=7.12244898e-07") == track_variants.TRACK_DECK.read_text().count("to=508n")
     start = track_variants.window(4.9e6, 2)[0]
-    assert start == pytest.approx(75e-9 + 2 / 4.9e6)
+    assert start == pytest.approx(100e-9 + 2 / 4.9e6)
 
 
 def test_deck_without_its_lines_fails(signoff_env, monkeypatch):
     changed = signoff_env / "track.sp"
-    changed.write_text(track_variants.TRACK_DECK.read_text().replace("to=483n", "to=480n"))
+    changed.write_text(track_variants.TRACK_DECK.read_text().replace("to=508n", "to=505n"))
     monkeypatch.setattr(track_variants, "TRACK_DECK", changed)
     with pytest.raises(SystemExit):
         track_variants.write_deck(signoff_env, freq=10e6)
