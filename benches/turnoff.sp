@@ -59,6 +59,9 @@ cadc out 0 0.2p
 
 .control
 set num_threads=1
+* At reltol=1e-4 the last two held samples of a level differ by 10 to 22 uV,
+* as large as the cubic term of a -82 dBc HD3. At 1e-5 they differ by 3 uV.
+option reltol=1e-5
 save v(clk) v(in) v(buf) v(out) v(xsw.top) v(xsw.bot) v(xsw.boost) v(xsw.holdn) v(xsw.holdb)
 + @n.xsw.xms.nsg13_hv_nmos[vth]
 stop when time > 10n
