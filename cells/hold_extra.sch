@@ -36,48 +36,37 @@ C {lab_pin.sym} 20 -80 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} -20 -80 0 0 {name=l44 lab=rateb}
 T {holds the NMOS gates at vss, full-rail gate} 140 -90 0 0 0.2 0.2 {}
 T {EXTRA HOLD CAPACITOR} 700 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -500 0 0 {name=Mholdn l=0.6u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -530 0 1 {name=l9 lab=out}
-C {lab_pin.sym} 820 -470 0 1 {name=l10 lab=hold_plate}
-C {lab_pin.sym} 820 -500 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 780 -500 0 0 {name=l12 lab=rate_buffered}
-T {static switch of the dummy switch size, 240 ohm with Mholdp at slow_hot} 940 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=Mholdp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=hold_plate}
-C {lab_pin.sym} 820 -270 0 1 {name=l14 lab=out}
-C {lab_pin.sym} 820 -300 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 780 -300 0 0 {name=l16 lab=rateb}
-T {full supply from gate to plate while rate is low, L at the rating} 940 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=Mholdclear l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l17 lab=hold_plate}
-C {lab_pin.sym} 820 -70 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 820 -100 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 780 -100 0 0 {name=l20 lab=rateb}
-T {keeps the idle plate at vss, full-rail gate} 940 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Chold model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 120 0 1 {name=l21 lab=hold_plate}
-C {lab_pin.sym} 800 180 0 1 {name=l22 lab=vss}
-T {1.00 pF, the size of the hold capacitor} 940 140 0 0 0.2 0.2 {}
+T {The switch is at the bottom plate, where its VGS is constant and it carries no signal, and the top plate stays on the hold node. With rate low the tie keeps the bottom plate at the hold node level, which holds it inside the rails through power-down and leakage.} 700 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -500 0 0 {name=Chold model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -530 0 1 {name=l21 lab=out}
+C {lab_pin.sym} 800 -470 0 1 {name=l22 lab=hold_plate}
+T {1.00 pF, the size of the hold capacitor} 940 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 0 0 {name=Mholdground l=0.6u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l9 lab=hold_plate}
+C {lab_pin.sym} 820 -270 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 820 -300 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 780 -300 0 0 {name=l12 lab=rate_buffered}
+T {at most 132 ohm (ss, 85 C, 3.0 V) and flat with input, full-rail gate} 940 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=Mholdtie l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l13 lab=out}
+C {lab_pin.sym} 820 -70 0 1 {name=l14 lab=hold_plate}
+C {lab_pin.sym} 820 -100 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 780 -100 0 0 {name=l16 lab=rateb}
+T {sets only the plate's DC level and is small to keep its gate charge off the hold node, full-rail gate in power-down} 940 -110 0 0 0.2 0.2 {}
 T {EXTRA DUMMY CAPACITOR} 1500 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -500 0 0 {name=Mdummyn l=0.6u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -530 0 1 {name=l23 lab=dummy}
-C {lab_pin.sym} 1620 -470 0 1 {name=l24 lab=dummy_plate}
-C {lab_pin.sym} 1620 -500 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1580 -500 0 0 {name=l26 lab=rate_buffered}
-T {matches Mholdn} 1740 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=Mdummyp l=0.5u w=75u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 1 {name=l27 lab=dummy_plate}
-C {lab_pin.sym} 1620 -270 0 1 {name=l28 lab=dummy}
-C {lab_pin.sym} 1620 -300 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1580 -300 0 0 {name=l30 lab=rateb}
-T {matches Mholdp} 1740 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -100 0 0 {name=Mdummyclear l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -130 0 1 {name=l31 lab=dummy_plate}
-C {lab_pin.sym} 1620 -70 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 1620 -100 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1580 -100 0 0 {name=l34 lab=rateb}
-T {matches Mholdclear} 1740 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 150 0 0 {name=Cdummy model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 120 0 1 {name=l35 lab=dummy_plate}
-C {lab_pin.sym} 1600 180 0 1 {name=l36 lab=vss}
-T {matches Chold} 1740 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -500 0 0 {name=Cdummy model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -530 0 1 {name=l35 lab=dummy}
+C {lab_pin.sym} 1600 -470 0 1 {name=l36 lab=dummy_plate}
+T {matches Chold} 1740 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=Mdummyground l=0.6u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l23 lab=dummy_plate}
+C {lab_pin.sym} 1620 -270 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1620 -300 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1580 -300 0 0 {name=l26 lab=rate_buffered}
+T {matches Mholdground} 1740 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -100 0 0 {name=Mdummytie l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 1 {name=l27 lab=dummy}
+C {lab_pin.sym} 1620 -70 0 1 {name=l28 lab=dummy_plate}
+C {lab_pin.sym} 1620 -100 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 1580 -100 0 0 {name=l30 lab=rateb}
+T {matches Mholdtie} 1740 -110 0 0 0.2 0.2 {}
