@@ -164,12 +164,10 @@ foreach side p n
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rateb), v(rate), 0))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rate_buffered), v({$e}.rateb), v(vdd)))
   let rail_stress_v = hi(rail_stress_v, peak(v({$e}.rate_buffered), v({$e}.rateb), 0))
-  let rail_stress_v = hi(rail_stress_v, peak(vout, v({$e}.rate_buffered), v({$e}.hold_plate)))
-  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rateb), vout))
-  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rateb), 0))
-  let rail_stress_v = hi(rail_stress_v, peak(vdummy, v({$e}.rate_buffered), v({$e}.dummy_plate)))
-  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rateb), vdummy))
-  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rateb), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.hold_plate), v({$e}.rate_buffered), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(vout, v({$e}.rateb), v({$e}.hold_plate)))
+  let rail_stress_v = hi(rail_stress_v, peak(v({$e}.dummy_plate), v({$e}.rate_buffered), 0))
+  let rail_stress_v = hi(rail_stress_v, peak(vdummy, v({$e}.rateb), v({$e}.dummy_plate)))
 end
 let rail_stress_ratio = rail_stress_v / vdd_v
 print stress_vgs_v stress_vgd_v stress_vds_v rail_stress_v rail_stress_ratio
