@@ -20,7 +20,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model spectrum \
+	results-table crossings-table hd3-sweep datasheet datasheet-plots model model-edge spectrum \
 	sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table loop-transient clean
 
 all: netlists
@@ -187,6 +187,16 @@ $(MODEL): $(MODEL_SOURCES)
 	@mkdir -p build/model
 	verilator --cc --exe --build -j 2 --Mdir build/model/obj -o $(CURDIR)/$(MODEL) $(MODEL_SOURCES) \
 		> build/model/build.log 2>&1 || { cat build/model/build.log; exit 1; }
+
+# Outside CI. Both model benches at tt with the input near the top of each
+# mode's band, at a frequency that no bench of the sign-off uses: 61 cycles in
+# 128 samples (9.53 MHz) at 20 MS/s, and 15 in 32 (4.69 MHz) at 10 MS/s.
+MODEL_EDGE_COMMAND := signoff sim $(CONFIG) model --corner tt --at cycles=61
+MODEL_EDGE_2PF_COMMAND := signoff sim $(CONFIG) model_2pf --corner tt --at samples=32 --at cycles=15
+
+model-edge: venv netlists layout
+	$(MODEL_EDGE_COMMAND) --out build/model-edge
+	$(MODEL_EDGE_2PF_COMMAND) --out build/model-edge-2pf
 
 # The long record takes its parameters from the newer model bench run at tt,
 # of the whole sign-off or of signoff sim. NOISE_RMS_V=... sets the noise of

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import math
 import os
 import re
@@ -17,17 +18,11 @@ sys.path.insert(0, str(ROOT / "measure"))
 import datafile  # noqa: E402
 import polynomial  # noqa: E402
 import sampled  # noqa: E402
+import turnoff  # noqa: E402
 from datafile import MeasureError  # noqa: E402
 from spice_run import simulate, write_run  # noqa: E402
 
 COMMON_MODE = 1.65
-SAMPLES = 128
-CYCLES = 31
-RATE = 20e6
-FREQ = CYCLES * RATE / SAMPLES
-RECORD_START = 1.0e-6
-SAMPLE_POST = ["--start", "1.0e-6", "--samples", str(SAMPLES), "--cycles", str(CYCLES),
-               "--before", "2e-9", "--after", "5e-9"]
 
 # side deck: step from 625 ns (1 ns edge) to 725 ns, then the sine
 STEP_V = 0.05
@@ -37,13 +32,92 @@ SINE_START = 725e-9
 SINE_SETTLE_CYCLES = 1
 SINE_CYCLES = 4
 
-SOURCE_LINES = ("rinp sinp inp 100", "rinn sinn inn 100")
-FIT_LIMIT = 3e9
+# The held values of the turn-off deck scatter by about 7 uV from level to
+# level at the sign-off's reltol of 1e-4, which moves the fitted cubic term by
+# about 16% (1.3 dB of HD3). At 1e-5 they scatter by 1.6 uV, for 1.4 times
+# the run time. The held value is averaged over the two settled periods of
+# each level.
+TURNOFF_RELTOL = 1e-5
+TURNOFF_AVERAGE = 2
+
+# deck lines that carry the mode and the record
+RATE_LINE = ".param rate=0\n"
+RECORD_LINE = ".param samples={128 - 98 * rate} cycles={31 - 24 * rate}"
+TURNOFF_RATE = ".param rate=0 period="
+TURNOFF_OPTIONS = ".option rshunt=1e9\n"
 
 
 def fail(message):
     print(f"model: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+# MODES
+
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    rate: int       # the rate pin: 0 for 1 pF at 20 MS/s, 1 for 2 pF at 10 MS/s
+    samples: int
+    cycles: int
+
+    @property
+    def clock(self):
+        return 20e6 / (1 + self.rate)
+
+    @property
+    def freq(self):
+        return self.cycles * self.clock / self.samples
+
+    @property
+    def hold_pf(self):
+        return 1 + self.rate
+
+
+# samples and cycles of each mode's sample record (benches/sample.sp)
+RECORDS = {0: (128, 31), 1: (30, 7)}
+
+
+def whole_number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text}")
+    if value != round(value):
+        raise MeasureError(f"{name} is not a whole number: {text}")
+    return int(round(value))
+
+
+def mode_from(rate=None, environment=os.environ):
+    """The mode of the option, or of rate, samples and cycles given to signoff with --at."""
+    given = environment.get("SIGNOFF_RATE")
+    if given is not None:
+        given = whole_number("SIGNOFF_RATE", given)
+        if rate is not None and given != rate:
+            raise MeasureError(f"this bench runs with rate {rate}, but rate={given} was asked for")
+        rate = given
+    rate = 0 if rate is None else rate
+    if rate not in RECORDS:
+        raise MeasureError(f"rate must be 0 or 1, not {rate}")
+
+    samples, cycles = RECORDS[rate]
+    if "SIGNOFF_SAMPLES" in environment:
+        samples = whole_number("SIGNOFF_SAMPLES", environment["SIGNOFF_SAMPLES"])
+    if "SIGNOFF_CYCLES" in environment:
+        cycles = whole_number("SIGNOFF_CYCLES", environment["SIGNOFF_CYCLES"])
+    if cycles < 1 or 2 * cycles >= samples or math.gcd(samples, cycles) != 1:
+        raise MeasureError(f"{cycles} cycles in {samples} samples is no coherent record below Nyquist")
+    return Mode(rate, samples, cycles)
+
+
+def mode_lines(mode):
+    """Replacements that set the mode and the record in the sample and side decks."""
+    return [(RATE_LINE, f".param rate={mode.rate}\n"),
+            (RECORD_LINE, f".param samples={mode.samples} cycles={mode.cycles}")]
+
+
+def turnoff_lines(mode):
+    return [(TURNOFF_RATE, f".param rate={mode.rate} period="),
+            (TURNOFF_OPTIONS, f"{TURNOFF_OPTIONS}.option reltol={TURNOFF_RELTOL:g}\n")]
 
 
 # DECKS AND RUNS
@@ -58,17 +132,21 @@ def include_path(template, name):
     return beside
 
 
-def write_deck(name, template, replace=()):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
+def rewrite(template, replace=()):
+    """The deck with each line of replace swapped, and its includes as the run folder must name them."""
     deck = (ROOT / template).read_text()
     for old, new in replace:
         if old not in deck:
-            raise MeasureError(f"{template} no longer has the line '{old}' that this script rewrites")
+            raise MeasureError(f"{template} no longer has the line '{old.strip()}' that this script rewrites")
         deck = deck.replace(old, new)
-    deck = re.sub(r"^\.include (\S+)", lambda match: f".include {include_path(template, match.group(1))}",
+    return re.sub(r"^\.include (\S+)", lambda match: f".include {include_path(template, match.group(1))}",
                   deck, flags=re.M)
-    write_run(folder, deck)
+
+
+def write_deck(name, template, replace=()):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_run(folder, rewrite(template, replace))
     return folder
 
 
@@ -79,33 +157,33 @@ def run(folder):
 
 # BLOCK FIGURES
 
-def buffer_terms_and_tau(folder):
+def buffer_terms_and_tau(folder, mode):
     """Buffer terms from the sine in track, settling constant from the step at the hold node."""
     data = datafile.read("side.txt", ["in", "buf", "out"], folder)
     time = data["time"]
 
-    start = SINE_START + SINE_SETTLE_CYCLES / FREQ
+    start = SINE_START + SINE_SETTLE_CYCLES / mode.freq
     count = 64 * SINE_CYCLES
-    grid = start + np.arange(count) * SINE_CYCLES / FREQ / count
+    grid = start + np.arange(count) * SINE_CYCLES / mode.freq / count
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise MeasureError("side.txt does not cover the sine window")
     source = np.interp(grid, time, data["in"])
-    check_sine(source)
+    check_sine(source, mode.freq)
     terms = polynomial.polynomial_terms(source, np.interp(grid, time, data["buf"]), SINE_CYCLES, COMMON_MODE)
 
     terms["tau"] = settling_constant(time, data["out"])
     return terms
 
 
-def check_sine(source):
-    """The side deck's input must hold SINE_CYCLES whole periods of FREQ over the window."""
+def check_sine(source, freq):
+    """The side deck's input must hold SINE_CYCLES whole periods of freq over the window."""
     phase = 2 * np.pi * SINE_CYCLES * np.arange(len(source)) / len(source)
     basis = np.column_stack([np.ones(len(source)), np.cos(phase), np.sin(phase)])
     fitted = basis @ np.linalg.lstsq(basis, source, rcond=None)[0]
     swing = np.sqrt(np.mean((fitted - fitted.mean()) ** 2))
     residual = np.sqrt(np.mean((source - fitted) ** 2))
     if swing == 0 or residual > 1e-3 * swing:
-        raise MeasureError(f"the input of the side deck is no sine of {FREQ:.6g} Hz over the window "
+        raise MeasureError(f"the input of the side deck is no sine of {freq:.6g} Hz over the window "
                            f"(residual {residual:.3g} V rms against {swing:.3g} V); its fin must be the "
                            "frequency of the sample record")
 
@@ -127,69 +205,23 @@ def settling_constant(time, out):
     return (settled - STEP_MIDDLE) / math.log(1000)
 
 
-def output_impedance(folder):
-    """Thevenin network of the buffer output from its AC impedance.
-
-    The admittance is fitted as gm / (1 + s tau) + s C up to FIT_LIMIT, which
-    is a resistor 1/gm in series with an inductor tau/gm, and the node
-    capacitance C beside them. The lowest frequency gives 1/gm, and the
-    highest, far above the loop's resonance, the bare node capacitance.
-    """
-    table = np.loadtxt(folder / "output.txt", skiprows=1, ndmin=2)
-    if table.shape[1] < 3 or len(table) < 20 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{folder / 'output.txt'} is not a table of frequency and impedance")
-    freq = table[:, 0]
-    admittance = 1 / (table[:, 1] + 1j * table[:, 2])
-    omega = 2 * math.pi * freq
-    conductance = admittance[0].real
-
-    band = freq <= FIT_LIMIT
-    best = None
-    for delay in np.arange(0, 2e-9, 0.5e-12):
-        rest = admittance[band] - conductance / (1 + 1j * omega[band] * delay)
-        capacitance = np.sum(rest.imag * omega[band]) / np.sum(omega[band]**2)
-        error = np.sum(np.abs((rest - 1j * omega[band] * capacitance) / admittance[band])**2)
-        if best is None or error < best[0]:
-            best = (error, delay, capacitance)
-    _, delay, capacitance = best
-    return {"resistance": 1 / conductance,
-            "inductance": delay / conductance,
-            "capacitance": capacitance,
-            "node_capacitance": admittance[-1].imag / omega[-1]}
-
-
-def drive_lines(drive, network):
-    """Lines that put the switch run's source behind the buffer's network in place of 100 ohm."""
-    lines = []
-    for side, old in zip("pn", SOURCE_LINES):
-        if drive == "rc":
-            new = (f"rin{side} sin{side} in{side} {network['resistance']:.6g}\n"
-                   f"cin{side} in{side} 0 {network['node_capacitance']:.6g}")
-        else:
-            new = (f"rin{side} sin{side} min{side} {network['resistance']:.6g}\n"
-                   f"lin{side} min{side} in{side} {network['inductance']:.6g}\n"
-                   f"cin{side} in{side} 0 {network['capacitance']:.6g}")
-        lines.append((old, new))
-    return lines
-
-
 def switch_terms(folder, vdd):
-    data = datafile.read("sample.txt", ["clk", "outp", "outn", "inp", "inn"], folder)
-    time = data["time"]
-    read, _, _, _ = sampled.sample_instants(time, data["clk"], vdd / 2, RECORD_START, SAMPLES, 2e-9, 5e-9)
-    sides = [polynomial.polynomial_terms(np.interp(read, time, data[f"in{side}"]),
-                                         np.interp(read, time, data[f"out{side}"]), CYCLES, COMMON_MODE)
-             for side in "pn"]
-    return {name: (sides[0][name] + sides[1][name]) / 2 for name in sides[0]}
+    """Switch terms from the held transfer of the turn-off deck, against the buffer output in track."""
+    rows, _ = turnoff.measure(folder, vdd, average=TURNOFF_AVERAGE)
+    turnoff.write_table(folder / "turnoff_levels.txt", rows)
+    terms = turnoff.switch_terms(rows)
+    return {"offset": terms["offset"], "gain_error": terms["slope"],
+            "quadratic": terms["square"], "cubic": terms["cubic"]}
 
 
-def transistor_sfdr(folder, vdd):
+def transistor_sfdr(folder, vdd, mode):
     record = sampled.read_record(datafile.data_path("record.txt", folder))
-    if record != (SAMPLES, CYCLES):
+    if record != (mode.samples, mode.cycles):
         raise MeasureError(f"the sample deck records {record[1]} cycles in {record[0]} samples, "
-                           f"the model {CYCLES} in {SAMPLES}")
+                           f"the model {mode.cycles} in {mode.samples}")
     post = subprocess.run([sys.executable, str(ROOT / "measure" / "sampled.py"), "--dir", str(folder),
-                           "--vdd", str(vdd), *SAMPLE_POST], capture_output=True, text=True)
+                           "--vdd", str(vdd), "--record", "record.txt", "--before", "2e-9", "--after", "5e-9"],
+                          capture_output=True, text=True)
     (folder / "post.log").write_text(post.stdout + post.stderr)
     match = re.search(r"^sfdr_db = (\S+)$", post.stdout, re.M)
     if post.returncode != 0 or not match:
@@ -199,7 +231,7 @@ def transistor_sfdr(folder, vdd):
 
 # MODEL
 
-def write_parameters(path, buffer, switch):
+def write_parameters(path, buffer, switch, mode):
     values = {
         "common_mode": COMMON_MODE,
         "buffer_offset": buffer["offset"],
@@ -213,23 +245,25 @@ def write_parameters(path, buffer, switch):
         "tau": buffer["tau"],
         "noise_rms": 0.0,
     }
-    lines = [f"# cattail model parameters at {os.environ.get('SIGNOFF_CORNER', 'unknown')}, from the model bench"]
+    lines = [f"# cattail model parameters at {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
+             f"{mode.hold_pf} pF at {mode.clock / 1e6:g} MS/s, from the model bench"]
     lines += [f"{name} = {value:.9e}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
-def model_sfdr(folder, parameters):
+def model_sfdr(folder, parameters, mode):
     build = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"make model failed: {(build.stdout + build.stderr).strip()[-400:]}")
     held = folder / "held.txt"
     run = subprocess.run([str(ROOT / "build" / "model" / "cattail_tb"), "--params", str(parameters),
-                          "--out", str(held), "--samples", str(SAMPLES), "--cycles", str(CYCLES)],
+                          "--out", str(held), "--samples", str(mode.samples), "--cycles", str(mode.cycles),
+                          "--rate", f"{mode.clock:g}"],
                          capture_output=True, text=True)
     if run.returncode != 0:
         raise MeasureError(f"the model failed: {run.stderr.strip()}")
     post = subprocess.run([sys.executable, str(ROOT / "measure" / "spectrum.py"), str(held),
-                           "--cycles", str(CYCLES)], capture_output=True, text=True)
+                           "--cycles", str(mode.cycles)], capture_output=True, text=True)
     match = re.search(r"^sfdr_db = (\S+)$", post.stdout, re.M)
     if post.returncode != 0 or not match:
         raise MeasureError(f"measure/spectrum.py failed on the model record: {post.stderr.strip()}")
@@ -238,9 +272,8 @@ def model_sfdr(folder, parameters):
 
 def main():
     parser = argparse.ArgumentParser(description="real-number model of cattail against its transistors")
-    parser.add_argument("--drive", choices=["rlc", "rc", "source"], default="rlc",
-                        help="switch run driven through the fitted network of the buffer output, "
-                             "through 1/gm and the node capacitance, or through 100 ohm")
+    parser.add_argument("--rate", type=int, choices=[0, 1],
+                        help="mode: 0 for 1 pF at 20 MS/s, 1 for 2 pF at 10 MS/s (default: signoff's rate, or 0)")
     args = parser.parse_args()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if name not in os.environ:
@@ -248,29 +281,24 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    def switch_run():
-        replace = ()
-        network = {}
-        if args.drive != "source":
-            network = output_impedance(run(write_deck("output", "benches/model_output.sp")))
-            replace = drive_lines(args.drive, network)
-        switch = switch_terms(run(write_deck("switch", "benches/switch.sp", replace)), vdd)
-        return switch, network
-
     # The sample run is the long one, so it starts first, beside the block
     # runs. Two simulations run at once at most.
     try:
+        mode = mode_from(args.rate)
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            sample = pool.submit(lambda: transistor_sfdr(run(write_deck("sample", "benches/sample.sp")), vdd))
-            switch = pool.submit(switch_run)
-            side = pool.submit(lambda: buffer_terms_and_tau(run(write_deck("side", "benches/model_side.sp"))))
+            sample = pool.submit(lambda: transistor_sfdr(
+                run(write_deck("sample", "benches/sample.sp", mode_lines(mode))), vdd, mode))
+            switch = pool.submit(lambda: switch_terms(
+                run(write_deck("turnoff", "benches/turnoff.sp", turnoff_lines(mode))), vdd))
+            side = pool.submit(lambda: buffer_terms_and_tau(
+                run(write_deck("side", "benches/model_side.sp", mode_lines(mode))), mode))
             buffer = side.result()
-            switch_figures, network = switch.result()
+            switch_figures = switch.result()
             transistor = sample.result()
 
         parameters = folder / "model.params"
-        write_parameters(parameters, buffer, switch_figures)
-        model = model_sfdr(folder, parameters)
+        write_parameters(parameters, buffer, switch_figures, mode)
+        model = model_sfdr(folder, parameters, mode)
     except MeasureError as error:
         fail(str(error))
 
@@ -281,7 +309,7 @@ def main():
         fail(f"measure/model_error.py failed: {report.stderr.strip()}")
     print(report.stdout, end="")
 
-    figures = {
+    datafile.report({
         "buffer_offset_mv": 1e3 * buffer["offset"],
         "buffer_gain_error": buffer["gain_error"],
         "buffer_quadratic_per_v": buffer["quadratic"],
@@ -292,15 +320,7 @@ def main():
         "switch_cubic_per_v2": switch_figures["cubic"],
         "tau_ns": 1e9 * buffer["tau"],
         "noise_rms_uv": 0.0,
-    }
-    if args.drive == "rc":
-        figures["drive_resistance_ohm"] = network["resistance"]
-        figures["drive_capacitance_ff"] = 1e15 * network["node_capacitance"]
-    elif args.drive == "rlc":
-        figures["drive_resistance_ohm"] = network["resistance"]
-        figures["drive_inductance_nh"] = 1e9 * network["inductance"]
-        figures["drive_capacitance_ff"] = 1e15 * network["capacitance"]
-    datafile.report(figures)
+    })
 
 
 if __name__ == "__main__":

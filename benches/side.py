@@ -8,7 +8,7 @@ import datafile
 from datafile import MeasureError
 
 # The step has settled by 725 ns, so the run stops before the sine.
-WHOLE_RUN = "tran 0.1n 1.76u 0 0.05n"
+WHOLE_RUN = "tran 0.1n $&stop_time 0 0.05n"
 STEP_RUN = "tran 0.1n 725n 0 0.05n"
 
 
@@ -23,7 +23,8 @@ def main():
             fail(f"{name} is not set; run this through signoff")
 
     try:
-        folder = model.run(model.write_deck("side", "benches/model_side.sp", [(WHOLE_RUN, STEP_RUN)]))
+        lines = [*model.mode_lines(model.mode_from()), (WHOLE_RUN, STEP_RUN)]
+        folder = model.run(model.write_deck("side", "benches/model_side.sp", lines))
         data = datafile.read("side.txt", ["out"], folder)
         datafile.report({"tau_ns": 1e9 * model.settling_constant(data["time"], data["out"])})
     except MeasureError as error:

@@ -4,17 +4,18 @@ from datafile import MeasureError
 from spectrum import Spectrum
 
 
-def signed_harmonic(output, order):
-    """Magnitude of a harmonic, signed by its part in phase with the fundamental.
+def in_phase_harmonic(output, order):
+    """Part of a harmonic in phase with the fundamental, or against it.
 
     A polynomial gives every harmonic in phase with the fundamental or against
-    it. The held output of the switch also carries a part in quadrature, which
-    a polynomial cannot hold, so the magnitude is kept and the HD2 and HD3 of
-    the polynomial match those of the record.
+    it. A part in quadrature comes from the block's dynamics, which a
+    polynomial cannot hold, so it is left out. Beside the larger in-phase
+    harmonic of the switch, a buffer harmonic in quadrature adds only in
+    power, so leaving it out is right to first order, where its magnitude
+    with a sign would not be.
     """
     turn = output.phasor(1) / abs(output.phasor(1))
-    harmonic = output.phasor(order) / turn**order
-    return abs(harmonic) if harmonic.real >= 0 else -abs(harmonic)
+    return (output.phasor(order) / turn**order).real
 
 
 def polynomial_terms(source, output, cycles, common_mode):
@@ -29,8 +30,8 @@ def polynomial_terms(source, output, cycles, common_mode):
     if amplitude == 0 or output.amplitude(1) == 0:
         raise MeasureError("no fundamental in the source or the output record")
 
-    quadratic = 2 * signed_harmonic(output, 2) / amplitude**2
-    cubic = 4 * signed_harmonic(output, 3) / amplitude**3
+    quadratic = 2 * in_phase_harmonic(output, 2) / amplitude**2
+    cubic = 4 * in_phase_harmonic(output, 3) / amplitude**3
     gain = (output.amplitude(1) - 0.75 * cubic * amplitude**3) / amplitude
     return {
         "offset": output.mean - quadratic * amplitude**2 / 2,

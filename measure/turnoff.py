@@ -9,6 +9,9 @@ from sampled import crossings
 
 COMMON_MODE = 1.65
 AMPLITUDE = 0.25
+PERIODS = 3      # clock periods at each level
+LEVELS = 11
+BEFORE = 2e-9    # held value read this long before the rising clk edge
 COLUMNS = ["clk", "in", "buf", "out", "top", "bot", "boost", "vth", "holdn", "holdb"]
 
 
@@ -83,7 +86,10 @@ def level_figures(data, vdd, fall, rise_after, before):
     }
 
 
-def measure(directory, vdd, periods, levels, before):
+def measure(directory, vdd, periods=PERIODS, levels=LEVELS, before=BEFORE, average=1):
+    """Figures of the last period at each level, with the held value averaged over the last `average` periods."""
+    if not 1 <= average < periods:
+        raise MeasureError(f"cannot average {average} of {periods} periods, the first of which follows the step")
     data = datafile.read("turnoff.txt", COLUMNS, directory)
     time, clock = data["time"], data["clk"]
     falls = crossings(time, clock, vdd / 2, rising=False)
@@ -95,15 +101,22 @@ def measure(directory, vdd, periods, levels, before):
     settle = 0.0
     for level in range(levels):
         held = []
-        for count in (periods - 2, periods - 1):
+        for count in range(periods - max(2, average), periods):
             fall = falls[level * periods + count]
             later = rises[rises > fall]
             if not later.size:
                 raise MeasureError(f"no rising clk edge after the falling edge at {fall:.6g} s")
             held.append(level_figures(data, vdd, fall, later[0], before))
-        settle = max(settle, abs(held[1]["held"] - held[0]["held"]))
-        rows.append(held[1])
+        settle = max(settle, abs(held[-1]["held"] - held[-2]["held"]))
+        rows.append(held[-1] | {"held": float(np.mean([figures["held"] for figures in held[-average:]]))})
     return rows, settle
+
+
+def switch_terms(rows):
+    """Held value less the buffer output in track, fitted against the buffer output."""
+    buf = np.array([row["buf_track"] for row in rows])
+    held = np.array([row["held"] for row in rows])
+    return fit_terms(buf, held - buf)
 
 
 def write_table(path, rows):
@@ -116,9 +129,9 @@ def write_table(path, rows):
 def main():
     parser = datafile.ArgumentParser("held transfer and turn-off figures of one side at DC levels")
     parser.add_argument("--vdd", type=datafile.number, required=True)
-    parser.add_argument("--periods", type=int, default=3, help="clock periods at each level")
-    parser.add_argument("--levels", type=int, default=11)
-    parser.add_argument("--before", type=datafile.number, default=2e-9,
+    parser.add_argument("--periods", type=int, default=PERIODS, help="clock periods at each level")
+    parser.add_argument("--levels", type=int, default=LEVELS)
+    parser.add_argument("--before", type=datafile.number, default=BEFORE,
                         help="read the held value this long before the rising edge, s")
     args = parser.parse_args()
     if args.periods < 2 or args.levels < 4:
@@ -129,9 +142,8 @@ def main():
 
     vin = np.array([row["in"] for row in rows])
     held = np.array([row["held"] for row in rows])
-    buf = np.array([row["buf_track"] for row in rows])
     whole = fit_terms(vin, held - vin)
-    switch = fit_terms(buf, held - buf)
+    switch = switch_terms(rows)
     hd2, hd3 = harmonics_dbc(whole)
     switch_hd2, switch_hd3 = harmonics_dbc(switch)
     opening = np.array([row["opening_ns"] for row in rows])

@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import sys
 from pathlib import Path
 
@@ -16,14 +15,17 @@ spec.loader.exec_module(bench)
 
 import side  # noqa: E402
 
+LOW_RATE = bench.Mode(0, 128, 31)
+HIGH_RATE = bench.Mode(1, 30, 7)
 
-def side_record(time, tau, buffer_terms):
+
+def side_record(time, tau, buffer_terms, freq=LOW_RATE.freq):
     """Hold node settling with one time constant, then a buffer polynomial of the sine."""
     before, step = 1.65, bench.STEP_V
     rise = np.clip((time - bench.STEP_MIDDLE) / tau, 0, None)
     out = before + np.where(time < bench.STEP_END, step * (1 - np.exp(-rise)) * (time >= bench.STEP_MIDDLE), 0)
     source = np.where(time >= bench.SINE_START,
-                      0.25 * np.sin(2 * np.pi * bench.FREQ * (time - bench.SINE_START)), 0)
+                      0.25 * np.sin(2 * np.pi * freq * (time - bench.SINE_START)), 0)
     offset, gain_error, quadratic, cubic = buffer_terms
     buffer = 1.65 + offset + (1 + gain_error) * source + quadratic * source**2 + cubic * source**3
     return 1.65 + source, buffer, out
@@ -35,10 +37,23 @@ def test_side_run_gives_buffer_terms_and_time_constant(write_data, tmp_path):
     source, buffer, out = side_record(time, tau, terms)
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
 
-    result = bench.buffer_terms_and_tau(tmp_path)
+    result = bench.buffer_terms_and_tau(tmp_path, LOW_RATE)
     assert result["tau"] == pytest.approx(tau, rel=2e-3)
     for name, value in zip(("offset", "gain_error", "quadratic", "cubic"), terms):
         assert result[name] == pytest.approx(value, rel=1e-3, abs=1e-9)
+
+
+def test_side_run_in_the_2pf_mode_reads_its_own_sine(write_data, tmp_path):
+    time = np.arange(0, 2.87e-6, 0.02e-9)
+    tau, terms = 0.8e-9, (-3e-4, -4e-4, -8e-4, 2e-3)
+    source, buffer, out = side_record(time, tau, terms, HIGH_RATE.freq)
+    write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
+
+    result = bench.buffer_terms_and_tau(tmp_path, HIGH_RATE)
+    assert result["tau"] == pytest.approx(tau, rel=2e-3)
+    assert result["cubic"] == pytest.approx(terms[3], rel=1e-3)
+    with pytest.raises(MeasureError, match="no sine of"):
+        bench.buffer_terms_and_tau(tmp_path, LOW_RATE)
 
 
 def test_unsettled_step_fails(write_data, tmp_path):
@@ -46,7 +61,7 @@ def test_unsettled_step_fails(write_data, tmp_path):
     source, buffer, out = side_record(time, 20e-9, (0, 0, 0, 0))
     write_data("side.txt", time, **{"in": source, "buf": buffer, "out": out})
     with pytest.raises(MeasureError, match="did not settle"):
-        bench.buffer_terms_and_tau(tmp_path)
+        bench.buffer_terms_and_tau(tmp_path, LOW_RATE)
 
 
 def test_step_alone_gives_the_same_time_constant():
@@ -67,29 +82,6 @@ def test_side_run_stops_at_the_end_of_the_step():
     assert stop.endswith("n") and float(stop[:-1]) * 1e-9 == pytest.approx(bench.STEP_END)
 
 
-def test_output_network_from_its_impedance(tmp_path):
-    resistance, inductance, capacitance = 320.0, 100e-9, 0.3e-12
-    freq = np.logspace(5, 10, 101)
-    omega = 2 * math.pi * freq
-    impedance = 1 / (1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance)
-    np.savetxt(tmp_path / "output.txt", np.column_stack([freq, impedance.real, impedance.imag]),
-               header="frequency impedance_real impedance_imag", comments="")
-
-    network = bench.output_impedance(tmp_path)
-    assert network["resistance"] == pytest.approx(resistance, rel=1e-6)
-    assert network["inductance"] == pytest.approx(inductance, rel=0.01)
-    assert network["capacitance"] == pytest.approx(capacitance, rel=0.01)
-    assert network["node_capacitance"] == pytest.approx(capacitance, rel=0.01)
-
-
-def test_drive_lines_replace_both_sources():
-    network = {"resistance": 323.2, "inductance": 108e-9, "capacitance": 0.31e-12, "node_capacitance": 0.335e-12}
-    rlc = dict(bench.drive_lines("rlc", network))
-    assert rlc["rinp sinp inp 100"] == "rinp sinp minp 323.2\nlinp minp inp 1.08e-07\ncinp inp 0 3.1e-13"
-    rc = dict(bench.drive_lines("rc", network))
-    assert rc["rinn sinn inn 100"] == "rinn sinn inn 323.2\ncinn inn 0 3.35e-13"
-
-
 def test_side_sine_off_the_record_frequency_fails(write_data, tmp_path):
     """A side deck whose sine is not at the sample record's frequency gives wrong buffer terms."""
     time = np.arange(0, 1.76e-6, 0.02e-9)
@@ -98,4 +90,67 @@ def test_side_sine_off_the_record_frequency_fails(write_data, tmp_path):
                      0.25 * np.sin(2 * np.pi * 15 * 20e6 / 62 * (time - bench.SINE_START)), 0)
     write_data("side.txt", time, **{"in": 1.65 + wrong, "buf": 1.65 + wrong, "out": out})
     with pytest.raises(MeasureError, match="no sine of"):
-        bench.buffer_terms_and_tau(tmp_path)
+        bench.buffer_terms_and_tau(tmp_path, LOW_RATE)
+
+
+# MODES
+
+def test_mode_follows_the_option_and_signoff():
+    assert bench.mode_from(None, {}) == LOW_RATE
+    assert bench.mode_from(1, {}) == HIGH_RATE
+    assert bench.mode_from(None, {"SIGNOFF_RATE": "1.0"}) == HIGH_RATE
+    assert bench.mode_from(1, {"SIGNOFF_RATE": "1"}) == HIGH_RATE
+    assert HIGH_RATE.clock == 10e6 and HIGH_RATE.hold_pf == 2
+    assert HIGH_RATE.freq == pytest.approx(7 / 30 * 10e6)
+
+
+def test_record_of_a_mode_may_be_set_with_signoff_at():
+    mode = bench.mode_from(None, {"SIGNOFF_CYCLES": "61.0"})
+    assert mode == bench.Mode(0, 128, 61)
+    assert mode.freq == pytest.approx(9.53125e6)
+    assert bench.mode_from(1, {"SIGNOFF_SAMPLES": "32", "SIGNOFF_CYCLES": "15"}) == bench.Mode(1, 32, 15)
+
+
+@pytest.mark.parametrize("rate, environment, message", [
+    (0, {"SIGNOFF_RATE": "1"}, "runs with rate 0"),
+    (None, {"SIGNOFF_RATE": "2"}, "rate must be 0 or 1"),
+    (None, {"SIGNOFF_RATE": "0.5"}, "not a whole number"),
+    (None, {"SIGNOFF_CYCLES": "many"}, "not a number"),
+    (None, {"SIGNOFF_CYCLES": "32"}, "no coherent record"),
+    (1, {"SIGNOFF_CYCLES": "16"}, "no coherent record"),
+])
+def test_mode_refuses_what_it_cannot_run(rate, environment, message):
+    with pytest.raises(MeasureError, match=message):
+        bench.mode_from(rate, environment)
+
+
+@pytest.mark.parametrize("template", ["benches/sample.sp", "benches/model_side.sp"])
+def test_sample_and_side_decks_take_the_mode(template):
+    deck = bench.rewrite(template, bench.mode_lines(bench.Mode(1, 32, 15)))
+    assert "\n.param rate=1\n" in deck
+    assert "\n.param samples=32 cycles=15\n" in deck
+    assert ".param rate=0" not in deck
+
+
+def test_turnoff_deck_takes_the_mode_and_the_tighter_tolerance():
+    deck = bench.rewrite("benches/turnoff.sp", bench.turnoff_lines(HIGH_RATE))
+    assert "\n.param rate=1 period=" in deck
+    assert "\n.option reltol=1e-05\n" in deck
+    # a later .option overrides the sign-off header's reltol
+    assert deck.index(".option reltol") > deck.index(".option rshunt")
+
+
+def test_model_switch_terms_come_from_the_held_transfer(write_turnoff, tmp_path):
+    terms = {"offset": -65e-3, "gain_error": 2.6e-3, "quadratic": 9e-4, "cubic": 4.9e-3}
+    scatter = (1e-3, 4e-6, -4e-6)
+
+    def held(level, count, buf):
+        x = buf - bench.COMMON_MODE
+        return (buf + terms["offset"] + terms["gain_error"] * x + terms["quadratic"] * x**2
+                + terms["cubic"] * x**3 + scatter[count])
+
+    write_turnoff(held)
+    result = bench.switch_terms(tmp_path, 3.3)
+    for name, value in terms.items():
+        assert result[name] == pytest.approx(value, rel=1e-3)
+    assert (tmp_path / "turnoff_levels.txt").is_file()
