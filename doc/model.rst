@@ -7,7 +7,8 @@ hold node that follows it with one time constant while clk is high. On the
 falling clk edge the hold node freezes until the next rising edge. Both sides
 are modelled, because each side of the held output carries HD2 that cancels
 only in the difference, and the model's SFDR is read on the difference as the
-sample bench reads it.
+sample bench reads it. The same model serves both modes (1 pF at 20 MS/s and
+2 pF at 10 MS/s), with the parameters of each mode's block runs.
 
 Equations
 ---------
@@ -31,9 +32,9 @@ the falling edge ``y`` is frozen, and a Gaussian draw of rms ``noise_rms`` is
 added to it, once for each side and each sample. The next track phase starts
 from that held value.
 
-The testbench advances the model in steps of 50 ps (1000 to a clock period),
-with ``y += (target - y) (1 - exp(-step / tau))`` at each step, so every clk
-edge falls on a step boundary. A ``tau`` of 0 makes the hold node follow the
+The testbench advances the model in steps of a thousandth of a clock period
+(50 ps at 20 MS/s), with ``y += (target - y) (1 - exp(-step / tau))`` at each
+step, so every clk edge falls on a step boundary. A ``tau`` of 0 makes the hold node follow the
 target at once. The noise comes from a counter hashed by splitmix64 with a
 fixed seed (the module parameter ``NOISE_SEED``), so a record repeats exactly.
 
@@ -92,9 +93,11 @@ Parameters
 ----------
 
 The model bench (``signoff sim signoff/cattail.toml model --corner tt``)
-takes every parameter from a block run at the corner it runs, writes them to
-``model.params`` in its run folder and prints them. The values below are from
-that run on the extracted input stage (the other cells from their schematics).
+takes every parameter from block runs at the corner it runs, in the 1 pF mode
+at 20 MS/s, writes them to ``model.params`` in its run folder and prints
+them. The bench ``model_2pf`` is the same script with ``--rate 1``, for the
+2 pF mode at 10 MS/s. The values below are from both benches at tt on the
+extracted input stage (the other cells from their schematics).
 
 .. list-table::
    :header-rows: 1
@@ -102,63 +105,74 @@ that run on the extracted input stage (the other cells from their schematics).
    * - parameter
      - meaning
      - block run
-     - tt
+     - 1 pF
+     - 2 pF
    * - ``common_mode``
      - input and output common mode
      - none, the benches' input level
      - 1.65 V
+     - 1.65 V
    * - ``buffer_offset``
      - buffer output less the common mode at a common-mode input
      - side
-     - -0.291 mV
+     - -0.321 mV
+     - -0.348 mV
    * - ``buffer_gain_error``
      - buffer small-signal gain less one
      - side
-     - -5.22e-4
+     - -5.46e-4
+     - -6.34e-4
    * - ``buffer_quadratic``
      - buffer second-order coefficient
      - side
-     - -8.39e-4 /V
+     - -8.51e-4 /V
+     - -4.51e-4 /V
    * - ``buffer_cubic``
      - buffer third-order coefficient
      - side
-     - -1.55e-4 /V2
+     - -3.88e-5 /V2
+     - -1.43e-5 /V2
    * - ``switch_offset``
      - held value less the switch input at the common mode (the pedestal)
-     - switch
-     - -66.68 mV
+     - turnoff
+     - -65.17 mV
+     - -32.49 mV
    * - ``switch_gain_error``
      - held value over the switch input, less one
-     - switch
-     - 2.27e-3
+     - turnoff
+     - 2.623e-3
+     - 2.068e-3
    * - ``switch_quadratic``
      - switch second-order coefficient
-     - switch
-     - -1.87e-3 /V
+     - turnoff
+     - 6.72e-4 /V
+     - -2.747e-3 /V
    * - ``switch_cubic``
      - switch third-order coefficient
-     - switch
-     - 6.81e-3 /V2
+     - turnoff
+     - 4.954e-3 /V2
+     - 1.1445e-2 /V2
    * - ``tau``
      - track-mode time constant of the hold node
      - side
-     - 0.386 ns
+     - 0.414 ns
+     - 1.095 ns
    * - ``noise_rms``
      - rms of the Gaussian noise on each held value
      - none, 0 in the bench
      - 0
+     - 0
 
-The bench also prints the network that stands for the buffer output in the
-switch run (``drive_resistance_ohm``, ``drive_inductance_nh``,
-``drive_capacitance_ff``). It is no model parameter, but it sets the switch
-terms, as the agreement below shows.
+The clock rate is no parameter. The bench gives it to the testbench with
+``--rate``, together with the sample record of the mode.
 
 Block runs
 ----------
 
 Each run is a deck of its own, written by ``benches/model.py`` around the
-sign-off header and netlist. The sample run of the transistors goes beside
-them, and at most two simulations run at once.
+sign-off header and netlist, with the rate pin and the record of the mode set
+in its ``.param`` lines. The sample run of the transistors goes beside them,
+and at most two simulations run at once.
 
 .. list-table::
    :header-rows: 1
@@ -170,125 +184,211 @@ them, and at most two simulations run at once.
    * - side
      - ``benches/model_side.sp``
      - one buffer with the bias cell, input through 100 ohm, loaded by its
-       switch held in track, the 1 pF hold capacitor and the 0.2 pF ADC load
-     - buffer terms from four cycles of the sample bench's sine at the buffer
-       output against its input, ``tau`` from a 50 mV step at the hold node
-   * - output
-     - ``benches/model_output.sp``
-     - one buffer with the bias cell and no load, AC current into its output
-     - output impedance from 100 kHz to 10 GHz
-   * - switch
-     - ``benches/switch.sp``
-     - both switches with their hold capacitors and ADC loads, each source
-       behind the network fitted to the buffer output
-     - switch terms from the 128 held samples of each side, averaged over
-       the two sides
+       switch held in track, hold_extra with the rate pin of the mode, the
+       hold capacitor and the 0.2 pF ADC load; clocked at the mode's rate
+       before clk is held high
+     - buffer terms from four cycles of the mode's sample frequency at the
+       buffer output against its input, ``tau`` from a 50 mV step at the
+       hold node
+   * - turnoff
+     - ``benches/turnoff.sp``
+     - one side with hold_extra, clocked at the mode's rate, at 11 DC input
+       levels from 1.40 to 1.90 V, three clock periods each
+     - switch terms from the held value against the buffer output in track
+       (``measure/turnoff.py``)
    * - sample
      - ``benches/sample.sp``
-     - the whole circuit
+     - the whole circuit, 31 cycles in 128 samples at 20 MS/s, or 7 in 30 at
+       10 MS/s
      - SFDR of the held difference (``measure/sampled.py``)
 
-The terms of a block come from the harmonics of its output record against
-the sine at its input, of amplitude ``A``. With ``H1``, ``H2`` and ``H3`` the
-amplitudes of the output harmonics and ``mean`` its average less the common
-mode:
+The buffer terms come from the harmonics of its output record against the
+sine at its input, of amplitude ``A``. With ``H1``, ``H2`` and ``H3`` the
+output harmonics and ``mean`` its average less the common mode:
 
 ::
 
-    cubic      = 4 H3 / A^3
-    quadratic  = 2 H2 / A^2
-    gain_error = (H1 - 3/4 cubic A^3) / A - 1
+    cubic      = 4 Re(H3) / A^3
+    quadratic  = 2 Re(H2) / A^2
+    gain_error = (|H1| - 3/4 cubic A^3) / A - 1
     offset     = mean - quadratic A^2 / 2
 
-H2 and H3 of the held record do not lie in phase with the fundamental. In
-the switch run from 100 ohm, H3 of each side stood 20 to 40 deg from it and
-H2 about 50 deg, and no static polynomial can hold such a part in quadrature.
-We keep the magnitude of each harmonic and give it the sign of its part in
-phase with the fundamental, so that the HD2 and HD3 of each block come out as
-in its run.
+``Re`` is the part of a harmonic in phase with the fundamental, or against
+it, which is all that a polynomial can give. The rest comes from the
+buffer's dynamics. In the 2 pF mode the buffer's H3 (-96.4 dBc) lies 0.8 deg
+from quadrature, so its in-phase part is 1.4% of it. The first cut of this
+bench kept the magnitude with the sign of the in-phase part. That subtracted
+the whole buffer H3 from the switch's, and the model read 0.91 dB above the
+transistors (section Agreement), where a quadrature part only adds in power.
 
 ``tau`` is the time from the middle of the input step's edge until the hold
 node stays within 0.1% of its final value, divided by ln 1000. The model then
 settles to 0.1% in the same time as the transistors. A fit of the slope
-between 10% and 1% gave 0.287 ns on the same run, since the transistors
+between 10% and 1% gave 0.287 ns on an earlier run, since the transistors
 settle slower in the last decades than one pole would.
 
-Switch drive
-~~~~~~~~~~~~
+Switch term
+~~~~~~~~~~~
 
-The held HD3 is set at the instant the switch opens, when the gate charge of
-Ms and Mfollow kicks the node that drives the switch (design notes, section
-Held output distortion). Its size follows the impedance of that node over the
-sub-nanosecond turn-off, so the switch run needs a source that looks like the
-buffer output there.
+The held distortion is set at the instant Ms opens, when the turn-off kicks
+the buffer output and the hold node (design notes, section Held output
+distortion). The switch term must therefore come from the switch with its
+real drive, the buffer, and not from a source. The turnoff deck clocks one
+whole side at the mode's rate, and holds each of its 11 input levels for
+three clock periods. For each level we read the buffer output in track 0.5 ns
+before clk falls and the held value 2 ns before clk rises again, and fit
 
-The output run shows that the buffer output is no plain resistor. Its
-impedance is 323 ohm (1/gm) at low frequency, and from about 100 MHz, where
-its reactance reaches a tenth of that, it rises like an inductor, because the
-loop gain falls. With the output node capacitance it peaks at 2.1 kohm near
-0.9 GHz. Far above that only the node capacitance is left (335 fF at
-10 GHz). We fit the admittance up to 3 GHz with ``gm / (1 + s t) + s C``,
-which is 1/gm in series with an inductor ``t / gm``, beside the node
-capacitance ``C``. At tt the fit gives 323.2 ohm, 108.1 nH and 310.5 fF.
+::
 
-The network is made of plain R, L and C in this characterisation deck. They
-stand for a measured impedance of the buffer at the corner of the run, so
-they must take exactly the values of the fit, with none of the corner
-spread, tolerance or parasitics of the kit's rppd and cap_cmim. They are no
-part of the circuit.
+    held - buf = offset + gain_error x + quadratic x^2 + cubic x^3,   x = buf - common_mode
 
-Agreement at tt
----------------
+by least squares, which is the switch polynomial of the model. The held value
+is averaged over the second and third period of each level. The first period
+follows the input step and is off by up to 0.11 mV.
 
-Each row is ``signoff sim signoff/cattail.toml model --corner tt`` on the
-extracted input stage, with the switch run driven as named. The transistor
-SFDR is that of the sample run inside the same bench. The model figures are
-from the model, the transistor figures from the extraction.
+The held values at the sign-off's reltol of 1e-4 scatter by about 7 uV from
+level to level, in a pattern that repeats from period to period, so it does
+not average out. Over 11 levels that moves the fitted cubic term by about
+16% (1.3 dB of HD3), and the cubic term at the ends of the swing is only
+77 uV. The bench therefore runs its copy of the deck with ``.option
+reltol=1e-5``. At tt in the 1 pF mode the scatter is then 1.6 uV about the
+cubic fit and 0.7 uV between periods, for 1.4 times the run time. Halving the
+maximum step at reltol 1e-4 did not help (5 uV). The first row below is the
+turnoff bench at tt in the 1 pF mode, the others are hand-run copies of its
+deck (not kept). The cubic is fitted to the mean of the two settled periods,
+and the scatter is that of each period about its own cubic fit.
 
 .. list-table::
    :header-rows: 1
 
-   * - switch drive
+   * - deck
+     - switch cubic
+     - scatter about the fit
+     - CPU time
+   * - reltol 1e-4, maximum step 0.05 ns (the turnoff bench)
+     - 4.46e-3 /V2
+     - 6.4 to 7.0 uV
+     - 74 s
+   * - reltol 1e-4, maximum step 0.02 ns
+     - 4.74e-3 /V2
+     - 5.2 to 5.7 uV
+     - 127 s
+   * - reltol 1e-5, maximum step 0.05 ns (the model bench)
+     - 4.95e-3 /V2
+     - 1.5 to 1.6 uV
+     - 107 s
+
+In the 2 pF mode the held transfer bends more near 1.40 V. The cubic fit
+leaves 11 uV rms, and a fit of degree 7 leaves 0.3 uV, so the rest is real
+fifth and higher order, which the model does not hold. A sine of 0.25 V
+through the degree-7 curve gives a third harmonic 1.9% (0.16 dB) below that
+of the cubic fit.
+
+The DC levels give the static transfer only. The held HD2 of each side is
+almost wholly in quadrature with the fundamental (-93 deg at 4.84 MHz) and
+grows 6 dB from 4.84 to 9.53 MHz, as an input-dependent opening instant
+would make it. The turnoff deck shows Ms opening 29 ps earlier at 1.90 V than
+at 1.40 V. That HD2 cancels in the difference, and in the 1 pF mode the held
+HD3 stays within 9 deg of the fundamental at both frequencies, so the model
+has no term for the opening instant yet.
+
+Agreement at tt
+---------------
+
+Each row is the model bench of its mode at tt (``signoff sim
+signoff/cattail.toml model --corner tt``, and ``model_2pf``) on the extracted
+input stage. The transistor SFDR is that of the sample run inside the same
+bench. Row ``model_sfdr`` holds the 1 pF error to at most 3 dB, and row
+``model_sfdr_2pf`` holds the 2 pF error to the same bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - switch term
      - model SFDR
      - transistor SFDR
      - error
-   * - 100 ohm, as the switch bench
-     - 93.04 dB
-     - 82.06 dB
-     - 10.98 dB
-   * - 1/gm with the node capacitance
-     - 85.04 dB
-     - 82.06 dB
-     - 2.98 dB
-   * - fitted network (the bench as committed)
-     - 79.70 dB
-     - 82.06 dB
-     - 2.35 dB
+   * - model, before
+     - switch run through the network fitted to the buffer output
+     - 79.72 dB
+     - 82.45 dB
+     - 2.73 dB
+   * - model
+     - turnoff deck, harmonics signed by their in-phase part
+     - 82.55 dB
+     - 82.45 dB
+     - 0.10 dB
+   * - model_2pf
+     - the same
+     - 75.76 dB
+     - 74.85 dB
+     - 0.91 dB
+   * - model
+     - turnoff deck, in-phase harmonics (the bench as committed)
+     - 82.34 dB
+     - 82.45 dB
+     - 0.11 dB
+   * - model_2pf
+     - the same
+     - 75.00 dB
+     - 74.85 dB
+     - 0.16 dB
 
-The first two rows come from copies of the configuration whose command adds
-``--drive source`` and ``--drive rc`` to ``benches/model.py``. The failures
-notes keep the same three attempts. The committed bench meets the row
-``model_sfdr`` (at most 3 dB) with 0.65 dB to spare, and the model reads
-2.35 dB worse than the transistors. The drive of 1/gm and the node
-capacitance meets it by only 0.02 dB and reads better than the transistors,
-so the transistors lie between the two networks.
+Before this bench the 2 pF mode had no model comparison. The per-side HD3 of
+the transistors is -82.35 dBc (1 pF) and -74.49 dBc (2 pF), read from the
+held samples of the sample run inside each bench (side p). The HD3 of the
+held difference lies within 9 deg of the fundamental in both modes, so the
+static switch term holds it.
 
-On the schematic of the input stage (``signoff sim signoff/cattail.toml model
---corner tt --schematic``) the committed bench gave a model SFDR of 79.89 dB
-against 81.71 dB of the transistors, an error of 1.83 dB, with a fitted
-network of 323.3 ohm, 91.0 nH and 274.2 fF. The other two drives were not run
-on the schematic.
+The model bench took 9.4 CPU-minutes at tt (6.8 minutes of wall time), of
+which the sample run took 6.8, the turnoff run 1.7 and the side run 0.8. The
+bench before took 13.7 CPU-minutes (7.5 minutes of wall time), with 5.3 in
+the switch run, on the same machine while other work shared it. The 2 pF bench
+took 5.1 CPU-minutes (2.6 minutes of wall time), with 1.4 in the sample run,
+2.5 in the turnoff run and 1.2 in the side run.
 
-On each side the committed model gives HD2 of -69.4 dBc and HD3 of
--79.7 dBc, and the transistors -71.6 dBc and -82.1 dBc (read from the held
-samples of the sample run inside the bench, side p). The HD2 of both cancels
-in the difference.
+Top of the band
+~~~~~~~~~~~~~~~
 
-The run of the committed bench took 14.6 minutes at tt on the extracted
-input stage, while other work shared the machine. The sample run took
-14.6 minutes of it. The output, switch and side runs (1 s, 3.5 and
-2.1 minutes) went one after another beside it. On the schematic the bench
-took 4.6 minutes.
+``make model-edge`` runs both benches at tt with an input that no bench of
+the sign-off uses, near the top of each mode's band. The model and the
+transistors both take the record from ``--at``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - input
+     - record
+     - model SFDR
+     - transistor SFDR
+     - error
+   * - 1 pF, 20 MS/s
+     - 9.53 MHz
+     - 61 cycles in 128 samples
+     - 81.99 dB
+     - 82.46 dB
+     - 0.47 dB
+   * - 2 pF, 10 MS/s
+     - 4.69 MHz
+     - 15 cycles in 32 samples
+     - 74.87 dB
+     - 74.47 dB
+     - 0.40 dB
+
+The transistor SFDR of the 1 pF mode does not move from 4.84 to 9.53 MHz, and
+the held HD3 stays at 8 deg. The model moves by 0.35 dB because the buffer's
+H3 at 9.53 MHz (-101.3 dBc at 72 deg) has an in-phase part that the held
+output does not show. In the 2 pF mode the transistor SFDR falls by 0.37 dB
+from 2.33 to 4.69 MHz, and the held HD3 turns from 8 to 14 deg. Its
+quadrature part accounts for 0.25 dB of the error. The buffer's own H3 in the
+side run, in quadrature at both frequencies, rises from -96.4 to -89.8 dBc,
+about as the square of the frequency, as a nonlinear load current through
+the buffer's output impedance would. The error that grows with frequency
+therefore comes from the buffer in track, and not from the opening instant
+of Ms. A term for it would have to act on the input's rate of change, like
+the opening-instant term, but with the buffer's coefficient.
 
 Long record
 -----------
@@ -307,20 +407,21 @@ the path it used. ``NOISE_RMS_V=...`` sets ``noise_rms`` and adds the SNR.
      - SFDR
      - SNR
    * - ``make spectrum``
-     - 79.70 dB
+     - 82.34 dB
      - not printed
    * - ``make spectrum NOISE_RMS_V=59e-6``
-     - 79.76 dB
+     - 82.41 dB
      - 72.55 dB
    * - ``make spectrum NOISE_RMS_V=61.5e-6``
-     - 79.76 dB
+     - 82.41 dB
      - 72.19 dB
    * - ``make spectrum NOISE_RMS_V=113.3e-6``
-     - 79.80 dB
+     - 82.46 dB
      - 66.88 dB
 
-Every row is from the model, with the parameters of the committed bench run
-above. 59 uV is the kT/C noise of the 1.2 pF hold node at 27 C alone. The
+Every row is from the model, with the parameters of the 1 pF bench as
+committed (``MODEL_PARAMS=`` named that run's ``model.params``). The target
+runs at 20 MS/s, so it serves the 1 pF mode only. 59 uV is the kT/C noise of the 1.2 pF hold node at 27 C alone. The
 other two are the noise estimate of the datasheet at tt for each side: the
 buffer's input-referred noise to 10 MHz with kT/C (18.3 and 58.7 uV, so
 61.5 uV), and the hold node's noise in track over the whole band that
@@ -338,11 +439,15 @@ Row ``settling_constant`` holds ``tau`` to at most 2.9 ns at tt, the time
 constant that settles within the 20 ns of the settling limit (20 ns over
 ln 1000). The row reads the side bench (``benches/side.py``), which runs the
 side deck only to the end of its step (725 ns, after six clock periods and
-the long track) and takes ``tau`` with the same function as the model bench.
-It gave 0.38573 ns at tt on the merged extraction of the input stage when it
-ran to 1.3 us from a power-up, as did the model bench, in 40 s; from the
-operating point with clk low it gives 0.3918 ns (section Verification cost of
-the design notes).
+the long track) in the 1 pF mode and takes ``tau`` with the same function as
+the model bench. It gave 0.38573 ns at tt on the merged extraction of the
+input stage when it ran to 1.3 us from a power-up, as did the model bench, in
+40 s; from the operating point with clk low it gave 0.3918 ns (section
+Verification cost of the design notes). The side deck now carries
+hold_extra, whose open gates and clear devices load the hold node and the
+dummy node in the 1 pF mode as in the product, and it reads 0.4144 ns
+(``signoff sim signoff/cattail.toml side --corner tt``, 25 s of CPU time).
+In the 2 pF mode the model bench reads 1.095 ns.
 
 The planted fault ``tests/faults/switch_length_typo.patch`` types the length
 of Ms as 6u in place of 0.6u. With it, ``signoff sim signoff/cattail.toml
@@ -350,18 +455,23 @@ model --corner tt`` on signoff's extraction of the input stage gave a
 ``tau`` of 3.66 ns, a model SFDR of 89.33 dB against 80.84 dB of the
 transistors, and a switch offset of -211 mV. The side bench on the merged
 extraction, in a patched copy of the project after ``make netlists``, gave
-3.664 ns (``signoff sim signoff/cattail.toml side --corner tt``). The whole
-sign-off plants the fault in a copy of the project and expects the settling
-constant row to fail.
+3.664 ns (``signoff sim signoff/cattail.toml side --corner tt``), and
+3.835 ns with hold_extra in the side deck. The whole sign-off plants the
+fault in a copy of the project and expects the settling constant row to
+fail.
 
 Limits of the model
 -------------------
 
-- The transfer is static. The part of the held harmonics in quadrature with
-  the fundamental is folded into the in-phase coefficients, so the model is
-  made for the spectrum near the input frequency of its block runs. The
-  design notes show the held HD3 nearly unchanged from 0.47 to 4.84 MHz.
+- The transfer is static. The switch term comes from DC levels, and the
+  buffer term keeps only the part of each harmonic in phase with the
+  fundamental. The held HD2 of each side, which comes from the
+  input-dependent opening instant, and the buffer's HD3 in quadrature, which
+  grows with frequency in the 2 pF mode, are left out (section Top of the
+  band).
+- The switch term is a cubic. In the 2 pF mode the held transfer has higher
+  orders that move HD3 by about 0.16 dB (section Switch term).
 - Both sides share one set of parameters. Mismatch and the offset between
   the sides are not modelled.
-- The parameters hold at the corner of the bench that produced them. The
-  model bench runs at tt only.
+- The parameters hold at the corner and in the mode of the bench that
+  produced them. Both model benches run at tt only.
