@@ -32,19 +32,15 @@ SINE_START = 725e-9
 SINE_SETTLE_CYCLES = 1
 SINE_CYCLES = 4
 
-# The held values of the turn-off deck scatter by about 7 uV from level to
-# level at the sign-off's reltol of 1e-4, which moves the fitted cubic term by
-# about 16% (1.3 dB of HD3). At 1e-5 they scatter by 1.6 uV, for 1.4 times
-# the run time. The held value is averaged over the two settled periods of
-# each level.
-TURNOFF_RELTOL = 1e-5
+# The turn-off deck runs at reltol 1e-5, where its held values scatter by
+# about 1.6 uV about the cubic fit, and the held value is averaged over the
+# two settled periods of each level.
 TURNOFF_AVERAGE = 2
 
 # deck lines that carry the mode and the record
 RATE_LINE = ".param rate=0\n"
 RECORD_LINE = ".param samples={128 - 98 * rate} cycles={31 - 24 * rate}"
 TURNOFF_RATE = ".param rate=0 period="
-TURNOFF_OPTIONS = ".option rshunt=1e9\n"
 
 
 def fail(message):
@@ -116,8 +112,7 @@ def mode_lines(mode):
 
 
 def turnoff_lines(mode):
-    return [(TURNOFF_RATE, f".param rate={mode.rate} period="),
-            (TURNOFF_OPTIONS, f"{TURNOFF_OPTIONS}.option reltol={TURNOFF_RELTOL:g}\n")]
+    return [(TURNOFF_RATE, f".param rate={mode.rate} period=")]
 
 
 # DECKS AND RUNS

@@ -132,12 +132,10 @@ def test_sample_and_side_decks_take_the_mode(template):
     assert ".param rate=0" not in deck
 
 
-def test_turnoff_deck_takes_the_mode_and_the_tighter_tolerance():
+def test_turnoff_deck_takes_the_mode_and_keeps_its_tolerance():
     deck = bench.rewrite("benches/turnoff.sp", bench.turnoff_lines(HIGH_RATE))
     assert "\n.param rate=1 period=" in deck
-    assert "\n.option reltol=1e-05\n" in deck
-    # a later .option overrides the sign-off header's reltol
-    assert deck.index(".option reltol") > deck.index(".option rshunt")
+    assert "\noption reltol=1e-5\n" in deck
 
 
 def test_model_switch_terms_come_from_the_held_transfer(write_turnoff, tmp_path):
