@@ -675,31 +675,38 @@ probes. Both sides carry a ``hold_extra`` cell, instanced in the top level
 beside the switch cell:
 
 - Chold, a second cap_cmim of 25.8 um square (1.00 pF, the size of the hold
-  capacitor), joins the hold node through a transmission gate (Mholdn
-  27 um by 0.6 um, Mholdp 75 um by 0.5 um).
-- Cdummy, of the same size, joins the dummy node of the switch cell through a
-  matching gate. The dummy load then stays equal to the hold load in both
+  capacitor), has its top plate on the hold node. Mholdground (20 um by
+  0.6 um) switches its bottom plate to vss while rate is high.
+- Mholdtie (1 um by 0.6 um) ties the bottom plate to the hold node while rate
+  is low, so the plate follows the hold node and keeps a DC level inside the
+  rails through power-down and leakage.
+- Cdummy, Mdummyground and Mdummytie do the same on the dummy node of the
+  switch cell. The dummy load then stays equal to the hold load in both
   modes (1.2 pF with rate low, 2.2 pF with rate high, ADC included).
-- Mholdclear and Mdummyclear (1 um by 0.6 um) pull both plates to vss while
-  rate is low, so the idle plates cannot drift outside the rails and forward
-  bias a junction of the gate.
 - Two inverters of 20 um PMOS and 10 um NMOS make rateb and rate_buffered.
   The switch gates then sit on strong drivers of their own, and the rate pin
   sees only the first inverter. A first cut with a 2 um and 1 um inverter and
   the NMOS gates on the pin gave 9.15 ns of 2 pF settling at tt on the
   schematic, against 8.93 ns with these (``step``).
 
-The gates are static while the circuit runs, so they carry no charge onto
-the hold node when Ms opens. We took the dummy switch sizes because their
-on-resistance is flat over the input range. A hand-run DC sweep at slow_hot
-(not kept) gave 218 to 244 ohm from 1.3 to 2.0 V, and 38 fF on the hold node
-with the gate off at 1.65 V. A gate half that size gave 430 to 476 ohm and
-20 fF. The on-resistance sits in series with the extra capacitor and forms a
-zero near 660 MHz, well above the unity-gain frequency of the loop in this
-mode (173 MHz at tt). Every device that sees the full supply from gate to
-channel (the inverters, the clear devices, and the PMOS of each gate while
-rate is low) has the rated length, and it is counted in the ``rail_stress``
-figure of the sample bench.
+The switch at the bottom plate has a constant VGS and carries no signal, so
+the capacitance that the cell adds to the hold node does not move with the
+input. A small AC deck at 1 MHz (run by hand, not kept) gives 1102.9 fF with
+rate high, flat to 0.03 fF over 1.40 to 1.90 V at ss, 0 and 85 C, 3.0 and
+3.6 V, and 10 to 12 fF with rate low. Mholdground is at most 132 ohm (ss,
+85 C, 3.0 V), flat with input. Every device that sees the full supply from
+gate to channel has the rated length, and it is counted in the
+``rail_stress`` figure of the sample bench.
+
+The first cut joined Chold to the hold node through a transmission gate
+(Mholdn 27 um by 0.6 um, Mholdp 75 um by 0.5 um). Its resistance was flat
+enough, but its capacitance was not. Mholdp's channel (about 170 fF of gate
+oxide) sits on the hold node, and with its nwell at the supply the body
+effect turns it off near the bottom of the input range at 3.6 V. At ss,
+3.6 V, 0 C the gate put 179 to 325 fF on the hold node, 146 fF of that change
+between 1.40 and 1.65 V. The turn-off kick of the switch, divided by that
+moving capacitance, bent the held error by 2 mV and set the 2 pF SFDR to
+62.5 dB there (failures notes, section 2 pF SFDR at 3.6 V).
 
 Loads in the 1 pF mode
 ~~~~~~~~~~~~~~~~~~~~~~

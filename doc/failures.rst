@@ -514,3 +514,41 @@ the buffer polynomial took the leak for distortion.
 Fix: the side deck's sine is at 31 in 128 again, and ``benches/model.py``
 fails where the input over its window is not a sine of its frequency to
 0.1% rms (``tests/test_model_bench.py``).
+
+2 pF SFDR at 3.6 V
+------------------
+
+With the supply at 3.6 V the 2 pF mode lost up to 18 dB of held SFDR against
+its neighbours at 3.0 V: 62.5 dB at ss, 0 C, cap wcs (row ``sfdr_2pf`` at
+least 62), 66.7 dB at ss, 85 C and 72.8 dB at ff, 0 C, against 80.4 to
+89.2 dB at every crossing at 3.0 V (``sample`` at the crossings, 45a5c8c,
+extracted input stage, schematic switch and hold_extra).
+
+Cause: the ``turnoff`` bench at the same points gave a per-side HD3 within
+0.4 dB of each SFDR, so the loss is a static error of one side. A DC deck of
+the transmission gate that joined the extra capacitor (run by hand, not
+kept) gave 115 to 130 ohm over 1.40 to 1.90 V at ss, 0 C, 3.6 V, and a flat
+157 to 159 ohm at ss, 85 C, 3.6 V, where the loss was still 18 dB. The
+resistance did not follow the loss. The capacitance did: the gate's PMOS
+channel, on the hold node with its nwell at the supply, turned off near the
+bottom of the input range, and the gate's load moved by 146 fF between 1.40
+and 1.65 V at ss, 0 C, 3.6 V. The 34 mV that the turn-off kick leaves on the
+hold node, over that change of 2.5 pF, is 2.0 mV, against a 2.1 mV bend of
+the held error.
+
+Attempts (one side, ``turnoff --at rate=1``, per-side HD3, then the 2 pF
+sample bench at ss, 3.6 V, 0 C, cap wcs, all on hand copies of the run
+folders of branch work and not kept):
+
+1. A fixed 124 ohm (the gate's mean) in place of the gate, gate devices
+   removed: -84.7 dBc, SFDR 87.50 dB.
+2. The same resistor with the gate devices left on the hold node as
+   capacitors: -63.6 dBc, so the resistance alone recovers nothing.
+3. The extra capacitor switched at its vss end (Mholdground 20 um by 0.6 um,
+   Mholdtie 1 um by 0.6 um): -84.0 dBc, SFDR 87.09 dB.
+
+Fix: attempt 3 is the cell (design notes, section 2 pF mode). With the
+switch as it then stood, the 2 pF sample gave 85.56 dB at tt, 85.93 dB at
+fast_cold, 88.62 dB at ss, 85 C, 3.6 V and 88.96 dB at ss, 0 C, 3.0 V, cap
+bcs; the 1 pF mode gave 81.92 dB at tt against 81.61 dB before. The plates
+stay between 0 and 1.98 V over the 1 pF sample run, power-up included.
