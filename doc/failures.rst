@@ -537,8 +537,8 @@ hold node, over that change of 2.5 pF, is 2.0 mV, against a 2.1 mV bend of
 the held error.
 
 Attempts (one side, ``turnoff --at rate=1``, per-side HD3, then the 2 pF
-sample bench at ss, 3.6 V, 0 C, cap wcs, all on hand copies of the run
-folders of branch work and not kept):
+sample bench at ss, 3.6 V, 0 C, cap wcs. Attempts 1 and 2 are hand copies of the
+turnoff run folder, not kept):
 
 1. A fixed 124 ohm (the gate's mean) in place of the gate, gate devices
    removed: -84.7 dBc, SFDR 87.50 dB.
