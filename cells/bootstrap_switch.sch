@@ -203,8 +203,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -500 0 0 {name=Mcharge l=0.5u w=4u ng=1 m=1 
 C {lab_pin.sym} 2420 -530 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 2420 -470 0 1 {name=l119 lab=top}
 C {lab_pin.sym} 2420 -500 0 1 {name=l120 lab=top}
-C {lab_pin.sym} 2380 -500 0 0 {name=l121 lab=boost}
-T {charges Cboost in hold, well on top} 2540 -510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 -500 0 0 {name=l121 lab=charge_gate}
+T {charges Cboost in hold, well on top, gate on charge_gate so top stays put while Ms opens} 2540 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=Mpass l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l122 lab=top}
 C {lab_pin.sym} 2420 -270 0 1 {name=l123 lab=boost}
@@ -241,23 +241,23 @@ C {lab_pin.sym} 2420 530 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 2380 500 0 0 {name=l141 lab=holdc}
 T {grounds bot in hold, after switch off} 2540 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=Mprotect l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=Mprotect l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 1 {name=l142 lab=boost}
 C {lab_pin.sym} 2420 730 0 1 {name=l143 lab=dis}
 C {lab_pin.sym} 2420 700 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 2380 700 0 0 {name=l145 lab=vdd}
-T {keeps Mdischarge below VDD} 2540 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=Mdischarge l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeps Mdischarge below VDD, as wide as Mdischarge} 2540 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=Mdischarge l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l146 lab=dis}
-C {lab_pin.sym} 2420 930 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2420 930 0 1 {name=l147 lab=floor}
 C {lab_pin.sym} 2420 900 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 2380 900 0 0 {name=l149 lab=ckb}
-T {gate discharge, slowed to keep the kick off the sample} 2540 890 0 0 0.2 0.2 {}
+T {gate discharge into Cfloor, 5 um keeps the opening near 0.85 ns with floor rising} 2540 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1150 0 0 {name=Cboost model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1120 0 1 {name=l150 lab=top}
 C {lab_pin.sym} 2400 1180 0 1 {name=l151 lab=bot}
 T {boost capacitor, 3.2 V peak VGS at 3.6 V} 2540 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1400 0 0 {name=Ckick model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 1400 0 0 {name=Ckick model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1370 0 1 {name=l152 lab=pgate}
 C {lab_pin.sym} 2400 1430 0 1 {name=l153 lab=ckb}
 T {lifts pgate to top at track end so Mpass opens first} 2540 1390 0 0 0.2 0.2 {}
@@ -456,3 +456,65 @@ C {lab_pin.sym} 5920 190 0 1 {name=l285 lab=vss}
 C {lab_pin.sym} 5880 160 0 0 {name=l286 lab=readyb}
 C {lab_pin.sym} 5920 160 0 1 {name=l287 lab=vss}
 T {opens Mdummyn until release} 6040 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1650 0 0 {name=Mchargelock l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1620 0 1 {name=l300 lab=top}
+C {lab_pin.sym} 2420 1680 0 1 {name=l301 lab=charge_gate}
+C {lab_pin.sym} 2420 1650 0 1 {name=l302 lab=top}
+C {lab_pin.sym} 2380 1650 0 0 {name=l303 lab=pgate}
+T {holds Mcharge off in track, gate on pgate like Mpass, 1 um to load top little} 2540 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1850 0 0 {name=Mchargeprotect l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1820 0 1 {name=l304 lab=charge_gate}
+C {lab_pin.sym} 2420 1880 0 1 {name=l305 lab=charge_pull}
+C {lab_pin.sym} 2420 1850 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 2380 1850 0 0 {name=l307 lab=vdd}
+T {keeps Mchargeon below VDD} 2540 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2050 0 0 {name=Mchargeon l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2020 0 1 {name=l308 lab=charge_pull}
+C {lab_pin.sym} 2420 2080 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 2420 2050 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 2380 2050 0 0 {name=l311 lab=dummyd}
+T {turns Mcharge on once Mground has brought top back near VDD, small on the slow dummyd line} 2540 2040 0 0 0.2 0.2 {}
+T {CHARGE CANCELLATION} 3100 1000 0 0 0.4 0.4 {}
+T {Ccancel puts back on the hold node most of the charge that the gate of Ms takes from it while Ms opens.} 3100 1050 0 0 0.2 0.2 {}
+T {Two inverters after ckb time its edge with the gate fall. Without it the 2 pF mode loses about 10 dB of HD3, because the plate behind hold_extra's gate lags the kick.} 3100 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1200 0 0 {name=Mcancel1p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 3220 1230 0 1 {name=l313 lab=cancel_b}
+C {lab_pin.sym} 3220 1200 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 3180 1200 0 0 {name=l315 lab=ckb}
+T {delays ckb by one stage, full-rail gate} 3340 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1320 0 0 {name=Mcancel1n l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1290 0 1 {name=l316 lab=cancel_b}
+C {lab_pin.sym} 3220 1350 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} 3220 1320 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 3180 1320 0 0 {name=l319 lab=ckb}
+T {delays ckb by one stage, full-rail gate} 3340 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1500 0 0 {name=Mcancel2p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1470 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} 3220 1530 0 1 {name=l321 lab=cancel}
+C {lab_pin.sym} 3220 1500 0 1 {name=l322 lab=vdd}
+C {lab_pin.sym} 3180 1500 0 0 {name=l323 lab=cancel_b}
+T {drives Ccancel, full-rail gate} 3340 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1620 0 0 {name=Mcancel2n l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1590 0 1 {name=l324 lab=cancel}
+C {lab_pin.sym} 3220 1650 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 3220 1620 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 3180 1620 0 0 {name=l327 lab=cancel_b}
+T {drives Ccancel, full-rail gate} 3340 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1850 0 0 {name=Ccancel model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1820 0 1 {name=l328 lab=out}
+C {lab_pin.sym} 3200 1880 0 1 {name=l329 lab=cancel}
+T {19 fF, one VDD step returns about the charge that Ms takes from the hold node} 3340 1840 0 0 0.2 0.2 {}
+T {Top stays at the input plus the boost until Mground acts, so the gate must not fall to vss before then.} 2300 2250 0 0 0.2 0.2 {}
+T {Cfloor takes the gate charge and stops the gate near 1.1 V, well below the opening of Ms, which keeps Mpass and Mlock within the supply.} 2300 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2450 0 0 {name=Cfloor model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2420 0 1 {name=l330 lab=floor}
+C {lab_pin.sym} 2400 2480 0 1 {name=l331 lab=vss}
+T {about 220 fF, gate stops at 1.0 to 1.4 V over the corners} 2540 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2650 0 0 {name=Mfloorreset l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2620 0 1 {name=l332 lab=floor}
+C {lab_pin.sym} 2420 2680 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 2420 2650 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 2380 2650 0 0 {name=l335 lab=holdc}
+T {empties Cfloor and the gate, 1 um so that top falls with Mground before the gate does} 2540 2640 0 0 0.2 0.2 {}
+T {8 um, so that pgate is within a threshold of top before the gate falls. At 5 um Mpass let top follow the gate down.} 2540 1410 0 0 0.2 0.2 {}
