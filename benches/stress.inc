@@ -16,6 +16,7 @@ set rated = ( ms mfollow mdummyn mdummyp msink )
 set switch_rail = ( mi1p mi1q mi1n mi1m mi2p mi2n mi3p mi3n mi4p mi4n mi5p mi5n mi6p mi6n mi7p mi7n mi8p mi8n mi9p mi9n mi10p mi10n mi11p mi11n mi12p mi12n )
 set switch_rail = ( $switch_rail mnor1p mnor1q mnor1n mnor1m mnor2p mnor2q mnor2n mnor2m mnor3p mnor3q mnor3n mnor3m )
 set switch_rail = ( $switch_rail mcharge mpass mlock mstart mstartc mground mprotect mdischarge )
+set switch_rail = ( $switch_rail mchargelock mchargeprotect mchargeon mfloorreset mcancel1p mcancel1n mcancel2p mcancel2n )
 set switch_rail = ( $switch_rail mwaitp mwaitn mw1p mw1n mw2p mw2q mw2n mw2m mclamp mlift mliftoff mpreset mrearm mpdin mpdout mpddummy )
 set shared_rail = ( mpdp mpdn moffi moffn moffnr moffnc moffp moffpc moffpf )
 set shared_rail = ( $shared_rail mg1p mg2p mg3p mg1n mg2n mg3n ma1p ma2p ma3p ma4p ma1n ma2n ma3n ma4n mo1p mo1n )
@@ -85,14 +86,24 @@ foreach side p n
   let peak_mnor3m_v = hi(peak_mnor3m_v, peak(v({$x}.holdn), v({$x}.readyb), 0))
 
   * bootstrap devices
-  let peak_mcharge_v = hi(peak_mcharge_v, peak(v({$x}.top), v({$x}.boost), v(vdd)))
+  let peak_mcharge_v = hi(peak_mcharge_v, peak(v({$x}.top), v({$x}.charge_gate), v(vdd)))
   let peak_mpass_v = hi(peak_mpass_v, peak(v({$x}.boost), v({$x}.pgate), v({$x}.top)))
   let peak_mlock_v = hi(peak_mlock_v, peak(v({$x}.pgate), v({$x}.boost), v({$x}.top)))
   let peak_mstart_v = hi(peak_mstart_v, peak(v({$x}.pst), v({$x}.ck), v({$x}.bot)))
   let peak_mstartc_v = hi(peak_mstartc_v, peak(v({$x}.pgate), v(vdd), v({$x}.pst)))
   let peak_mground_v = hi(peak_mground_v, peak(v({$x}.bot), v({$x}.holdc), 0))
   let peak_mprotect_v = hi(peak_mprotect_v, peak(v({$x}.boost), v(vdd), v({$x}.dis)))
-  let peak_mdischarge_v = hi(peak_mdischarge_v, peak(v({$x}.dis), v({$x}.ckb), 0))
+  let peak_mdischarge_v = hi(peak_mdischarge_v, peak(v({$x}.dis), v({$x}.ckb), v({$x}.floor)))
+  let peak_mchargelock_v = hi(peak_mchargelock_v, peak(v({$x}.charge_gate), v({$x}.pgate), v({$x}.top)))
+  let peak_mchargeprotect_v = hi(peak_mchargeprotect_v, peak(v({$x}.charge_gate), v(vdd), v({$x}.charge_pull)))
+  let peak_mchargeon_v = hi(peak_mchargeon_v, peak(v({$x}.charge_pull), v({$x}.dummyd), 0))
+  let peak_mfloorreset_v = hi(peak_mfloorreset_v, peak(v({$x}.floor), v({$x}.holdc), 0))
+
+  * charge cancellation
+  let peak_mcancel1p_v = hi(peak_mcancel1p_v, peak(v({$x}.cancel_b), v({$x}.ckb), v(vdd)))
+  let peak_mcancel1n_v = hi(peak_mcancel1n_v, peak(v({$x}.cancel_b), v({$x}.ckb), 0))
+  let peak_mcancel2p_v = hi(peak_mcancel2p_v, peak(v({$x}.cancel), v({$x}.cancel_b), v(vdd)))
+  let peak_mcancel2n_v = hi(peak_mcancel2n_v, peak(v({$x}.cancel), v({$x}.cancel_b), 0))
 
   * power-up hold
   let peak_mwaitp_v = hi(peak_mwaitp_v, peak(v({$x}.wait), v(xdut.xcore.vbp), v(vdd)))

@@ -14,6 +14,7 @@ foreach side p n
   save v({$x}.dis) v({$x}.nand) v({$x}.wait) v({$x}.clamp) v({$x}.clampq)
   save v({$x}.sink) v({$x}.pst) v({$x}.lift) v({$x}.pdb) v(xdut.xcore.dummy{$side})
   save v({$x}.holdn) v({$x}.readyb) v({$x}.nor3)
+  save v({$x}.charge_gate) v({$x}.charge_pull) v({$x}.floor) v({$x}.cancel_b) v({$x}.cancel)
 end
 foreach side p n
   set e = xdut.xcore.xextra{$side}
