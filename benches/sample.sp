@@ -58,6 +58,7 @@ cadcn outn 0 0.2p
 set num_threads=1
 .include stress_nodes.inc
 save v(inp) v(inn) v(samples) v(cycles)
+save @n.xdut.xcore.xswp.xms.nsg13_hv_nmos[vth] @n.xdut.xcore.xswn.xms.nsg13_hv_nmos[vth]
 run
 meas tran vdd_v find v(vdd) at=0.5u
 
@@ -101,6 +102,17 @@ foreach side p n
 end
 print plate_min_v plate_max_v plate_excursion_v
 
+* SWITCH NODES
+* for the time from Ms opening to the dummy load closing
+foreach side p n
+  set x = xdut.xcore.xsw{$side}
+  let buf{$side} = v(xdut.buf{$side})
+  let boost{$side} = v({$x}.boost)
+  let holdn{$side} = v({$x}.holdn)
+  let holdb{$side} = v({$x}.holdb)
+end
+let vthp = @n.xdut.xcore.xswp.xms.nsg13_hv_nmos[vth]
+let vthn = @n.xdut.xcore.xswn.xms.nsg13_hv_nmos[vth]
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)
@@ -110,5 +122,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata sample.txt clk outp outn inp inn
+wrdata switch.txt bufp outp boostp vthp holdnp holdbp bufn outn boostn vthn holdnn holdbn
 .endc
 .end

@@ -44,6 +44,54 @@ def sample_instants(time, clock, threshold, start, samples, before, after):
     return read, fall, settled, periods.mean()
 
 
+def window(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no data between {start:.6g} and {stop:.6g} s")
+    return values[inside], time[inside]
+
+
+def opening_instant(time, buf, out, boost, vth, fall):
+    """Instant after the falling clk edge at fall at which Ms opens.
+
+    Ms conducts until its gate falls below the lower of its two ends plus its
+    threshold, which follows the input through the body effect.
+    """
+    overdrive = boost - np.minimum(buf, out) - vth
+    drive, drive_time = window(time, overdrive, fall - 1e-9, fall + 5e-9)
+    off = np.flatnonzero(drive < 0)
+    if not off.size or off[0] == 0:
+        raise MeasureError(f"Ms does not open within 5 ns of the falling clk edge at {fall:.6g} s")
+    first = off[0]
+    return drive_time[first - 1] + drive[first - 1] / (drive[first - 1] - drive[first]) * (
+        drive_time[first] - drive_time[first - 1])
+
+
+def dummy_close(time, holdn, holdb, vdd, fall):
+    """Instant after the falling clk edge at fall at which the first gate of the dummy load crosses half the supply."""
+    rising, rising_time = window(time, holdn, fall, fall + 20e-9)
+    falling, falling_time = window(time, holdb, fall, fall + 20e-9)
+    closes = [crossings(rising_time, rising, vdd / 2, rising=True),
+              crossings(falling_time, falling, vdd / 2, rising=False)]
+    if not all(close.size for close in closes):
+        raise MeasureError(f"the dummy load does not close within 20 ns of the falling clk edge at {fall:.6g} s")
+    return min(close[0] for close in closes)
+
+
+def dummy_margin(path, vdd, falls):
+    """Least time from Ms opening to the dummy load closing over the falling edges, both sides."""
+    names = [f"{node}{side}" for side in "pn" for node in ("buf", "out", "boost", "vth", "holdn", "holdb")]
+    data = datafile.read_columns(path, ["time", *names])
+    time = data["time"]
+    margins = []
+    for side in "pn":
+        for fall in falls:
+            opening = opening_instant(time, data[f"buf{side}"], data[f"out{side}"], data[f"boost{side}"],
+                                      data[f"vth{side}"], fall)
+            margins.append(dummy_close(time, data[f"holdn{side}"], data[f"holdb{side}"], vdd, fall) - opening)
+    return min(margins)
+
+
 def parse_record(path):
     """Lines 'samples N' and 'cycles M', and optionally 'start S' in seconds, of a deck's record file."""
     found = {}
@@ -94,6 +142,8 @@ def main():
                         help="read this long before each rising edge, s")
     parser.add_argument("--after", type=datafile.number, default=5e-9,
                         help="hold check this long after the falling edge, s")
+    parser.add_argument("--margin", help="file of the switch nodes for the time from Ms opening to the "
+                                         "dummy load closing")
     args = parser.parse_args()
     if args.record:
         if args.samples is not None or args.cycles is not None:
@@ -129,13 +179,16 @@ def main():
     delay = period / 2 - (period / 2 - delay) % period
     aperture = np.mean(read - delay - fall)
 
-    datafile.report({
+    figures = {
         "sfdr_db": output_spectrum.sfdr_db(),
         "hd3_dbc": output_spectrum.harmonic_dbc(3),
         "gain": output_spectrum.amplitude(1) / input_spectrum.amplitude(1),
         "hold_change_mv": 1e3 * np.max(np.abs(held - held_early)),
         "aperture_ns": 1e9 * aperture,
-    })
+    }
+    if args.margin:
+        figures["dummy_margin_ns"] = 1e9 * dummy_margin(datafile.data_path(args.margin, args.dir), args.vdd, fall)
+    datafile.report(figures)
 
 
 if __name__ == "__main__":

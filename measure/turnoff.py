@@ -5,6 +5,7 @@ import numpy as np
 
 import datafile
 from datafile import MeasureError
+import sampled
 from sampled import crossings
 
 COMMON_MODE = 1.65
@@ -35,41 +36,16 @@ def at(time, values, instant):
     return float(np.interp(instant, time, values))
 
 
-def window(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasureError(f"no data between {start:.6g} and {stop:.6g} s")
-    return values[inside], time[inside]
-
-
 def level_figures(data, vdd, fall, rise_after, before):
     """Figures of the falling edge at fall, held until the rising edge at rise_after."""
     time = data["time"]
     edge = fall - 0.5e-9
     turnoff = fall + 5e-9
     buf_before = at(time, data["buf"], edge)
-    buf_low, _ = window(time, data["buf"], fall, turnoff)
+    buf_low, _ = sampled.window(time, data["buf"], fall, turnoff)
 
-    # Ms conducts until its gate falls below the lower of its two ends plus
-    # its threshold, which follows the input through the body effect
-    lower = np.minimum(data["buf"], data["out"])
-    overdrive = data["boost"] - lower - data["vth"]
-    drive, drive_time = window(time, overdrive, fall - 1e-9, turnoff)
-    off = np.flatnonzero(drive < 0)
-    if not off.size or off[0] == 0:
-        raise MeasureError(f"Ms does not open between {fall - 1e-9:.6g} and {turnoff:.6g} s")
-    first = off[0]
-    opening = drive_time[first - 1] + drive[first - 1] / (drive[first - 1] - drive[first]) * (
-        drive_time[first] - drive_time[first - 1])
-
-    # the dummy load closes as the first of its two gates crosses half the supply
-    holdn, holdn_time = window(time, data["holdn"], fall, fall + 20e-9)
-    holdb, holdb_time = window(time, data["holdb"], fall, fall + 20e-9)
-    closes = [crossings(holdn_time, holdn, vdd / 2, rising=True),
-              crossings(holdb_time, holdb, vdd / 2, rising=False)]
-    if not all(close.size for close in closes):
-        raise MeasureError(f"the dummy load does not close within 20 ns of the falling edge at {fall:.6g} s")
-    dummy_close = min(close[0] for close in closes)
+    opening = sampled.opening_instant(time, data["buf"], data["out"], data["boost"], data["vth"], fall)
+    dummy_close = sampled.dummy_close(time, data["holdn"], data["holdb"], vdd, fall)
 
     return {
         "in": at(time, data["in"], edge),

@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
+import sampled
 from conftest import garble
+from datafile import MeasureError
 
 VDD = 3.3
 CLOCK = 50e-9
@@ -135,3 +137,41 @@ def test_garbled_line(write_data, run_measure):
     result = run_sampled(run_measure)
     assert result.returncode != 0
     assert "line 2001" in result.stderr
+
+
+# DUMMY LOAD AGAINST THE OPENING OF MS
+
+def write_switch_nodes(write_data, close_at, falls=(50e-9, 100e-9)):
+    """Both sides: the gate falls 3.3 V/ns from each fall, Ms opens when it is 0.7 V over 1.65 V."""
+    time = np.arange(0, 150e-9, 0.01e-9)
+    boost = np.full(time.size, 4.9)
+    holdn = np.zeros(time.size)
+    for fall in falls:
+        after = (time >= fall) & (time < fall + 25e-9)
+        boost[after] = np.clip(4.9 - 3.3e9 * (time[after] - fall), 0, None)
+        holdn[after] = 3.3 * np.clip((time[after] - fall - close_at) / 0.2e-9 + 0.5, 0, 1)
+    level = np.full(time.size, 1.65)
+    vth = np.full(time.size, 0.7)
+    columns = {}
+    for side in "pn":
+        columns |= {f"buf{side}": level, f"out{side}": level, f"boost{side}": boost, f"vth{side}": vth,
+                    f"holdn{side}": holdn, f"holdb{side}": 3.3 - holdn}
+    return write_data("switch.txt", time, **columns)
+
+
+def test_dummy_margin_is_close_less_opening(write_data):
+    # the gate reaches 2.35 V, 0.7 V over the input, 0.773 ns after each fall
+    path = write_switch_nodes(write_data, close_at=1.5e-9)
+    margin = sampled.dummy_margin(path, 3.3, np.array([50e-9, 100e-9]))
+    assert margin == pytest.approx(1.5e-9 - 2.55 / 3.3e9, abs=2e-12)
+
+
+def test_dummy_closing_first_gives_a_negative_margin(write_data):
+    path = write_switch_nodes(write_data, close_at=0.5e-9)
+    assert sampled.dummy_margin(path, 3.3, np.array([50e-9, 100e-9])) < 0
+
+
+def test_switch_that_never_opens_fails(write_data):
+    path = write_switch_nodes(write_data, close_at=1.5e-9, falls=(50e-9,))
+    with pytest.raises(MeasureError, match="Ms does not open"):
+        sampled.dummy_margin(path, 3.3, np.array([50e-9, 100e-9]))
