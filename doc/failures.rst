@@ -552,3 +552,71 @@ switch as it then stood, the 2 pF sample gave 85.56 dB at tt, 85.93 dB at
 fast_cold, 88.62 dB at ss, 85 C, 3.6 V and 88.96 dB at ss, 0 C, 3.0 V, cap
 bcs; the 1 pF mode gave 81.92 dB at tt against 81.61 dB before. The plates
 stay between 0 and 1.98 V over the 1 pF sample run, power-up included.
+
+Held SFDR set by the switch turn-off
+------------------------------------
+
+The held SFDR stood at 82.45 dB at tt in the 1 pF mode and 74.92 dB in the
+2 pF mode, against targets of our own of 90 dB at tt and 80 dB at every
+corner, while the buffer's HD3 in track was -122.9 dBc (``sample`` and
+``track``, 6c17706, extracted input stage, schematic switch).
+
+Cause: the ``turnoff`` bench (one side at eleven DC levels, schematic
+switch) showed the sequence of the architecture's section Switch turn-off.
+As the gate fell, Mcharge (gate on boost) returned the top plate to VDD
+while Mfollow still tied the bottom plate to the buffer, so the bottom plate
+fell 1.1 V and dragged the buffer output 133 mV down. Ms, on the same gate,
+opened 0.80 to 0.82 ns after the clk edge with the hold node 54 mV below the
+input, and the held value ended 65.4 mV low. Current probes in a hand copy
+of that run (not kept) showed that once the top plate is held, the kick is
+still about 125 mV, from the gate charge of Ms itself (about 100 fC before
+it opens). The top-plate drag made the held error nonlinear more than it
+made the kick large.
+
+Splits at tt, one side, per-side HD3 of the held transfer (hand copies of the
+``turnoff`` run folder at reltol 1e-4, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - 1 pF
+     - 2 pF
+   * - cell as it stood
+     - -83.6 dBc
+     - -74.8 dBc
+   * - buffer replaced by the 100 ohm source
+     - -98.4 dBc
+     -
+   * - Mcharge on its own gate, pulled low by holdc
+     - -85.5 dBc
+     -
+   * - the same with Ckick 8 um, so Mpass isolates top before the gate falls
+     - -101.9 dBc
+     - -77.2 dBc
+   * - Ms 10 um, or Mfollow 2 um
+     - -85.0 and -89.2 dBc
+     -
+   * - gate fall slower (discharge 1.5 um) or faster (6 um)
+     - -79.7 and -87.0 dBc
+     -
+   * - dummy load held open
+     - -82.5 dBc
+     -
+
+Attempts at the fix (``turnoff`` runs through ``signoff sim``, reltol 1e-4,
+then ``sample`` at tt):
+
+1. Turn-off order with Ckick 8 um and a 19 fF Ccancel on the hold node,
+   driven two inverters after ckb: -93.9 dBc (1 pF) and -89.5 dBc (2 pF)
+   per side, sample 82.35 dB and 84.05 dB. Rejected, because with top held
+   at the input plus the boost while the gate reached vss, Mpass and Mlock
+   saw up to 4.5 V, and ``rail_stress`` read 1.36 against 1.25.
+2. As 1, with the gate discharged into Cfloor (12 um square), which stops
+   it near 1.1 V until the top plate is back, and Mprotect and Mdischarge
+   at 5 um: -84.2 dBc and -84.8 dBc per side, sample 83.53 dB (1 pF) and
+   84.42 dB (2 pF), 78.82 dB at fast_cold in the 2 pF mode. The clamp slows
+   the last part of the fall. ``rail_stress`` 1.107.
+3. As 2, with the extra capacitor of hold_extra switched at its bottom plate
+   (section 2 pF SFDR at 3.6 V): ``turnoff`` at reltol 1e-5 gave -85.9 dBc
+   (1 pF) and -90.8 dBc (2 pF), sample 88.65 dB in the 2 pF mode at tt.
