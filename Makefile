@@ -216,7 +216,7 @@ spectrum: venv $(MODEL)
 # README RESULTS
 # The schematic figures beside those of the whole sign-off run on the drawn core
 schematic-figures: venv netlists layout
-	signoff sim $(CONFIG) track sample step loop power floor compare model side sleep rate_change --schematic --out build/signoff/schematic
+	signoff sim $(CONFIG) track sample step loop power floor compare model model_2pf side sleep rate_change --schematic --out build/signoff/schematic
 
 # SCHEMATIC_RUN= leaves the schematic columns out
 SCHEMATIC_RUN ?= build/signoff/schematic
