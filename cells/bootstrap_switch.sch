@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Placed and wired by cells/drawing/draw_switch.py from the grid schematic of commit 5f923e8, and edited by hand since.} -400 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
