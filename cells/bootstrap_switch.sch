@@ -60,7 +60,7 @@ C {lab_pin.sym} 1020 -60 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1020 180 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 1020 120 0 1 {name=l25 lab=vss}
-T {drives Mdischarge} 940 210 0 0 0.2 0.2 {}
+T {drives Mdischarge, Ckick and the cancellation chain} 940 210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1120 60 0 0 {name=l26 lab=ckb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=Mi4p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 120 0 0 {name=Mi4n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -139,8 +139,8 @@ C {lab_pin.sym} 1860 1080 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 1860 900 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1860 1020 0 1 {name=l74 lab=vss}
 T {drives Mdummyp gate} 960 800 0 0 0.2 0.2 {}
-T {drives i8} 960 1110 0 0 0.2 0.2 {}
-T {drives Mdummyn and Mground} 1240 1110 0 0 0.2 0.2 {}
+T {drives Mi8} 960 1110 0 0 0.2 0.2 {}
+T {drives Mground and Mfloorreset} 1240 1110 0 0 0.2 0.2 {}
 T {delay, long L} 1520 1110 0 0 0.2 0.2 {}
 T {delay, long L} 1800 1110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2000 960 0 0 {name=l75 lab=dummyd}
