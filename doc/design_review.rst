@@ -468,11 +468,11 @@ The pulls of the bias cell and the long pulls of the switch cell see the
 supply and no more. The latch devices Ma4p and Ma1n see up to 0.43 V more on
 the edges of the release, and Mnor3q up to 0.33 V, as the series NOR devices
 above do. Row ``sleep_rail_stress`` holds all of them at 1.25 of the supply.
-=======
+
 The hold_extra cell of the 2 pF mode adds devices of the same kind. Its rate
-inverters (Minvp, Minvn, Mbufp, Mbufn) and clear devices (Mholdclear,
-Mdummyclear) see the supply by construction, and so do the PMOS devices of
-its gates (Mholdp, Mdummyp) while rate is low, with their gate at vdd and the
-plate at vss. All have the rated lengths. The sample bench counts them in
-``rail_stress`` but does not print them one by one, so they are not in the
-tables above.
+inverters (Minvp, Minvn, Mbufp, Mbufn) see the supply by construction, and
+so do the bottom-plate switches (Mholdground, Mdummyground), whose gates
+swing between the rails, and the ties (Mholdtie, Mdummytie) with their gate
+at vss against a hold node near 1.65 V while rate is high. All have the
+rated lengths. The sample bench counts them in ``rail_stress`` but does not
+print them one by one, so they are not in the tables above.
