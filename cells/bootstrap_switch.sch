@@ -348,10 +348,10 @@ T {holds Mpass off in hold, weak vs Mstart} 4490 -455 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4400 -300 0 0 {name=l88 lab=boost}
 C {lab_wire.sym} 3200 -500 0 0 {name=l89 lab=top}
 C {lab_wire.sym} 3900 -40 0 0 {name=l90 lab=bot}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -120 0 0 {name=Mfollow l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -120 0 0 {name=Mfollow l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 -120 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 4620 -180 0 1 {name=l92 lab=in}
-T {input to bottom plate in track} 4690 -125 0 0 0.2 0.2 {}
+T {input to bottom plate in track, 2 um so that its channel charge drags the buffer less at turn-off} 4690 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 40 0 0 {name=Mground l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 40 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 4620 100 0 0 {name=l94 lab=vss}
@@ -673,14 +673,14 @@ N 3140 1580 7420 1580 {lab=wait}
 
 T {CHARGE CANCELLATION} 5960 760 0 0 0.4 0.4 {}
 T {Ccancel puts back on the hold node most of the charge that the gate of Ms takes from it while Ms opens.} 5960 800 0 0 0.2 0.2 {}
-T {Two inverters after ckb time its edge with the gate fall. Without it the 2 pF mode loses about 10 dB of HD3, because the plate behind hold_extra's gate lags the kick.} 5960 820 0 0 0.2 0.2 {}
+T {Two inverters after ckb, the first one slow, put its edge just after Ms has opened, so that all of its charge stays on the hold node and none goes through Ms to the buffer.} 5960 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6000 1000 0 0 {name=Mcancel1p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 1120 0 0 {name=Mcancel1n l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 1120 0 0 {name=Mcancel1n l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 940 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 6020 1180 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 6020 1000 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 6020 1120 0 1 {name=l176 lab=vss}
-T {delays ckb by one stage, full-rail gate} 5940 1210 0 0 0.2 0.2 {}
+T {delays ckb by one stage, weak and long so that Ccancel steps just after Ms has opened} 5940 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6280 1000 0 0 {name=Mcancel2p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6280 1120 0 0 {name=Mcancel2n l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6300 940 0 0 {name=l177 lab=vdd}
@@ -770,3 +770,9 @@ N 7340 1400 7340 1520 {lab=pdb}
 N 7340 1520 7380 1520 {lab=pdb}
 N 7920 1580 7920 1610 {lab=pdb}
 N 7840 1580 7840 1640 {lab=pd}
+C {sg13g2_pr/cap_cmim.sym} 6200 -300 0 0 {name=Cload model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+N 6200 -380 6200 -330 {lab=in}
+C {lab_pin.sym} 6200 -380 0 0 {name=l204 lab=in}
+N 6200 -270 6200 -220 {lab=vss}
+C {lab_pin.sym} 6200 -220 0 0 {name=l205 lab=vss}
+T {1.5 pF fixed load on the buffer output, cuts the turn-off kick to under a third} 6260 -310 0 0 0.2 0.2 {}
