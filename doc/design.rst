@@ -123,16 +123,42 @@ track Ckick and Mlock lift that gate to the boosted top plate while ck is
 already low, so Mstart sits under the cascode Mstartc, whose gate is at VDD.
 Both are 2 um wide. Wider devices cost boost (see the failures notes).
 
-The gate is discharged through Mprotect and Mdischarge, each 3 um by 0.6 um.
-A faster discharge couples a large kick into the buffer output through the
-gate capacitance of Ms and Mfollow while Ms is still on. The kick at the
-instant Ms opens depends on the input, and in the first cut it took 1.1% off
-the held signal (see the failures notes).
+Turn-off runs in a fixed order, so that the boost capacitor carries nothing
+onto the buffer while Ms is still on:
+
+- Ckick (8 um square) lifts the gate of Mpass to the top plate as ck falls,
+  so Mpass has isolated the top plate before the gate of Ms starts to fall.
+- The gate is discharged through Mprotect and Mdischarge (5 um by 0.6 um)
+  into Cfloor (12 um square, about 220 fF), which stops it near 1.1 V, well
+  below the opening of Ms. Mground then returns the bottom plate to vss.
+- Mcharge has a gate of its own (charge_gate), held at the top plate by
+  Mchargelock in track and pulled low through Mchargeprotect and Mchargeon
+  only on dummyd, after Mground has brought the top plate back near VDD.
+  Mfloorreset then empties Cfloor and the gate on holdc.
+- Ccancel (3.5 um square, 19 fF) on the hold node steps up two inverters
+  after ckb. The first inverter is weak and long (Mcancel1n 1 um by 2 um), so
+  the edge lands just after Ms has opened and all of its charge stays on
+  the hold node. It puts back most of the charge that Ms takes from the hold
+  node as it opens, and it is driven from the rails.
+- Cload (32 um square, 1.5 pF) is a fixed load on the buffer output. It cuts
+  the drop of the buffer output under the gate charge of Ms from 106 mV to
+  30 mV at tt. Mfollow is 2 um wide for the same reason.
+
+In the first cut Mcharge sat on the gate of Ms. It returned the top plate to
+VDD while Mfollow still tied the bottom plate to the buffer, and the bottom
+plate dragged the buffer output 133 mV down while Ms conducted (failures
+notes, section Held SFDR set by the switch turn-off). With the gate stopped
+at 1.1 V, Mpass and Mlock see no more than the supply while the top plate
+waits for Mground, where a gate at vss put up to 4.5 V across them.
 
 A NAND of clk and ready and two NOR gates with delay inverters give
 non-overlapping phases. The dummy switch, a CMOS pair at the rated lengths,
 closes onto a cap_cmim of 1.2 pF only after the sampling switch has opened,
-and opens before it closes again.
+and opens before it closes again. The sample bench prints the least time
+from Ms opening to the dummy load closing over its record, both sides, and
+rows ``dummy_margin`` and ``dummy_margin_2pf`` hold it above zero at every
+corner. The step bench holds clk high after its first low phase, so it has
+no turn-off to read.
 
 Power-up hold
 -------------
@@ -629,41 +655,92 @@ the design review (R5).
 Held output distortion
 ----------------------
 
-The held output carries far more distortion than the buffer. On the
-extracted core at tt the buffer output in track has an HD3 of -122.8 dBc
-(``track``), while each side of the held output shows HD2 of -71.6 dBc and
-HD3 of -82.1 dBc, and the differential held output an HD3 of -82.1 dBc
-(``sample``, the per-side figures read from the held samples of the sample
-run inside the ``model`` bench). The switch alone does not explain it. Driven
-from the input sources through 100 ohm in place of the buffers, both switches
-with their hold capacitors give a differential HD3 of -92.2 dBc (the switch
-run of the ``model`` bench with ``--drive source``, on the present circuit).
+The held output carries far more distortion than the buffer, and all of it
+comes from the turn-off of the sampling switch. The ``turnoff`` bench reads
+it statically: one side (buffer, switch cell, hold capacitor, hold_extra and
+the ADC's 0.2 pF) clocked at the mode's rate, with the input held at eleven
+DC levels from 1.40 to 1.90 V for three periods each. The held value less
+the input, fitted as a cubic about 1.65 V, gives the pedestal and the HD2
+and HD3 that a 0.25 V sine per side meets. On the first cut at tt the bench
+gave a per-side HD3 of -82.2 dBc against -82.35 dBc from the held samples
+of the sample run, so the error is static. The bench runs at reltol 1e-5,
+because at 1e-4 the held values of one level scatter by 10 to 22 uV, as much
+as the cubic term of a -82 dBc HD3.
 
-Before the power-up hold was added, the schematic gave -78.1 dBc
-differential at tt, and the ``switch`` bench -88.3 dBc. Copies of the
-``sample`` and ``switch`` run decks of that circuit with the input at
-3 cycles in 128 samples (0.47 MHz in place of 4.84 MHz) were run by hand at
-tt and are not kept. The whole circuit gave per side HD2 of -67.4 dBc and
-HD3 of -77.9 dBc, against -65.9 and -78.2 dBc at 4.84 MHz, and the switch
-from 100 ohm gave HD2 of -83.0 dBc and HD3 of -89.1 dBc. The held
-distortion does not depend on the input frequency.
+Per side at tt, from ``signoff sim signoff/cattail.toml turnoff --corner tt
+--at rate=R`` (extracted input stage, schematic switch and hold_extra):
 
-We read this as a static error set at the instant the switch opens. As the
-boosted gate falls, the gate charge of Ms and Mfollow kicks the buffer output
-and the hold node. The charge depends on the input through the body effect on
-the threshold of Ms, whose source and bulk sit at the input level and at VSS.
-The turn-off lasts well under a nanosecond. A 100 ohm source absorbs the kick
-within about 0.1 ns, but the buffer's loop (unity-gain frequency near
-300 MHz) cannot, and over the turn-off the buffer output looks like 1/gm of
-the pair in series with an inductance, beside the node capacitance. Part of
-the kick then stays on the hold capacitor. Each side holds a
-signal-dependent error with strong HD2, which cancels in the difference, and
-HD3 near -82 dBc, which does not.
+.. list-table::
+   :header-rows: 1
 
-The real-number model therefore takes the switch's terms from a switch run
-driven through a network fitted to the buffer's output impedance, and not
-through 100 ohm, which gives about 10 dB less HD3 (model notes, section
-Switch drive).
+   * - figure
+     - first cut, 1 pF
+     - first cut, 2 pF
+     - present, 1 pF
+     - present, 2 pF
+   * - pedestal (mV)
+     - -65.5
+     - -32.7
+     - +1.4
+     - 0.0
+   * - drop of the buffer output at turn-off (mV)
+     - 132
+     - 129
+     - 30
+     - 29
+   * - Ms opens after the clk edge (ns)
+     - 0.80 to 0.82
+     - 0.80 to 0.82
+     - 0.80 to 0.83
+     - 0.80 to 0.83
+   * - HD2 (dBc)
+     - -82.6
+     - -69.6
+     - -69.9
+     - -75.0
+   * - HD3 (dBc)
+     - -82.2
+     - -74.8
+     - -99.8
+     - -103.8
+
+The first-cut 2 pF column ran at reltol 1e-4, with the transmission gate of
+the first hold_extra. The present 2 pF column is a hand copy of the run
+folder with the same cells (not kept).
+
+Which term sets what:
+
+- In both modes the cubic term is on the hold node at the instant Ms
+  opens. What the node takes after the opening, the rest of the gate fall
+  through the overlap and Mground, is linear to -112 dBc (split of the
+  held error at the opening and after it, in hand copies of the run
+  folder).
+- In the first cut the top-plate drag set the HD3. Mcharge, on the gate of
+  Ms, returned the top plate to VDD while Mfollow still tied the bottom
+  plate to the buffer, so the buffer output fell 133 mV while Ms conducted,
+  and the hold node kept the state of its recovery when Ms opened. Driven
+  from 100 ohm in place of the buffer, the same cell gave -98.4 dBc. Held
+  top plate, Cload and the cancelling edge take it to -99.8 dBc (design
+  notes, section Bootstrapped switch).
+- Per-side HD2 comes from the opening instant, which moves with the input
+  through the threshold of Ms (Ms opens about 30 ps earlier at 1.90 V than
+  at 1.40 V) while the buffer output is still falling. It cancels in the
+  difference, and only the mismatch of the two sides leaves part of it.
+- At the slow corners in the 1 pF mode the cubic term changes sign
+  (-0.0029 per V2 at slow_hot) and the per-side HD3 is -86.7 dBc at
+  slow_hot. The hold node takes about -29 mV at the opening with Cload at
+  1 pF and at 1.5 pF alike, so Cload does not help there. A faster gate
+  fall, a faster ckb and Mfollow at 1 um each moved it by less than 1 dB.
+  This is the weakest point of the held SFDR (results table).
+- In the 2 pF mode the same charge lands on twice the capacitance. At 3.6 V
+  the first hold_extra added a capacitance that moved with the input and
+  bent the held error (section 2 pF mode). With the extra capacitor
+  switched at its vss end the mode is above 95 dB at every crossing
+  (crossings notes).
+
+The real-number model takes the switch's terms from this bench at the
+corner and mode of its run, read against the buffer output in track (model
+notes).
 
 2 pF mode
 ---------

@@ -340,6 +340,82 @@ sample.
      - Rows ``settling`` and ``settling_2pf`` at every corner, and the
        planted fault ``switch_length_typo`` in every CI run.
 
+Review of the switch plan
+-------------------------
+
+The plan to cut the switch's turn-off error was read against the built
+switch, hold_extra and top-level netlists, the sample, step and model
+benches and the design, model and crossings notes, by hand and without
+simulation. The targets are our own; the locked limits did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - The first plan ranked the levers by the body-effect charge of Ms,
+       about 3 fC over the input range, whose curvature gives HD2 near
+       -86 dBc and HD3 near -117 dBc, against -71.6 and -82.1 dBc measured.
+       The measured HD3 also depends on the drive (-92.2 dBc from 100 ohm).
+     - high
+     - The ``turnoff`` bench (one side at eleven DC levels) split the error
+       before any fix: turn-off order, drive, Ms and Mfollow widths, the
+       gate fall and the dummy timing, in both modes (failures notes,
+       section Held SFDR set by the switch turn-off). The fix follows it:
+       the top plate is held until Ms opens, a fixed load sits on the buffer
+       output and a cancelling edge lands just after the opening (design
+       notes, section Bootstrapped switch).
+     - The stretch rows ``sfdr_target_tt``, ``sfdr_target``,
+       ``sfdr_2pf_target_tt`` and ``sfdr_2pf_target`` at every corner, and
+       rows ``model_sfdr`` and ``model_sfdr_2pf``, whose switch term comes
+       from the ``turnoff`` deck with the buffer driving.
+   * - T2
+     - Closing the dummy load earlier, so that the buffer output absorbs the
+       kick, puts the dummy's stale charge (up to 0.19 V away at 4.84 MHz) on
+       the sample, about 80 mV.
+     - high
+     - Break-before-make stays. A fixed capacitor on the buffer output is
+       costed in settling and buffer HD3, not in phase margin.
+     - Rows ``dummy_margin`` and ``dummy_margin_2pf`` at every corner (the
+       sample bench's least time from Ms opening to the dummy load closing),
+       and rows ``settling``, ``settling_2pf`` and ``hd3_buffer``.
+   * - T3
+     - A gate fall of about 1 V/ns outlasts the non-overlap chain, so the
+       dummy closes onto a conducting Ms and Mground pulls the bottom plate
+       while Mfollow conducts, worst at fast_cold.
+     - high
+     - The gate keeps its fast fall to the opening of Ms and stops near
+       1.1 V on Cfloor, below the opening at every input. Mground, Mcharge
+       and the floor reset act later on holdc and dummyd. The sample bench
+       prints the margin of the dummy close over the opening at every
+       corner. The step bench holds clk high after its first low phase and
+       has no turn-off to read.
+     - Rows ``dummy_margin`` and ``dummy_margin_2pf`` at every corner,
+       fast_cold and slow_cold included.
+   * - T4
+     - The plan had no mechanism for the 2 pF mode at 3.6 V (62.5 dB at ss,
+       0 C, cap wcs against 80.4 to 89.2 dB at every 3.0 V crossing).
+     - high
+     - Traced to the input-dependent capacitance of hold_extra's
+       transmission gate, not its resistance (failures notes, section 2 pF
+       SFDR at 3.6 V). The extra capacitor is now switched at its vss end.
+     - Row ``sfdr_2pf`` and the stretch rows of the 2 pF mode at every
+       corner, and the 2 pF sample at every crossing (``make
+       crossings-modes``, crossings notes).
+   * - T5
+     - A compensating device with the boosted VGS couples the input onto
+       the hold node, up to 4.8 mV in hold, or shares the charge of a
+       precharged plate with the sample.
+     - medium
+     - Ccancel is driven from the rails by two inverters after ckb, and is
+       shown in both modes.
+     - Rows ``hold_change``, ``sfdr`` and ``sfdr_2pf`` at every corner.
+
 Devices on the full rail
 ------------------------
 

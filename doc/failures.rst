@@ -620,3 +620,39 @@ then ``sample`` at tt):
 3. As 2, with the extra capacitor of hold_extra switched at its bottom plate
    (section 2 pF SFDR at 3.6 V): ``turnoff`` at reltol 1e-5 gave -85.9 dBc
    (1 pF) and -90.8 dBc (2 pF), sample 88.65 dB in the 2 pF mode at tt.
+4. As 3, with Cload (32 um square, 1.5 pF) on the buffer output, Mfollow
+   2 um, and the first inverter of the cancellation chain weak and long
+   (Mcancel1n 1 um by 2 um) so that the Ccancel edge lands just after Ms
+   opens: ``turnoff`` -99.8 dBc (1 pF) and -103.8 dBc (2 pF) at tt, -86.7 dBc
+   at slow_hot in the 1 pF mode. Cload alone at 0.5 and 1 pF gave -87.8 and
+   -89.7 dBc. At slow_hot, Cload at 1 pF, Mprotect and Mdischarge at 7 um,
+   Mfollow at 1 um and a faster ckb each stayed within 1 dB.
+
+Fix: attempt 4 is the cell. The whole CI run of 73cb3e9 (clean clone,
+extracted input stage, schematic switch) gave a held SFDR of 95.70 dB at tt
+and 80.58 dB at slow_hot, the lowest corner, in the 1 pF mode, and 100.40 dB
+at tt and 91.11 dB at slow_hot in the 2 pF mode. The targets are rows now.
+
+Model SFDR after the switch fix
+-------------------------------
+
+The whole CI run of 73cb3e9 missed row ``model_sfdr`` at 4.23 dB (model
+99.93 dB against 95.70 dB of the transistors at tt, at most 3 dB) and row
+``model_sfdr_2pf`` at 3.18 dB (103.58 against 100.40 dB). Before the switch
+fix the model was within 0.11 and 0.16 dB.
+
+Cause, as far as traced: the model's switch term is the static held transfer
+of the ``turnoff`` bench. Its cubic gives a per-side HD3 near -99 dBc, while
+the transistors hold about -96 dBc. The gap is about what a part in
+quadrature with the fundamental would add, such as an opening instant that
+moves with the input (Ms opens about 30 ps earlier at 1.90 V than at
+1.40 V), which a static curve cannot hold. This was not shown by a run.
+
+Attempts:
+
+1. The static switch term of the ``turnoff`` bench at the bench's corner and
+   mode: 4.23 dB (1 pF) and 3.18 dB (2 pF).
+
+Both rows stay in ``signoff/pending``. The next attempt is the term for an
+input-dependent opening instant that the architecture's section Switch
+turn-off names, fitted to the opening instants of the ``turnoff`` levels.
