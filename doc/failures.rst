@@ -646,7 +646,12 @@ of the ``turnoff`` bench. Its cubic gives a per-side HD3 near -99 dBc, while
 the transistors hold about -96 dBc. The gap is about what a part in
 quadrature with the fundamental would add, such as an opening instant that
 moves with the input (Ms opens about 30 ps earlier at 1.90 V than at
-1.40 V), which a static curve cannot hold. This was not shown by a run.
+1.40 V), which a static curve cannot hold. The held samples of that CI run's
+sample record at tt, read by hand with the project's spectrum code, put the
+per-side HD3 at -95.7 dBc and 53 deg from the fundamental in the 1 pF mode:
+-100.1 dBc in phase, which the model holds, and -97.6 dBc in quadrature,
+which it does not. The 2 pF mode gives -100.4 dBc at 47 deg. A term for the
+opening instant was not yet built or run.
 
 Attempts:
 
