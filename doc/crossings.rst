@@ -17,7 +17,9 @@ outside ``signoff/``, so CI never runs it. Each figure below was printed
 by ``make -j2 crossings`` on commit 61713a4, which runs ``signoff sim
 crossings/crossings.toml BENCH --corner CROSSING --samples 0`` once for each
 bench and crossing, and ``make crossings-table`` wrote the tables from those
-runs. The circuits have not changed since that commit. Like every bench of
+runs. The circuits have changed since that commit, with the modes and the
+cut of the switch turn-off, and section Held output after the switch fix
+gives the sample bench on the present circuit. Like every bench of
 the sign-off, the runs simulate the extraction of the drawn input stage in
 both buffers and the other cells from their schematics. The whole set took
 about 146 minutes with two runs at a time on a machine shared with other
@@ -3111,3 +3113,97 @@ Sample, 2 pF mode
      - -0.6831
 
 .. crossings modes end
+
+Held output after the switch fix
+--------------------------------
+
+The sample bench ran in both modes at the seven crossings on commit 73cb3e9,
+the circuit of the README's results table, with ``make -j4`` on the targets
+``build/crossings/sample-CROSSING.log`` and
+``build/crossings/sample_2pf-CROSSING.log`` (``signoff sim
+crossings/crossings.toml sample --corner CROSSING --samples 0``, with
+``--at rate=1`` for the 2 pF mode), four runs at a time on a machine that
+also ran CI. The input stage is extracted and the other cells are from their
+schematics. SFDR is in dB, the margin is the least time in ns from Ms
+opening to the dummy load closing (rows ``dummy_margin``), and aperture is
+in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - SFDR 1 pF
+     - SFDR 2 pF
+     - margin 1 pF
+     - margin 2 pF
+     - rail stress 1 pF
+     - aperture 1 pF
+     - aperture 2 pF
+   * - fast_hot_low
+     - 94.36
+     - 104.11
+     - 0.855
+     - 0.856
+     - 1.103
+     - -0.399
+     - -0.912
+   * - slow_cold_low_cbcs
+     - 84.17
+     - 95.31
+     - 0.839
+     - 0.840
+     - 1.119
+     - -0.282
+     - -0.731
+   * - slow_cold_high_cwcs
+     - 94.94
+     - 100.48
+     - 0.697
+     - 0.698
+     - 1.104
+     - -0.492
+     - -1.002
+   * - slow_hot_high_cwcs
+     - 94.16
+     - 99.38
+     - 0.866
+     - 0.867
+     - 1.096
+     - -0.576
+     - -1.204
+   * - fast_cold_high_cwcs
+     - 98.52
+     - 105.25
+     - 0.558
+     - 0.558
+     - 1.103
+     - -0.554
+     - -1.025
+   * - sf_hot_low
+     - 84.73
+     - 96.14
+     - 0.937
+     - 0.938
+     - 1.114
+     - -0.496
+     - -1.101
+   * - fs_hot_low
+     - 89.75
+     - 98.83
+     - 0.954
+     - 0.955
+     - 1.103
+     - -0.447
+     - -1.025
+
+Every run met every row that CI holds at every corner, the held SFDR target
+of 80 dB in both modes included. The 2 pF mode at 3.6 V, which gave 62.5 to
+72.8 dB with the transmission gate of the first hold_extra, now gives 99.4
+to 105.3 dB. A run at a crossing also judges the rows that CI holds at tt
+alone, and the 90 dB row at tt reads missed at the three crossings below
+90 dB in the 1 pF mode. In the 2 pF mode the aperture lies at -1.00 to
+-1.20 ns at five crossings, past the -1 ns of row ``aperture``, which holds
+the 1 pF mode only, so those runs exit non-zero. The aperture is a delay of
+the whole record, not a distortion, and its cause in the 2 pF mode was not
+traced.
+

@@ -141,12 +141,15 @@ The 2 pF mode
 -------------
 
 With rate high, a second 1 pF cap_cmim joins each hold node and each dummy
-load through a static transmission gate (cell hold_extra), so the buffer
-sees the same load in track and hold in both modes. The mode is meant for
-10 MS/s, where kT/C noise is 3 dB lower. Its rows (``sfdr_2pf`` at 7 of 30
-cycles, ``settling_2pf``, ``phase_margin_track_2pf`` and
-``phase_margin_hold_2pf``) are in the results table at every corner. With
-rate low, the extra plates are held at vss (row ``plate_excursion``).
+load (cell hold_extra). Its top plate stays on the node and an NMOS switches
+its bottom plate to vss, so the buffer sees the same load in track and hold
+in both modes and the load does not move with the input. The mode is meant
+for 10 MS/s, where kT/C noise is 3 dB lower. Its rows (``sfdr_2pf`` at 7 of
+30 cycles, ``sfdr_2pf_target_tt``, ``sfdr_2pf_target``, ``settling_2pf``,
+``phase_margin_track_2pf``, ``phase_margin_hold_2pf`` and
+``dummy_margin_2pf``) are in the results table at every corner. With rate
+low, a small NMOS ties each bottom plate to its node, which keeps it inside
+the rails (row ``plate_excursion``).
 
 The system changes rate while pd is high, and changes clk between 20 and
 10 MS/s with it. A change while the macro runs is allowed at a rising clk
@@ -487,7 +490,10 @@ sample step loop --corner tt`` and ``signoff sim signoff/cattail.toml noise``
 and draws the figures from those runs with ``doc/datasheet_plots.py``.
 ``make datasheet-plots`` draws them again from runs already in build/, and
 each title names the run and the view that it shows. The curves were not run
-at the other corners or on the schematic core.
+at the other corners or on the schematic core. They were drawn before the
+switch turn-off was cut (the held output at 82 dB of SFDR in the 1 pF mode)
+and have not been drawn again on the present circuit, whose figures are in
+the results table above.
 
 Held output
 ~~~~~~~~~~~
@@ -739,10 +745,12 @@ follows it with one time constant in track and freezes on the falling clk
 edge. The model bench (``signoff sim signoff/cattail.toml model --corner
 tt``) takes every parameter from block runs at the same corner and sets the
 model's SFDR against the sample run of the transistors (row
-``model_sfdr``). At tt on the extracted core the model gives 79.70 dB
-against 82.06 dB, an error of 2.35 dB. The model notes give the equations,
-the parameters, the block runs and the three attempts that led to the
-switch drive.
+``model_sfdr``, and ``model_sfdr_2pf`` in the 2 pF mode). The switch's
+terms come from the ``turnoff`` bench with the buffer driving. On the present
+circuit both rows are missed (4.23 and 3.18 dB against 3 dB), because the
+held HD3 carries a part in quadrature that the static switch term does not
+hold. They stand in ``signoff/pending``, and the model notes and the
+failures notes give the figures.
 
 Layout
 ------

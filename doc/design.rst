@@ -1100,9 +1100,10 @@ Mode contract
   the rate of the new mode at the same edge. The samples are spoiled until
   one full track phase has passed. The second held sample after the change
   is within 0.1% of the settled value of the new mode (row ``rate_change``).
-- When rate rises, the extra plates join the hold and dummy nodes from vss.
-  The first track phase then recharges them, about 1 pF per side from vss to
-  the input level.
+- When rate rises, the bottom plates of the extra capacitors go from the
+  level of their node to vss, and the first track phase then charges about
+  1 pF per side from vss to the input level. When rate falls, the ties join
+  each bottom plate to its node again.
 - A change during hold spoils the held sample. With rate rising, the plate
   at vss shares charge with the held node at once.
 

@@ -156,9 +156,10 @@ run, added five cases (C1 to C5).
        buffer output that cannot absorb it within the turn-off, and the
        switch driven from 100 ohm shows about 10 dB less HD3. The model must
        be differential and take the switch's term with the buffer driving.
-     - ``switch`` bench (no row) and the two low-frequency copies named in
-       the design notes. Row ``model_sfdr`` stays open until the model is
-       built.
+     - The ``turnoff`` bench (no row), whose held transfer gives the
+       model's switch term with the buffer driving, and rows
+       ``model_sfdr`` and ``model_sfdr_2pf``, both open since the switch
+       fix (failures notes, section Model SFDR after the switch fix).
    * - C2
      - The 3-sigma offset of 12.3 mV from 30 samples leaves about a 15%
        chance that the true sigma exceeds what the 15 mV row allows.
@@ -405,8 +406,8 @@ simulation. The targets are our own; the locked limits did not change.
        transmission gate, not its resistance (failures notes, section 2 pF
        SFDR at 3.6 V). The extra capacitor is now switched at its vss end.
      - Row ``sfdr_2pf`` and the stretch rows of the 2 pF mode at every
-       corner, and the 2 pF sample at every crossing (``make
-       crossings-modes``, crossings notes).
+       corner, and the sample bench in both modes at every crossing
+       (crossings notes, section Held output after the switch fix).
    * - T5
      - A compensating device with the boosted VGS couples the input onto
        the hold node, up to 4.8 mV in hold, or shares the charge of a

@@ -341,6 +341,32 @@ held samples of the sample run inside each bench (side p). The HD3 of the
 held difference lies within 9 deg of the fundamental in both modes, so the
 static switch term holds it.
 
+These rows are of the switch as it stood before its turn-off was cut. On the
+present switch the whole CI run of 73cb3e9 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - model SFDR
+     - transistor SFDR
+     - error
+   * - model
+     - 99.93 dB
+     - 95.70 dB
+     - 4.23 dB
+   * - model_2pf
+     - 103.58 dB
+     - 100.40 dB
+     - 3.18 dB
+
+The held HD3 of the transistors now lies 53 deg (1 pF) and 47 deg (2 pF)
+from the fundamental. Its part in phase, -100.1 dBc in the 1 pF mode, is
+what the model holds, and the part in quadrature, -97.6 dBc, is what it
+misses. Both rows are open in ``signoff/pending`` (failures notes, section
+Model SFDR after the switch fix). The term that the architecture names for
+this case, an opening instant that moves with the input, is not built yet.
+
 The model bench took 9.4 CPU-minutes at tt (6.8 minutes of wall time), of
 which the sample run took 6.8, the turnoff run 1.7 and the side run 0.8. The
 bench before took 13.7 CPU-minutes (7.5 minutes of wall time), with 5.3 in

@@ -35,19 +35,17 @@ simulation). It gives the same figures as signoff's own extraction with one
 instance a finger, and the benches run about three times faster. The rest of
 the circuit is simulated from its schematic with estimated wire loads.
 
-The table below is that of the present circuit, with the rows of power-down
-and of the 2 pF mode (rows at rate=1 in the worst column). The extracted
-columns come from the whole `signoff run signoff/cattail.toml` of `.ci/run`
-on a clean clone of commit 6c17706, the schematic columns from `make
-schematic-figures` (`signoff sim signoff/cattail.toml track sample step loop
-power floor compare model side sleep rate_change --schematic`) on the same
-commit, over the four corners of the locked limits: tt (3.3 V, 27 C),
-slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and fast_cold (ff,
-3.6 V, 0 C). `make results-table` writes the table from the last whole run.
-The worst column names its corner, and the mismatch rows come from 30
-fixed-seed samples at tt. Row rate_change reads 0 on the schematic: in that
-run the second held sample after each change equals the mean of the four
-settled samples in ngspice's double arithmetic.
+The table below is that of the present circuit, with the rows of power-down,
+of the 2 pF mode (rows at rate=1 in the worst column) and the held SFDR
+targets of both modes. Its columns come from the whole `signoff run
+signoff/cattail.toml` of `.ci/run` on a clean clone of commit 8059673, over
+the four corners of the locked limits: tt (3.3 V, 27 C), slow_hot (ss,
+3.0 V, 85 C), slow_cold (ss, 3.0 V, 0 C) and fast_cold (ff, 3.6 V, 0 C).
+`make schematic-figures` was not run on this circuit, so the table has no
+schematic columns. `make results-table SCHEMATIC_RUN=` writes it from the
+last whole run. The worst column names its corner, and the mismatch rows
+come from 30 fixed-seed samples at tt. Rows model_sfdr and model_sfdr_2pf
+are missed and stand in `signoff/pending`.
 
 <!-- results start: written by doc/results_table.py -->
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst |
@@ -122,40 +120,49 @@ their figures, in the design review (R5).
 
 HD3 of a single buffer comes out far below its row, and the floor bench
 shows how far it rests on the simulator (row hd3_tight). The held spectrum
-is set by the switch turn-off acting on the buffer output, as the design
-notes (section Held output distortion) show.
+is set by the turn-off of the sampling switch, which the `turnoff` bench
+reads statically from one side at eleven DC input levels (design notes,
+section Held output distortion). The switch holds its top plate until Ms
+has opened, a 1.5 pF capacitor loads each buffer output, and a 19 fF
+capacitor driven from the rails puts back the charge that Ms takes from the
+hold node (section Bootstrapped switch). The held SFDR went from 82.45 to
+95.70 dB at tt in the 1 pF mode and from 74.85 to 100.40 dB in the 2 pF
+mode. The lowest corner is slow_hot in the 1 pF mode at 80.58 dB, against
+the target of 80 dB that rows sfdr_target and sfdr_2pf_target now hold at
+every corner, with 90 dB at tt. The larger load costs buffer HD3 in track
+(-84.6 dBc at slow_hot against -95.1 dBc) and settling (14.93 ns in the
+2 pF mode at slow_hot, row at most 20 ns).
 
-The short benches also ran outside CI at seven crossings of process, supply,
-temperature and passives that the four corners leave out, on the circuit
-before the modes with the extracted core. All 28 runs met every row. The
-sleep bench and the 2 pF sample ran at the same crossings on the present
-circuit (`make -j3 crossings-modes`), and every row that holds at every
-corner was met. The tightest is the 2 pF SFDR at ss, 3.6 V and cap wcs,
-62.54 dB against 62 dB. Their results are in the crossings notes under doc.
+The sample bench also ran in both modes at the seven crossings of process,
+supply, temperature and passives that the four corners leave out (`make
+build/crossings/sample-CROSSING.log build/crossings/sample_2pf-CROSSING.log`)
+on commit 73cb3e9, the circuit of the table. The results are in the
+crossings notes under doc. The other benches last ran at the crossings on
+the circuit before the modes, where all 28 runs met every row.
 
 The real-number model (`model/cattail.sv`) holds both sides, each a buffer
 polynomial followed by a switch polynomial and a first-order hold node. The
-model bench takes its parameters from block runs at the same corner and sets
-its SFDR against the sample run of the transistors. On the present circuit
-at tt it predicted 79.72 dB against 82.45 dB on the merged extraction (row
-model_sfdr, error 2.73 dB, in `signoff sim signoff/cattail.toml model
---corner tt --samples 0`); before the modes it gave an error of 2.35 dB. The
-model notes under doc give its equations, parameters and the attempts that
-led there. Row settling_constant reads the model's settling constant from a
-short bench of its own (`side`, 0.392 ns at tt), and a planted fault, the
-sampling switch typed ten times too long, moves it to 3.74 ns, past its
-2.9 ns.
+model bench takes its parameters from block runs at the same corner and
+sets its SFDR against the sample run of the transistors, in the 1 pF mode
+(row model_sfdr) and in the 2 pF mode (bench model_2pf, row model_sfdr_2pf
+of our own). The switch's terms come from the `turnoff` bench, with the
+buffer driving. Before the switch fix it was within 0.11 and 0.16 dB of the
+transistors. On the present circuit it reads 4.23 and 3.18 dB off, against
+3 dB, because the held HD3 now carries a part in quadrature with the
+fundamental that a static curve cannot hold (failures notes, section Model
+SFDR after the switch fix). Both rows are open. The model notes under doc
+give its equations, parameters and attempts. Row settling_constant reads
+the model's settling constant from a short bench of its own (`side`,
+0.912 ns at tt), and a planted fault, the sampling switch typed ten times
+too long, moves it to 4.08 ns, past its 2.9 ns.
 
 The rate pin selects a second mode for low-frequency probes, with 2 pF
 hold capacitors at 10 MS/s. A hold_extra cell on each side adds 1 pF to the
-hold node and to the dummy load through a static transmission gate, and
-clears the idle plates to vss in the 1 pF mode. On the extracted input stage
-the 2 pF mode gives at worst 70.33 dB of SFDR (fast_cold), 11.99 ns of
-settling (slow_hot) and 87.2 and 87.5 deg of phase margin in track and hold
-(fast_cold), and the noise estimate 69.3 dB of SNR at tt (`make datasheet`).
-The 1 pF figures of the table are those with the cell in place. The design
-notes (section 2 pF mode) give every figure with its command, and the mode
-contract.
+hold node and to the dummy load, switched at its vss plate by an NMOS with a
+constant VGS, so its load does not move with the input. A transmission gate
+in that place had cost up to 18 dB of SFDR at 3.6 V (failures notes). The
+design notes (section 2 pF mode) give every figure with its command, and the
+mode contract.
 
 The datasheet (`doc/datasheet.rst`) gives ports, operating conditions, the
 power-up condition, the devices on the rails, every row at every corner, the
@@ -226,12 +233,26 @@ writes the plots in doc/ and the noise table of the datasheet:
     make hd3-sweep
     make datasheet
 
+One side at eleven DC input levels, in the 1 pF or the 2 pF mode, for the
+held transfer and the turn-off of the switch against input level (pedestal,
+HD2 and HD3 of the static error, drop of the buffer output, opening instant
+of Ms and the margin of the dummy load), outside CI:
+
+    signoff sim signoff/cattail.toml turnoff --corner tt --at rate=0
+
+The model against the transistors at an input frequency near the top of each
+mode's band, which no bench of CI uses (9.53 MHz at 20 MS/s and 4.69 MHz at
+10 MS/s), outside CI:
+
+    make model-edge
+
 The model against the transistors at tt, then the model alone on 8192
 samples with the parameters of that run (optionally with the noise of each
 held value in volts, which adds the SNR; 113.3 uV is the datasheet's
 estimate per side at tt):
 
     signoff sim signoff/cattail.toml model --corner tt
+    signoff sim signoff/cattail.toml model_2pf --corner tt
     make spectrum
     make spectrum NOISE_RMS_V=113.3e-6
 
