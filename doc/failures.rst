@@ -628,10 +628,26 @@ then ``sample`` at tt):
    -89.7 dBc. At slow_hot, Cload at 1 pF, Mprotect and Mdischarge at 7 um,
    Mfollow at 1 um and a faster ckb each stayed within 1 dB.
 
+5. As 4 with Ckick back at 5 um (not taken, see below): ``turnoff``
+   -96.2 dBc (1 pF) and -98.4 dBc (2 pF) at tt, -100.0 dBc at slow_hot and
+   -117.4 dBc at slow_cold in the 1 pF mode, -92.7 dBc at fast_cold. The
+   sample bench gave 93.22 dB at tt in the 1 pF mode. At slow_hot with 8 um,
+   Ckick pulls the gate of Mpass far below the bottom plate at each track
+   start, and at 3.0 V with a high input Mstart and Mstartc are nearly off,
+   so that gate is still recovering and drawing charge from the buffer when
+   the track phase ends. The 2 pF mode and slow_hot of this cell have no
+   sample run yet.
+
 Fix: attempt 4 is the cell. The whole CI run of 73cb3e9 (clean clone,
 extracted input stage, schematic switch) gave a held SFDR of 95.70 dB at tt
 and 80.58 dB at slow_hot, the lowest corner, in the 1 pF mode, and 100.40 dB
 at tt and 91.11 dB at slow_hot in the 2 pF mode. The targets are rows now.
+Attempt 5 would lift slow_hot well clear of its 80 dB at a cost of about
+2.5 dB at tt, and it is the next step once its sample runs at every corner
+in both modes are done. The fixed load also lowered the phase margins of
+the 2 pF mode at fast_cold from 88.6 and 88.8 to 82.9 and 83.3 deg, where the
+architecture's lever table expected them to rise with load. Cload's share of
+that was not separated from the other changes.
 
 Model SFDR after the switch fix
 -------------------------------
