@@ -234,34 +234,34 @@ marked stretch are printed and gate nothing.
      - fast_cold
    * - ``hd3_buffer``
      - at most -66 dBc
-     - -122.9 dBc
-     - -95.06 dBc
-     - -97.59 dBc
-     - -119.8 dBc
+     - -105.8 dBc
+     - -84.57 dBc
+     - -85.13 dBc
+     - -108.7 dBc
    * - ``sfdr``
      - at least 62 dB
-     - 82.45 dB
-     - 96.25 dB
-     - 89.14 dB
-     - 82.61 dB
+     - 95.7 dB
+     - 80.58 dB
+     - 81.46 dB
+     - 98.98 dB
    * - ``settling``
      - at most 20 ns
-     - 3.876 ns
-     - 5.758 ns
-     - 4.619 ns
-     - 3.314 ns
+     - 8.059 ns
+     - 11.02 ns
+     - 9.247 ns
+     - 6.546 ns
    * - ``phase_margin_track``
      - at least 60 deg
-     - 74.24 deg
-     - 79.5 deg
-     - 76.09 deg
-     - 70.32 deg
+     - 79.21 deg
+     - 81.13 deg
+     - 79.96 deg
+     - 77.16 deg
    * - ``phase_margin_hold``
      - at least 60 deg
-     - 78.39 deg
-     - 86.36 deg
-     - 85.53 deg
-     - 73.07 deg
+     - 79.93 deg
+     - 83 deg
+     - 82.54 deg
+     - 77.47 deg
    * - ``offset``
      - -15 to 15 mV
      - -6.193 to 7.411 mV (3 sigma of 30 samples)
@@ -270,133 +270,151 @@ marked stretch are printed and gate nothing.
      - not judged
    * - ``hd3_mismatch``
      - at most -62 dBc
-     - -127.1 to -107.8 dBc (30 samples)
+     - -121.7 to -98.57 dBc (30 samples)
      - not judged
      - not judged
      - not judged
    * - ``power``
      - at most 18 mW
-     - 12.23 mW
+     - 12.27 mW
      - not judged
      - not judged
      - not judged
    * - ``compensation``
      - at least 6 dB
-     - 22.97 dB
+     - 8.776 dB
      - not judged
      - not judged
      - not judged
    * - ``function_tt``
      - 0.99 to 1.01
-     - 1.002
+     - 0.9955
      - not judged
      - not judged
      - not judged
    * - ``function``
      - 0.98 to 1.02
-     - 1.002
-     - 1.002
-     - 1.002
-     - 1.005
+     - 0.9955
+     - 0.9968
+     - 0.9968
+     - 0.9943
    * - ``model_sfdr``
      - at most 3 dB
-     - 2.726 dB
+     - 4.233 dB
      - not judged
      - not judged
      - not judged
    * - ``hd3_stretch (stretch)``
      - at most -78 dBc
-     - -122.9 dBc
+     - -105.8 dBc
      - not judged
      - not judged
      - not judged
    * - ``boost_track``
      - at least 0.8 V/V
-     - 0.8396 V/V
-     - 0.8563 V/V
-     - 0.8563 V/V
-     - 0.8186 V/V
+     - 0.8435 V/V
+     - 0.8589 V/V
+     - 0.8585 V/V
+     - 0.8241 V/V
    * - ``boost_step``
      - at least 0.8 V/V
-     - 0.8382 V/V
-     - 0.8545 V/V
-     - 0.8544 V/V
-     - 0.8174 V/V
+     - 0.8404 V/V
+     - 0.8554 V/V
+     - 0.8555 V/V
+     - 0.8214 V/V
    * - ``boost_max``
      - at most 3.3 V
-     - 2.898 V
-     - 2.693 V
-     - 2.69 V
-     - 3.076 V
+     - 2.938 V
+     - 2.72 V
+     - 2.717 V
+     - 3.124 V
    * - ``stress_vgs``
      - at most 3.3 V
-     - 2.898 V
-     - 2.693 V
-     - 2.69 V
-     - 3.076 V
+     - 2.938 V
+     - 2.72 V
+     - 2.717 V
+     - 3.124 V
    * - ``stress_vgd``
      - at most 3.3 V
-     - 2.886 V
-     - 2.682 V
-     - 2.68 V
-     - 3.063 V
+     - 2.935 V
+     - 2.718 V
+     - 2.715 V
+     - 3.121 V
    * - ``stress_vds``
      - at most 3.3 V
-     - 2.255 V
-     - 2.237 V
-     - 2.256 V
-     - 2.23 V
+     - 2.312 V
+     - 2.299 V
+     - 2.305 V
+     - 2.324 V
    * - ``rail_stress``
      - at most 1.25 V/V
-     - 1.108 V/V
-     - 1.203 V/V
-     - 1.202 V/V
+     - 1.107 V/V
+     - 1.149 V/V
+     - 1.155 V/V
      - 1.103 V/V
    * - ``track_error``
      - at most 10 mV
-     - 1.192 mV
-     - 1.906 mV
-     - 1.358 mV
-     - 0.852 mV
+     - 1.183 mV
+     - 1.894 mV
+     - 1.351 mV
+     - 0.8359 mV
    * - ``pair_current``
      - 450 to 550 uA
-     - 507.4 uA
      - 507.5 uA
-     - 499.8 uA
-     - 510.2 uA
+     - 507.6 uA
+     - 499.9 uA
+     - 510.3 uA
    * - ``hd3_tight``
      - at most 1 dB
-     - 0.134 dB
+     - 0.022 dB
+     - not judged
+     - not judged
+     - not judged
+   * - ``held_offset``
+     - -15 to 15 mV
+     - -6.67 to 7.744 mV (3 sigma of 30 samples)
      - not judged
      - not judged
      - not judged
    * - ``hold_change``
      - at most 5 mV
-     - 0.0007715 mV
-     - 0.003341 mV
-     - 0.001327 mV
-     - 0.0007253 mV
+     - 0.00417 mV
+     - 0.008967 mV
+     - 0.006993 mV
+     - 0.001348 mV
+   * - ``dummy_margin``
+     - at least 0 ns
+     - 0.7267 ns
+     - 1.053 ns
+     - 0.8422 ns
+     - 0.5509 ns
+   * - ``dummy_margin_2pf``
+     - at least 0 ns
+     - 0.7276 ns
+     - 1.053 ns
+     - 0.843 ns
+     - 0.5518 ns
    * - ``aperture``
      - -1 to 3 ns
-     - 0.05457 ns
-     - 0.104 ns
-     - 0.08027 ns
-     - 0.02869 ns
+     - -0.4511 ns
+     - -0.5365 ns
+     - -0.4661 ns
+     - -0.3825 ns
    * - ``settling_constant``
      - at most 2.9 ns
-     - 0.3918 ns
+     - 0.9123 ns
      - not judged
      - not judged
      - not judged
    * - ``sleep_current``
      - at most 1 uA
-     - 0.01126 uA
-     - 0.0148 uA
-     - 0.00741 uA
-     - 0.01349 uA
+     - 0.01333 uA
+     - 0.01701 uA
+     - 0.009098 uA
+     - 0.01476 uA
    * - ``sleep_current_ramp``
      - at most 1 uA
-     - 0.001598 uA
+     - 0.00176 uA
      - not judged
      - not judged
      - not judged
@@ -414,67 +432,97 @@ marked stretch are printed and gate nothing.
      - 1 V/V
    * - ``average_power``
      - at most 1.3 mW
-     - 1.223 mW
+     - 1.227 mW
      - not judged
      - not judged
      - not judged
    * - ``sleep_stress_vgs``
      - at most 3.3 V
-     - 2.907 V
-     - 2.701 V
-     - 2.699 V
-     - 3.097 V
+     - 2.947 V
+     - 2.73 V
+     - 2.728 V
+     - 3.136 V
    * - ``sleep_stress_vgd``
      - at most 3.3 V
-     - 2.89 V
-     - 2.685 V
-     - 2.684 V
-     - 3.077 V
+     - 2.94 V
+     - 2.724 V
+     - 2.721 V
+     - 3.127 V
    * - ``sleep_stress_vds``
      - at most 3.3 V
-     - 2.255 V
-     - 2.24 V
-     - 2.256 V
-     - 2.23 V
+     - 2.312 V
+     - 2.299 V
+     - 2.306 V
+     - 2.325 V
    * - ``sleep_rail_stress``
      - at most 1.25 V/V
      - 1.114 V/V
-     - 1.204 V/V
-     - 1.202 V/V
+     - 1.15 V/V
+     - 1.156 V/V
      - 1.103 V/V
    * - ``plate_excursion``
      - at most 0.1 V
-     - 3.802e-05 V
-     - 2.572e-05 V
-     - 3.289e-05 V
-     - 4.265e-05 V
+     - 0 V
+     - 0 V
+     - 0 V
+     - 0 V
    * - ``sfdr_2pf``
      - at least 62 dB
-     - 74.85 dB
-     - 84.74 dB
-     - 81.81 dB
-     - 70.33 dB
+     - 100.4 dB
+     - 91.11 dB
+     - 93.06 dB
+     - 102.1 dB
+   * - ``sfdr_target_tt``
+     - at least 90 dB
+     - 95.7 dB
+     - not judged
+     - not judged
+     - not judged
+   * - ``sfdr_target``
+     - at least 80 dB
+     - 95.7 dB
+     - 80.58 dB
+     - 81.46 dB
+     - 98.98 dB
+   * - ``sfdr_2pf_target_tt``
+     - at least 90 dB
+     - 100.4 dB
+     - not judged
+     - not judged
+     - not judged
+   * - ``sfdr_2pf_target``
+     - at least 80 dB
+     - 100.4 dB
+     - 91.11 dB
+     - 93.06 dB
+     - 102.1 dB
    * - ``settling_2pf``
      - at most 20 ns
-     - 8.929 ns
-     - 11.99 ns
-     - 9.999 ns
-     - 7.272 ns
+     - 11.3 ns
+     - 14.93 ns
+     - 12.68 ns
+     - 9.308 ns
    * - ``phase_margin_track_2pf``
      - at least 60 deg
-     - 92.09 deg
-     - 99.5 deg
-     - 95.75 deg
-     - 87.21 deg
+     - 85.62 deg
+     - 88.82 deg
+     - 86.82 deg
+     - 83.24 deg
    * - ``phase_margin_hold_2pf``
      - at least 60 deg
-     - 94.51 deg
-     - 105.2 deg
-     - 105 deg
-     - 87.47 deg
+     - 86.54 deg
+     - 91.25 deg
+     - 90.75 deg
+     - 83.31 deg
    * - ``rate_change``
      - at most 0.1 %
-     - 0.0007382 %
+     - 5.02e-05 %
+     - not judged
+     - not judged
+     - not judged
+   * - ``model_sfdr_2pf``
+     - at most 3 dB
+     - 3.175 dB
      - not judged
      - not judged
      - not judged

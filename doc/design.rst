@@ -738,9 +738,17 @@ Which term sets what:
   switched at its vss end the mode is above 95 dB at every crossing
   (crossings notes).
 
+- On the present switch the error is no longer static alone. The held HD3
+  of the CI sample record at tt lies 53 deg from the fundamental (1 pF), and
+  the held SFDR falls from 95.7 dB at 4.84 MHz to 86.0 dB at 9.53 MHz in the
+  1 pF mode, and from 100.4 dB at 2.33 MHz to 93.6 dB at 4.69 MHz in the
+  2 pF mode (``make model-edge``, model notes). The ``turnoff`` bench reads
+  only the static part.
+
 The real-number model takes the switch's terms from this bench at the
 corner and mode of its run, read against the buffer output in track (model
-notes).
+notes). It misses the part that depends on frequency, and rows
+``model_sfdr`` and ``model_sfdr_2pf`` are open.
 
 2 pF mode
 ---------
@@ -1062,33 +1070,11 @@ Idle plates
 
 Row ``plate_excursion`` holds how far any of the four extra plates goes
 outside the rails over the sample run with rate low, power-up included, to
-0.1 V. The plates of the same runs as the table above:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - slow_hot
-     - slow_cold
-     - fast_cold
-   * - lowest plate (mV)
-     - -0.038
-     - -0.025
-     - -0.032
-     - -0.045
-   * - highest plate (mV)
-     - 21.2
-     - 20.7
-     - 21.4
-     - 21.6
-   * - ``plate_excursion_v`` (mV), row at most 100
-     - 0.038
-     - 0.025
-     - 0.032
-     - 0.045
-
-The bench prints the extremes over the whole run and does not say when they
+0.1 V. With the ties, each bottom plate follows its node in the 1 pF mode.
+In the whole CI run of 8059673 (extracted input stage) the plates stayed
+between 0 V and 1.951 V (tt), 1.949 V (slow_hot), 1.947 V (slow_cold) and
+1.956 V (fast_cold), and ``plate_excursion_v`` read 0 V at every corner. The
+bench prints the extremes over the whole run and does not say when they
 fall.
 
 Mode contract

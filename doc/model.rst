@@ -379,7 +379,11 @@ Top of the band
 
 ``make model-edge`` runs both benches at tt with an input that no bench of
 the sign-off uses, near the top of each mode's band. The model and the
-transistors both take the record from ``--at``.
+transistors both take the record from ``--at``. The first two rows are of
+the switch before its turn-off was cut. The last two are of the present
+switch (commit 8059673, with ``make model-edge``, whose 1 pF bench ends
+non-zero because it misses row ``model_sfdr``, and the 2 pF command of the
+same target run by hand after it).
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +406,27 @@ transistors both take the record from ``--at``.
      - 74.87 dB
      - 74.47 dB
      - 0.40 dB
+   * - 1 pF, present switch
+     - 9.53 MHz
+     - 61 cycles in 128 samples
+     - 95.78 dB
+     - 86.02 dB
+     - 9.76 dB
+   * - 2 pF, present switch
+     - 4.69 MHz
+     - 15 cycles in 32 samples
+     - 102.39 dB
+     - 93.60 dB
+     - 8.79 dB
+
+On the present switch the transistors lose 9.7 dB in the 1 pF mode and
+6.8 dB in the 2 pF mode when the input frequency doubles, while the static
+model holds its figure. The held error of the present switch depends on
+frequency, as the architecture allows for a fix of this kind, and the model
+needs the term for an input-dependent opening instant (failures notes,
+section Model SFDR after the switch fix). The paragraph below is of the
+switch before the cut.
+
 
 The transistor SFDR of the 1 pF mode does not move from 4.84 to 9.53 MHz, and
 the held HD3 stays at 8 deg. The model moves by 0.35 dB because the buffer's

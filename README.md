@@ -48,49 +48,57 @@ come from 30 fixed-seed samples at tt. Rows model_sfdr and model_sfdr_2pf
 are missed and stand in `signoff/pending`.
 
 <!-- results start: written by doc/results_table.py -->
-| row | limit | schematic tt | schematic worst | extracted tt | extracted worst |
-|---|---|---|---|---|---|
-| hd3_buffer | at most -66 dBc | -122.3 dBc | -95.16 dBc (slow_hot) | -122.9 dBc | -95.06 dBc (slow_hot) |
-| sfdr | at least 62 dB | 82.21 dB | 82.21 dB (tt) | 82.45 dB | 82.45 dB (tt) |
-| settling | at most 20 ns | 3.441 ns | 5.623 ns (slow_hot) | 3.876 ns | 5.758 ns (slow_hot) |
-| phase_margin_track | at least 60 deg | 76.46 deg | 72.39 deg (fast_cold) | 74.24 deg | 70.32 deg (fast_cold) |
-| phase_margin_hold | at least 60 deg | 80.46 deg | 75.02 deg (fast_cold) | 78.39 deg | 73.07 deg (fast_cold) |
-| offset | -15 to 15 mV | -7.321 to 8.157 mV | 30 samples at tt | -6.193 to 7.411 mV | 30 samples at tt |
-| hd3_mismatch | at most -62 dBc | -108.7 dBc | 30 samples at tt | -107.8 dBc | 30 samples at tt |
-| power | at most 18 mW | 12.23 mW | tt only | 12.23 mW | tt only |
-| compensation | at least 6 dB | 22.36 dB | tt only | 22.97 dB | tt only |
-| function_tt | 0.99 to 1.01 | 1.002 | tt only | 1.002 | tt only |
-| function | 0.98 to 1.02 | 1.002 | 1.005 (fast_cold) | 1.002 | 1.005 (fast_cold) |
-| model_sfdr | at most 3 dB | 2.825 dB | tt only | 2.726 dB | tt only |
-| hd3_stretch (stretch) | at most -78 dBc | -122.3 dBc | tt only | -122.9 dBc | tt only |
-| boost_track | at least 0.8 V/V | 0.8396 V/V | 0.8187 V/V (fast_cold) | 0.8396 V/V | 0.8186 V/V (fast_cold) |
-| boost_step | at least 0.8 V/V | 0.8383 V/V | 0.8174 V/V (fast_cold) | 0.8382 V/V | 0.8174 V/V (fast_cold) |
-| boost_max | at most 3.3 V | 2.898 V | 3.076 V (fast_cold) | 2.898 V | 3.076 V (fast_cold) |
-| stress_vgs | at most 3.3 V | 2.898 V | 3.076 V (fast_cold) | 2.898 V | 3.076 V (fast_cold) |
-| stress_vgd | at most 3.3 V | 2.886 V | 3.063 V (fast_cold) | 2.886 V | 3.063 V (fast_cold) |
-| stress_vds | at most 3.3 V | 2.347 V | 2.347 V (tt) | 2.255 V | 2.256 V (slow_cold) |
-| rail_stress | at most 1.25 V/V | 1.108 V/V | 1.203 V/V (slow_hot) | 1.108 V/V | 1.203 V/V (slow_hot) |
-| track_error | at most 10 mV | 1.192 mV | 1.906 mV (slow_hot) | 1.192 mV | 1.906 mV (slow_hot) |
-| pair_current | 450 to 550 uA | 507.4 uA | 510.2 uA (fast_cold) | 507.4 uA | 510.2 uA (fast_cold) |
-| hd3_tight | at most 1 dB | 0.127 dB | tt only | 0.134 dB | tt only |
-| hold_change | at most 5 mV | 0.0008006 mV | 0.003375 mV (slow_hot) | 0.0007715 mV | 0.003341 mV (slow_hot) |
-| aperture | -1 to 3 ns | 0.06162 ns | 0.03478 ns (fast_cold) | 0.05457 ns | 0.02869 ns (fast_cold) |
-| settling_constant | at most 2.9 ns | 0.3883 ns | tt only | 0.3918 ns | tt only |
-| sleep_current | at most 1 uA | 0.01094 uA | 0.01347 uA (slow_hot) | 0.01126 uA | 0.0148 uA (slow_hot) |
-| sleep_current_ramp | at most 1 uA | 0.003698 uA | tt only | 0.001598 uA | tt only |
-| wake | at most 1000 ns | 274.7 ns | 274.7 ns (tt) | 274.7 ns | 274.7 ns (tt) |
-| first_track | at least 0.95 V/V | 1 V/V | 1 V/V (fast_cold) | 1 V/V | 1 V/V (tt) |
-| average_power | at most 1.3 mW | 1.223 mW | tt only | 1.223 mW | tt only |
-| sleep_stress_vgs | at most 3.3 V | 2.907 V | 3.1 V (fast_cold) | 2.907 V | 3.097 V (fast_cold) |
-| sleep_stress_vgd | at most 3.3 V | 2.89 V | 3.079 V (fast_cold) | 2.89 V | 3.077 V (fast_cold) |
-| sleep_stress_vds | at most 3.3 V | 2.351 V | 2.351 V (tt) | 2.255 V | 2.256 V (slow_cold) |
-| sleep_rail_stress | at most 1.25 V/V | 1.114 V/V | 1.204 V/V (slow_hot) | 1.114 V/V | 1.204 V/V (slow_hot) |
-| plate_excursion | at most 0.1 V | 3.486e-05 V | 4.203e-05 V (fast_cold) | 3.802e-05 V | 4.265e-05 V (fast_cold) |
-| sfdr_2pf | at least 62 dB | 74.47 dB | 70.12 dB (fast_cold rate=1) | 74.85 dB | 70.33 dB (fast_cold rate=1) |
-| settling_2pf | at most 20 ns | 8.937 ns | 12.02 ns (slow_hot rate=1) | 8.929 ns | 11.99 ns (slow_hot rate=1) |
-| phase_margin_track_2pf | at least 60 deg | 93.58 deg | 88.6 deg (fast_cold rate=1) | 92.09 deg | 87.21 deg (fast_cold rate=1) |
-| phase_margin_hold_2pf | at least 60 deg | 95.94 deg | 88.76 deg (fast_cold rate=1) | 94.51 deg | 87.47 deg (fast_cold rate=1) |
-| rate_change | at most 0.1 % | 0 % | tt only | 0.0007382 % | tt only |
+| row | limit | extracted tt | extracted worst |
+|---|---|---|---|
+| hd3_buffer | at most -66 dBc | -105.8 dBc | -84.57 dBc (slow_hot) |
+| sfdr | at least 62 dB | 95.7 dB | 80.58 dB (slow_hot) |
+| settling | at most 20 ns | 8.059 ns | 11.02 ns (slow_hot) |
+| phase_margin_track | at least 60 deg | 79.21 deg | 77.16 deg (fast_cold) |
+| phase_margin_hold | at least 60 deg | 79.93 deg | 77.47 deg (fast_cold) |
+| offset | -15 to 15 mV | -6.193 to 7.411 mV | 30 samples at tt |
+| hd3_mismatch | at most -62 dBc | -98.57 dBc | 30 samples at tt |
+| power | at most 18 mW | 12.27 mW | tt only |
+| compensation | at least 6 dB | 8.776 dB | tt only |
+| function_tt | 0.99 to 1.01 | 0.9955 | tt only |
+| function | 0.98 to 1.02 | 0.9955 | 0.9943 (fast_cold) |
+| model_sfdr | at most 3 dB | 4.233 dB | tt only |
+| hd3_stretch (stretch) | at most -78 dBc | -105.8 dBc | tt only |
+| boost_track | at least 0.8 V/V | 0.8435 V/V | 0.8241 V/V (fast_cold) |
+| boost_step | at least 0.8 V/V | 0.8404 V/V | 0.8214 V/V (fast_cold) |
+| boost_max | at most 3.3 V | 2.938 V | 3.124 V (fast_cold) |
+| stress_vgs | at most 3.3 V | 2.938 V | 3.124 V (fast_cold) |
+| stress_vgd | at most 3.3 V | 2.935 V | 3.121 V (fast_cold) |
+| stress_vds | at most 3.3 V | 2.312 V | 2.324 V (fast_cold) |
+| rail_stress | at most 1.25 V/V | 1.107 V/V | 1.155 V/V (slow_cold) |
+| track_error | at most 10 mV | 1.183 mV | 1.894 mV (slow_hot) |
+| pair_current | 450 to 550 uA | 507.5 uA | 510.3 uA (fast_cold) |
+| hd3_tight | at most 1 dB | 0.022 dB | tt only |
+| held_offset | -15 to 15 mV | -6.67 to 7.744 mV | 30 samples at tt |
+| hold_change | at most 5 mV | 0.00417 mV | 0.008967 mV (slow_hot) |
+| dummy_margin | at least 0 ns | 0.7267 ns | 0.5509 ns (fast_cold) |
+| dummy_margin_2pf | at least 0 ns | 0.7276 ns | 0.5518 ns (fast_cold rate=1) |
+| aperture | -1 to 3 ns | -0.4511 ns | -0.5365 ns (slow_hot) |
+| settling_constant | at most 2.9 ns | 0.9123 ns | tt only |
+| sleep_current | at most 1 uA | 0.01333 uA | 0.01701 uA (slow_hot) |
+| sleep_current_ramp | at most 1 uA | 0.00176 uA | tt only |
+| wake | at most 1000 ns | 274.7 ns | 274.7 ns (tt) |
+| first_track | at least 0.95 V/V | 1 V/V | 1 V/V (tt) |
+| average_power | at most 1.3 mW | 1.227 mW | tt only |
+| sleep_stress_vgs | at most 3.3 V | 2.947 V | 3.136 V (fast_cold) |
+| sleep_stress_vgd | at most 3.3 V | 2.94 V | 3.127 V (fast_cold) |
+| sleep_stress_vds | at most 3.3 V | 2.312 V | 2.325 V (fast_cold) |
+| sleep_rail_stress | at most 1.25 V/V | 1.114 V/V | 1.156 V/V (slow_cold) |
+| plate_excursion | at most 0.1 V | 0 V | 0 V (tt) |
+| sfdr_2pf | at least 62 dB | 100.4 dB | 91.11 dB (slow_hot rate=1) |
+| sfdr_target_tt | at least 90 dB | 95.7 dB | tt only |
+| sfdr_target | at least 80 dB | 95.7 dB | 80.58 dB (slow_hot) |
+| sfdr_2pf_target_tt | at least 90 dB | 100.4 dB | tt only |
+| sfdr_2pf_target | at least 80 dB | 100.4 dB | 91.11 dB (slow_hot rate=1) |
+| settling_2pf | at most 20 ns | 11.3 ns | 14.93 ns (slow_hot rate=1) |
+| phase_margin_track_2pf | at least 60 deg | 85.62 deg | 83.24 deg (fast_cold rate=1) |
+| phase_margin_hold_2pf | at least 60 deg | 86.54 deg | 83.31 deg (fast_cold rate=1) |
+| rate_change | at most 0.1 % | 5.02e-05 % | tt only |
+| model_sfdr_2pf | at most 3 dB | 3.175 dB | tt only |
 <!-- results end -->
 
 The merged extraction draws the mismatch of each merged device once, as the
@@ -130,8 +138,12 @@ hold node (section Bootstrapped switch). The held SFDR went from 82.45 to
 mode. The lowest corner is slow_hot in the 1 pF mode at 80.58 dB, against
 the target of 80 dB that rows sfdr_target and sfdr_2pf_target now hold at
 every corner, with 90 dB at tt. The larger load costs buffer HD3 in track
-(-84.6 dBc at slow_hot against -95.1 dBc) and settling (14.93 ns in the
-2 pF mode at slow_hot, row at most 20 ns).
+(-84.6 dBc at slow_hot against -95.1 dBc), the compensation figure (8.8 dB
+against 23.0 dB, row at least 6 dB), the HD3 of the mismatch run (-98.6
+against -107.8 dBc) and settling (14.93 ns in the 2 pF mode at slow_hot, row
+at most 20 ns). Near the top of the band the held SFDR is lower: at
+9.53 MHz in the 1 pF mode it is 86.0 dB at tt, and at 4.69 MHz in the 2 pF
+mode 93.6 dB (`make model-edge`, model notes).
 
 The sample bench also ran in both modes at the seven crossings of process,
 supply, temperature and passives that the four corners leave out (`make
@@ -308,7 +320,22 @@ of each. It ends with the CPU-minutes of each bench, sampled from /proc by
 `.ci/cpu_watch.py`, and with its wall time and its CPU time (user plus
 system of every child, from bash's `times`).
 
-The last whole run, of commit 6c17706 on a clean clone with an empty HOME
+The last whole run, of commit 8059673 (the circuit of the results table) on
+a clean clone with an empty HOME, took 1508 s of wall time and 138.8
+CPU-minutes on eight cores, and ended SIGNOFF OPEN on cattail, with rows
+model_sfdr and model_sfdr_2pf open in `signoff/pending`, and SIGNOFF PASS on
+input_stage and input_stage_plain. The machine also ran other simulations
+at the time, so its wall time is long for its CPU time. CPU-minutes of its
+benches: sample 59.2 (8 runs), model 16.5, sleep 14.5, track 11.7, loop
+7.9, model_2pf 7.3, power 4.4, rate_change 4.0, floor 2.3, step 1.8, the
+three planted faults 2.9, and the rest 4.6. Against 6c17706 below, the
+sample bench grew by 17 CPU-minutes, because it now writes the switch nodes
+for the dummy margin and its circuit carries the larger switch, and the
+2 pF model bench is new. The whole run stays under the budget of 200
+CPU-minutes. It was not run pinned to two cores; at the ratio of the
+two-core run of 12e0298 below it would take about 70 minutes there.
+
+An earlier run, of commit 6c17706 on a clean clone with an empty HOME
 and `PATH=/usr/local/bin:/usr/bin:/bin` (so the first python3 is Debian's
 3.13), on an idle machine with eight cores (AMD EPYC), took 995 s of wall
 time and 101.5 CPU-minutes, and ended SIGNOFF PASS on all three
@@ -320,7 +347,7 @@ watcher and read `times`. The figures of every row of the two runs agree
 within the tolerances of the design notes (section Verification cost, which
 sets them all side by side).
 
-CPU-minutes of each bench in those two runs, with its ngspice runs where
+CPU-minutes of each bench in the runs of 45a5c8c and 6c17706, with its ngspice runs where
 they are more than one:
 
 | bench | 45a5c8c | 6c17706 |
