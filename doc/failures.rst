@@ -674,6 +674,10 @@ Attempts:
 1. The static switch term of the ``turnoff`` bench at the bench's corner and
    mode: 4.23 dB (1 pF) and 3.18 dB (2 pF).
 
-Both rows stay in ``signoff/pending``. The next attempt is the term for an
-input-dependent opening instant that the architecture's section Switch
-turn-off names, fitted to the opening instants of the ``turnoff`` levels.
+Both rows stay in ``signoff/pending``. ``make model-edge`` on 8059673 shows
+the same gap growing with frequency: 9.76 dB at 9.53 MHz in the 1 pF mode
+(model 95.78 dB, transistors 86.02 dB) and 8.79 dB at 4.69 MHz in the 2 pF
+mode (model notes, section Top of the band). The next attempt is the term
+for an input-dependent opening instant that the architecture's section
+Switch turn-off names, fitted to the opening instants of the ``turnoff``
+levels.
