@@ -681,3 +681,17 @@ mode (model notes, section Top of the band). The next attempt is the term
 for an input-dependent opening instant that the architecture's section
 Switch turn-off names, fitted to the opening instants of the ``turnoff``
 levels.
+
+Loop operating point at slow_hot by the transient fallback
+-----------------------------------------------------------
+
+Since the switch fix, signoff prints for bench ``loop`` that an operating
+point converged only by ngspice's transient fallback. The run logs of the
+whole CI run of 8059673 show it in the AC hold runs at slow_hot in both
+modes: dynamic gmin stepping, true gmin stepping and source stepping fail,
+and the transient operating point then finishes. The hold margins that
+follow (83.0 deg in the 1 pF mode and 91.3 deg in the 2 pF mode) lie in line
+with the other corners, but a latch or a floating node of the new switch
+devices may sit in a state of the fallback's choosing there. The cause was
+not traced and nothing is fixed yet. The track margin comes from the
+transient and is not affected.
