@@ -424,9 +424,12 @@ The process specification rates sg13_hv VGS to 3.3 V, and the supply reaches
 3.6 V. In bootstrap_switch every device but Ms, Mfollow, Msink and the dummy
 switch has a gate or drain that swings between the rails, so it sees the
 full supply and exceeds 3.3 V at the top of the supply range. Edges take some
-of them further. The table lists each device that goes over 3.3 V at some
-corner, with its largest voltage between any two terminals from the sample
-bench (``signoff sim signoff/cattail.toml sample --corner C``, schematic).
+of them further. The table gives the largest voltage between any two
+terminals of each device that went over 3.3 V at some corner in the sample
+bench (``signoff sim signoff/cattail.toml sample --corner C``, schematic) at
+commit 6519f3e, as do the figures in the paragraph below it. That run
+predates the fixed turn-off order of the switch, and no later run has been
+written into the table.
 
 =========== ====== ========= ========== ==========
 device      tt     slow_hot  slow_cold  fast_cold
@@ -489,14 +492,24 @@ which is below the 5.3 V drain-source breakdown of the process specification
 ``rail_stress`` holds the largest of these at 1.25 of the supply as a guard,
 not as a rating.
 
+The devices that the fixed turn-off order added are not in the table.
+Mchargelock, Mchargeprotect, Mchargeon, Mfloorreset and the Ccancel inverters
+(Mcancel1p, Mcancel1n, Mcancel2p, Mcancel2n) have a gate or drain that swings
+between the rails, so they see the full supply. The sample bench prints a peak
+for each of them (``peak_mchargelock_v`` and the others of its stress list),
+but no run that holds those figures has been kept, so the table does not give
+them. Mpreset and Mclamp also pass 3.3 V on a fast supply ramp at 3.6 V.
+This was seen in a whole-circuit transient with a 10 ns ramp, which is not a
+bench of the project. The sample bench ramps the supply over 100 ns, and the
+table has no figure for them.
+
 The power-down devices of the switch and bias cells and the devices of the
 release cell have their gates on pd, its complement, ready or the logic
 levels of the release, so they see the full supply as well. The sleep bench
 reads them through power-down and wake-up (``signoff sim
 signoff/cattail.toml sleep``, extracted input stage):
 
-=========== ====== ========= ========== ===
-
+=========== ====== ========= ========== ==========
 device      tt     slow_hot  slow_cold  fast_cold
 =========== ====== ========= ========== ==========
 Mi11p       3.31   3.02      3.01       3.61

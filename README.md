@@ -123,8 +123,10 @@ to 535 uA.
 
 Every boost figure is read against the lower of buffer output and hold node.
 The boost and stress rows include power-up. The devices on the rails exceed
-3.3 V at the top of the supply range by construction and are listed, with
-their figures, in the design review (R5).
+3.3 V at the top of the supply range by construction. The design review
+(section Devices on the full rail) lists them with figures from a sample run
+made before the turn-off order of the switch was fixed, and names the devices
+that the fixed order added without figures.
 
 HD3 of a single buffer comes out far below its row, and the floor bench
 shows how far it rests on the simulator (row hd3_tight). The held spectrum
