@@ -637,7 +637,11 @@ Nyquist frequency. Counting the hold node's noise over the whole band that
 sampling folds gives 160 uV and 66.9 dB. We quote the lower SNR, 67 dB, as
 the estimate for the held samples. The real-number model with these noise
 figures added to each held value gives 72.19 and 66.88 dB on 8192 samples
-(model notes, section Long record).
+(model notes, section Long record). Every figure of this section, the table
+below included, was made on the circuit before the 1.5 pF load on each buffer
+output was added, and the noise bench has not been run again since. The load
+narrows the buffer's noise bandwidth, so the full-band figure of the present
+circuit is expected to be lower than the table's.
 
 The noise bench (``benches/noise.sp``) holds one buffer with the bias cell,
 fed from 10 uA in parallel with 10 Mohm and 1 pF, in unity gain. Its load is
@@ -678,6 +682,8 @@ band, and flicker noise gives the rest of the 18.3 uV. The full-band figure
 of the hold node is about twice kT/C at every corner. The buffer's wideband
 noise, not kT/C, therefore sets the noise of the held samples, and the first
 estimate reads about 5 dB optimistic against it.
+
+The table comes from the circuit without the 1.5 pF buffer-output load.
 
 .. noise table begin
 

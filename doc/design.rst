@@ -1063,7 +1063,9 @@ noise to 5 MHz in place of 10 MHz. At tt on the extracted input stage, from
 The whole band that sampling folds gives 69.3 dB in the 2 pF mode, 2.3 dB
 above the 1 pF mode, against the 3 dB of kT/C alone. ``make datasheet`` now
 runs the 2 pF case as well and writes it as a column of the datasheet's
-noise table. That target was not run here.
+noise table. That target was not run here. Both columns were run before the
+1.5 pF load on each buffer output was added, and the noise bench has not been
+run again since.
 
 Idle plates
 ~~~~~~~~~~~

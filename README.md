@@ -182,8 +182,10 @@ The datasheet (`doc/datasheet.rst`) gives ports, operating conditions, the
 power-up condition, the devices on the rails, every row at every corner, the
 curves of `make datasheet` and the noise estimate. The noise is an estimate
 from .noise of one buffer plus kT/C of the hold node, because ngspice has no
-periodic noise analysis. At tt it gives an SNR of 67 dB at 1 Vpp
-differential when the whole band that sampling folds is counted.
+periodic noise analysis. At tt it gave an SNR of 67 dB at 1 Vpp
+differential when the whole band that sampling folds is counted. That
+estimate was made before the 1.5 pF load on each buffer output was added and
+has not been run again.
 
 pd powers the macro down between receive windows (design notes, section
 Power-down). It grounds the reference and the bias lines, holds both switch
