@@ -20,7 +20,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists layout layout-plot layout-rules test signoff main crossings offset-record schematic-figures \
-	results-table crossings-table hd3-sweep datasheet datasheet-plots model model-edge spectrum \
+	results-table rail-tables crossings-table hd3-sweep datasheet datasheet-plots model model-edge spectrum \
 	sample-2pf-record pd-cases pd-table crossings-modes crossings-modes-table loop-transient clean
 
 all: netlists
@@ -223,6 +223,12 @@ SCHEMATIC_RUN ?= build/signoff/schematic
 results-table: venv
 	$(PYTHON) doc/results_table.py $(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN)/spec/values.csv) \
 		--extracted build/signoff/cattail/spec/values.csv
+
+# The device stress tables of the design review, from the sample and sleep
+# runs of the last whole sign-off. RAIL_SOURCE names that run in the tables.
+RAIL_SOURCE ?= the last whole sign-off run
+rail-tables: venv
+	$(PYTHON) doc/rail_table.py --run build/signoff/cattail/spec --source '$(RAIL_SOURCE)'
 
 # DATASHEET
 # Outside CI. hd3-sweep runs the track deck on the design and on the plain copy

@@ -201,12 +201,11 @@ to 3.3 V between any two terminals at every corner (rows ``boost_max``,
 ``stress_vgs``, ``stress_vgd`` and ``stress_vds``). Every other device of the
 switch cell, the clock gates, the bootstrap devices and the power-up detector,
 has a gate or drain that swings between the rails by construction. At 3.6 V
-these see the full supply, and edges take some of them further. The design
-review (section Devices on the full rail) gives the figures of the sample
-bench from a run made before the turn-off order of the switch was fixed, up
-to 3.95 V (fast_cold, Mi5 and Mi6). The devices that the fixed order added
-are named there without figures. Row ``rail_stress`` bounds every one of them
-at 1.25 of the supply as a guard, not as a rating.
+these see the full supply, and edges take some of them up to 3.94 V
+(fast_cold, Mi6p). The design review (section Devices on the full rail)
+lists each of them that goes over 3.3 V in the whole sign-off run of commit
+26627dd, with its figure. Row ``rail_stress`` bounds them at 1.25 of the
+supply as a guard, not as a rating.
 
 Results
 -------

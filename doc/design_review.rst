@@ -424,90 +424,109 @@ The process specification rates sg13_hv VGS to 3.3 V, and the supply reaches
 3.6 V. In bootstrap_switch every device but Ms, Mfollow, Msink and the dummy
 switch has a gate or drain that swings between the rails, so it sees the
 full supply and exceeds 3.3 V at the top of the supply range. Edges take some
-of them further. The table gives the largest voltage between any two
-terminals of each device that went over 3.3 V at some corner in the sample
-bench (``signoff sim signoff/cattail.toml sample --corner C``, schematic) at
-commit 6519f3e, as do the figures in the paragraph below it. That run
-predates the fixed turn-off order of the switch, and no later run has been
-written into the table.
+of them further. The sample bench prints the largest voltage between any two
+terminals of every device of its stress list over the whole run, power-up
+included. The table lists each switch device that goes over 3.3 V at some
+corner.
 
-=========== ====== ========= ========== ==========
-device      tt     slow_hot  slow_cold  fast_cold
-=========== ====== ========= ========== ==========
-Mi1p        3.40   3.11      3.09       3.69      
-Mi1q        3.40   3.11      3.09       3.69      
-Mi1n        3.35   3.06      3.06       3.65      
-Mi1m        3.36   3.06      3.05       3.65      
-Mi2p        3.40   3.11      3.09       3.69      
-Mi2n        3.39   3.11      3.10       3.69      
-Mi3p        3.40   3.09      3.08       3.70      
-Mi3n        3.39   3.08      3.09       3.69      
-Mi4p        3.40   3.09      3.09       3.70      
-Mi4n        3.42   3.11      3.12       3.71      
-Mi5p        3.64   3.32      3.32       3.95      
-Mi5n        3.58   3.26      3.26       3.90      
-Mi6p        3.64   3.32      3.32       3.95      
-Mi6n        3.60   3.28      3.28       3.91      
-Mi7p        3.36   3.06      3.06       3.67      
-Mi7n        3.36   3.06      3.06       3.67      
-Mi8p        3.35   3.05      3.06       3.66      
-Mi8n        3.38   3.06      3.07       3.68      
-Mi9p        3.53   3.21      3.21       3.84      
-Mi9n        3.53   3.21      3.22       3.84      
-Mi10p       3.59   3.27      3.28       3.91      
-Mi10n       3.56   3.23      3.22       3.89      
-Mnor1p      3.40   3.11      3.09       3.69      
-Mnor1q      3.49   3.18      3.18       3.80      
-Mnor1n      3.39   3.11      3.09       3.69      
-Mnor1m      3.50   3.18      3.18       3.81      
-Mnor2p      3.37   3.07      3.07       3.66      
-Mnor2q      3.50   3.19      3.19       3.81      
-Mnor2n      3.39   3.10      3.10       3.68      
-Mnor2m      3.51   3.19      3.19       3.82      
-Mcharge     3.40   3.09      3.10       3.71      
-Mpass       3.47   3.33      3.38       3.64      
-Mlock       3.47   3.33      3.38       3.64      
-Mstart      3.25   2.98      2.97       3.51      
-Mstartc     3.11   2.87      2.90       3.33      
-Mground     3.38   3.06      3.07       3.68      
-Mprotect    3.66   3.61      3.60       3.73      
-Mdischarge  3.39   3.08      3.09       3.69      
-Mwaitp      3.23   2.92      2.93       3.53      
-Mwaitn      3.30   3.00      3.00       3.60      
-Mw1p        3.31   3.01      3.01       3.61      
-Mw1n        3.32   3.03      3.02       3.62      
-Mw2p        3.32   3.03      3.02       3.62      
-Mw2n        3.32   3.03      3.02       3.62      
-Mlift       3.31   3.01      3.01       3.61      
-=========== ====== ========= ========== ==========
+.. sample stress table begin: written by doc/rail_table.py
+
+From the sample bench in both modes, the larger of the two at each corner, in
+the whole sign-off run of ``.ci/run`` on a clean clone of commit 26627dd
+(extracted input stage, schematic switch):
+
+============== ====== ========= ========== ==========
+device         tt     slow_hot  slow_cold  fast_cold
+============== ====== ========= ========== ==========
+Mi1p           3.40   3.11      3.09       3.69
+Mi1q           3.40   3.11      3.09       3.70
+Mi1n           3.35   3.06      3.06       3.65
+Mi1m           3.36   3.06      3.05       3.66
+Mi2p           3.40   3.11      3.09       3.69
+Mi2n           3.39   3.11      3.10       3.69
+Mi3p           3.39   3.09      3.09       3.70
+Mi3n           3.37   3.06      3.07       3.67
+Mi4p           3.39   3.09      3.09       3.70
+Mi4n           3.40   3.09      3.10       3.70
+Mi5p           3.61   3.30      3.29       3.92
+Mi5n           3.56   3.24      3.24       3.87
+Mi6p           3.61   3.30      3.30       3.94
+Mi6n           3.58   3.26      3.26       3.91
+Mi7p           3.36   3.06      3.06       3.67
+Mi7n           3.36   3.06      3.06       3.67
+Mi8p           3.35   3.04      3.05       3.65
+Mi8n           3.36   3.06      3.06       3.67
+Mi9p           3.58   3.27      3.28       3.88
+Mi9n           3.57   3.25      3.25       3.88
+Mi10p          3.60   3.28      3.29       3.92
+Mi10n          3.57   3.25      3.25       3.89
+Mnor1p         3.40   3.11      3.09       3.69
+Mnor1q         3.47   3.16      3.16       3.77
+Mnor1n         3.39   3.11      3.09       3.69
+Mnor1m         3.47   3.16      3.16       3.78
+Mnor2p         3.37   3.07      3.07       3.66
+Mnor2q         3.50   3.18      3.19       3.81
+Mnor2n         3.39   3.10      3.10       3.68
+Mnor2m         3.50   3.19      3.19       3.82
+Mcharge        3.50   3.19      3.19       3.82
+Mpass          3.45   3.46      3.47       3.66
+Mlock          3.45   3.46      3.47       3.66
+Mstart         3.39   3.11      3.08       3.67
+Mstartc        3.28   3.02      3.03       3.52
+Mground        3.36   3.06      3.06       3.67
+Mprotect       3.45   3.36      3.35       3.78
+Mdischarge     3.38   3.07      3.08       3.68
+Mchargelock    3.49   3.30      3.36       3.75
+Mchargeprotect 3.50   3.19      3.19       3.82
+Mchargeon      3.47   3.16      3.16       3.78
+Mfloorreset    3.36   3.06      3.06       3.67
+Mcancel1p      3.56   3.24      3.25       3.87
+Mcancel1n      3.46   3.15      3.15       3.76
+Mcancel2p      3.56   3.24      3.25       3.87
+Mcancel2n      3.54   3.22      3.24       3.85
+Mwaitp         3.23   2.92      2.93       3.54
+Mwaitn         3.30   3.00      3.00       3.60
+Mw1p           3.31   3.02      3.01       3.61
+Mw1n           3.39   3.10      3.08       3.68
+Mw2p           3.38   3.08      3.08       3.70
+Mw2n           3.38   3.08      3.08       3.69
+Mlift          3.26   2.97      2.96       3.57
+============== ====== ========= ========== ==========
+
+.. sample stress table end
 
 Figures are in volts. The NAND, inverter and NOR devices (Mi, Mnor), the
-detector and its inverters (Mwaitp, Mwaitn, Mw1, Mw2), Mlift, Mground and
-Mdischarge see the supply by construction, and Mi5, Mi6, Mi9, Mi10 and the
-series NOR devices up to 0.35 V more on edges. Mcharge, Mpass and Mlock see
-the supply in hold and the end-of-track lift of the top plate. Mprotect sees
-the discharge transient of the boosted gate, up to 3.73 V drain-source,
-which is below the 5.3 V drain-source breakdown of the process specification
-(section 2.4). Mstart and its cascode Mstartc stay within the supply. Row
-``rail_stress`` holds the largest of these at 1.25 of the supply as a guard,
-not as a rating.
+detector and its inverters (Mwaitp, Mwaitn, Mw1, Mw2), Mlift, Mground,
+Mdischarge and Mfloorreset see the supply by construction, and up to 0.11 V
+more on edges. Mi5, Mi6, Mi9 and Mi10 see up to 0.34 V more, the Ccancel
+inverters (Mcancel1p, Mcancel1n, Mcancel2p, Mcancel2n) up to 0.27 V, and
+Mnor1q, Mnor1m, Mnor2q, Mnor2m and the charge order (Mcharge, Mchargeprotect,
+Mchargeon) up to 0.22 V. Mpass and Mlock see the supply in hold and the
+end-of-track lift of the top plate, up to 0.47 V above the supply at
+slow_cold, and Mchargelock, which shares the top plate and pgate with them,
+up to 0.36 V. Mprotect sees the discharge transient of the boosted gate, up to
+3.78 V at fast_cold and 0.36 V above the supply at slow_hot. The bench does
+not say between which two terminals, so the figure is read against the gate
+rating as the others are. Mstart goes up to 0.11 V above the supply and its
+cascode Mstartc up to 0.03 V. Row ``rail_stress`` holds the largest of these
+at 1.25 of the supply as a guard, not as a rating.
 
-The devices that the fixed turn-off order added are not in the table.
-Mchargelock, Mchargeprotect, Mchargeon, Mfloorreset and the Ccancel inverters
-(Mcancel1p, Mcancel1n, Mcancel2p, Mcancel2n) have a gate or drain that swings
-between the rails, so they see the full supply. The sample bench prints a peak
-for each of them (``peak_mchargelock_v`` and the others of its stress list),
-but no run that holds those figures has been kept, so the table does not give
-them. Mpreset and Mclamp also pass 3.3 V on a fast supply ramp at 3.6 V.
-This was seen in a whole-circuit transient with a 10 ns ramp, which is not a
-bench of the project. The sample bench ramps the supply over 100 ns, and the
-table has no figure for them.
+Mpreset and Mclamp stay under 3.3 V in the sample bench (3.09 and 3.04 V at
+fast_cold in the 2 pF mode), whose supply ramps over 100 ns. On a fast supply
+ramp at 3.6 V they pass 3.3 V as well. This was seen in a whole-circuit
+transient with a 10 ns ramp, which is not a bench of the project, and the
+table gives no figure for it.
 
 The power-down devices of the switch and bias cells and the devices of the
 release cell have their gates on pd, its complement, ready or the logic
 levels of the release, so they see the full supply as well. The sleep bench
 reads them through power-down and wake-up (``signoff sim
-signoff/cattail.toml sleep``, extracted input stage):
+signoff/cattail.toml sleep``).
+
+.. sleep stress table begin: written by doc/rail_table.py
+
+From the sleep bench in the whole sign-off run of ``.ci/run`` on a clean clone
+of commit 26627dd (extracted input stage, schematic switch):
 
 =========== ====== ========= ========== ==========
 device      tt     slow_hot  slow_cold  fast_cold
@@ -515,13 +534,13 @@ device      tt     slow_hot  slow_cold  fast_cold
 Mi11p       3.31   3.02      3.01       3.61
 Mi11n       3.33   3.04      3.03       3.63
 Mi12p       3.39   3.08      3.08       3.67
-Mi12n       3.39   3.07      3.08       3.67
-Mnor3p      3.38   3.07      3.07       3.68
+Mi12n       3.39   3.08      3.08       3.67
+Mnor3p      3.37   3.07      3.07       3.67
 Mnor3q      3.61   3.25      3.30       3.93
-Mnor3n      3.43   3.11      3.11       3.72
-Mnor3m      3.43   3.11      3.11       3.72
+Mnor3n      3.42   3.10      3.11       3.71
+Mnor3m      3.42   3.10      3.11       3.71
 Mw2q        3.35   3.05      3.05       3.64
-Mw2m        3.33   3.04      3.04       3.63
+Mw2m        3.33   3.04      3.03       3.63
 Mliftoff    3.35   3.05      3.05       3.65
 Mrearm      3.31   3.02      3.01       3.61
 Mpdin       3.30   3.00      3.00       3.60
@@ -536,23 +555,25 @@ Moffnc      3.30   3.00      3.00       3.60
 Moffp       3.31   3.02      3.01       3.61
 Moffpc      3.31   3.02      3.01       3.61
 Moffpf      3.31   3.02      3.01       3.61
-Mg1p        3.46   3.18      3.15       3.74
-Mg2p        3.46   3.18      3.15       3.74
-Mg3p        3.46   3.18      3.15       3.74
+Mg1p        3.46   3.19      3.15       3.74
+Mg2p        3.46   3.19      3.15       3.74
+Mg3p        3.46   3.19      3.15       3.74
 Mg1n        3.39   3.08      3.08       3.70
 Mg2n        3.40   3.11      3.09       3.70
 Mg3n        3.35   3.06      3.05       3.65
 Ma1p        3.44   3.12      3.12       3.75
 Ma2p        3.44   3.12      3.12       3.75
-Ma3p        3.46   3.18      3.15       3.74
+Ma3p        3.46   3.19      3.15       3.74
 Ma4p        3.65   3.30      3.36       3.97
 Ma1n        3.68   3.35      3.43       3.96
 Ma2n        3.35   3.06      3.05       3.65
 Ma3n        3.40   3.11      3.10       3.68
-Ma4n        3.37   3.06      3.07       3.68
+Ma4n        3.37   3.06      3.06       3.68
 Mo1p        3.44   3.12      3.12       3.75
-Mo1n        3.43   3.12      3.12       3.75
+Mo1n        3.43   3.11      3.12       3.75
 =========== ====== ========= ========== ==========
+
+.. sleep stress table end
 
 The pulls of the bias cell and the long pulls of the switch cell see the
 supply and no more. The latch devices Ma4p and Ma1n see up to 0.43 V more on

@@ -123,10 +123,9 @@ to 535 uA.
 
 Every boost figure is read against the lower of buffer output and hold node.
 The boost and stress rows include power-up. The devices on the rails exceed
-3.3 V at the top of the supply range by construction. The design review
-(section Devices on the full rail) lists them with figures from a sample run
-made before the turn-off order of the switch was fixed, and names the devices
-that the fixed order added without figures.
+3.3 V at the top of the supply range by construction and are listed, with
+their figures from the whole sign-off run of commit 26627dd, in the design
+review (section Devices on the full rail).
 
 HD3 of a single buffer comes out far below its row, and the floor bench
 shows how far it rests on the simulator (row hd3_tight). The held spectrum
@@ -229,6 +228,11 @@ last whole sign-off run and those figures:
 
     make schematic-figures
     make results-table
+
+The device stress tables of the design review (section Devices on the full
+rail), from the sample and sleep runs of the last whole sign-off:
+
+    make rail-tables RAIL_SOURCE="the whole sign-off run of ..."
 
 The sleep bench at its four corners and its limit cases, outside CI (15 runs,
 two at a time), and their tables written into the design notes:
