@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 import datafile  # noqa: E402
+import sample_record  # noqa: E402
 
 REVIEW = ROOT / "doc" / "design_review.rst"
 SAMPLE_BEGIN = ".. sample stress table begin: written by doc/rail_table.py"
@@ -17,7 +18,6 @@ SLEEP_BEGIN = ".. sleep stress table begin: written by doc/rail_table.py"
 SLEEP_END = ".. sleep stress table end"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 RATING_V = 3.3
-EXTRACTED_MARK = "* input_stage, extracted by"
 PEAK = re.compile(r"^peak_(\w+)_v\s*=\s*(.*)$", re.M)
 
 # held to the rating by rows of their own
@@ -38,10 +38,8 @@ def fail(message):
 def peaks(run):
     """Device peaks in print order, and the view of the run."""
     log = run / "run.log"
-    cells = run / "cells.spice"
-    for path in (log, cells):
-        if not path.is_file():
-            fail(f"{path} not found")
+    if not log.is_file():
+        fail(f"{log} not found")
     values = {}
     for match in PEAK.finditer(log.read_text()):
         try:
@@ -53,7 +51,12 @@ def peaks(run):
         values[match.group(1)] = value
     if not values:
         fail(f"{log} holds no device peaks")
-    view = "extracted input stage, schematic switch" if EXTRACTED_MARK in cells.read_text() else "schematic"
+    try:
+        view = sample_record.view(run)
+    except datafile.MeasureError as error:
+        fail(str(error))
+    if view != "schematic":
+        view += ", schematic switch"
     return values, view
 
 

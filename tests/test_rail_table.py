@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
 import rail_table  # noqa: E402
+import sample_record  # noqa: E402
 
 SUPPLY = {"tt": 3.3, "slow_hot": 3.0, "slow_cold": 3.0, "fast_cold": 3.6}
 
@@ -16,7 +17,7 @@ def write_run(folder, peaks, extracted=True):
     lines = ["Circuit: * run", "rail_stress_ratio = 1.1e+00"]
     lines += [f"peak_{name}_v = {value:.10e}" for name, value in peaks.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
-    mark = rail_table.EXTRACTED_MARK if extracted else "* input_stage"
+    mark = sample_record.EXTRACTED_MARK if extracted else "* input_stage"
     (folder / "cells.spice").write_text(f"* The cells of the bench\n{mark}\n")
 
 
