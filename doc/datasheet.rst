@@ -204,7 +204,7 @@ has a gate or drain that swings between the rails by construction. At 3.6 V
 these see the full supply, and edges take some of them up to 3.94 V
 (fast_cold, Mi6p). The design review (section Devices on the full rail)
 lists each of them that goes over 3.3 V in the whole sign-off run of commit
-26627dd, with its figure. Row ``rail_stress`` bounds them at 1.25 of the
+26627dd (extracted input stage, schematic switch), with its figure. Row ``rail_stress`` bounds them at 1.25 of the
 supply as a guard, not as a rating.
 
 Results

@@ -511,8 +511,8 @@ rating as the others are. Mstart goes up to 0.11 V above the supply and its
 cascode Mstartc up to 0.03 V. Row ``rail_stress`` holds the largest of these
 at 1.25 of the supply as a guard, not as a rating.
 
-Mpreset and Mclamp stay under 3.3 V in the sample bench (3.09 and 3.04 V at
-fast_cold in the 2 pF mode), whose supply ramps over 100 ns. On a fast supply
+Mpreset and Mclamp stay under 3.3 V in the sample bench of the same run (3.09
+and 3.04 V at fast_cold in the 2 pF mode), whose supply ramps over 100 ns. On a fast supply
 ramp at 3.6 V they pass 3.3 V as well. This was seen in a whole-circuit
 transient with a 10 ns ramp, which is not a bench of the project, and the
 table gives no figure for it.
